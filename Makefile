@@ -1,0 +1,72 @@
+# gustwake: build and checks. `make` builds the co-simulation models that the decks load.
+#   make cosim        Verilator models for ngspice's d_cosim (logic and bench controllers)
+#   make logic-check  Icarus bench of the calibration search against an ideal comparator
+#   make sizing       regenerate the sizing tables (ngspice sweeps of the kit's devices)
+#   make main         the whole macro waking, calibrating and deciding at tt (function bench)
+#   make test         pytest and logic-check
+#   make signoff      signoff run on every configuration in signoff/
+SHELL := /bin/bash
+ROOT  := $(abspath .)
+COSIM := build/cosim
+PYTHON ?= python3
+
+COSIM_SO := $(COSIM)/gustwake_cal_cosim.so $(COSIM)/function_tb.so $(COSIM)/calib_tb.so \
+            $(COSIM)/threshold_ctrl.so
+LOGIC    := rtl/cosim/gustwake_cal_cosim.v rtl/gustwake_cal.sv
+
+.PHONY: all cosim logic-check sizing main test signoff tools clean
+all: cosim
+
+tools:
+	@for t in ngspice verilator iverilog vvp signoff; do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README, set-up)"; exit 1; }; done
+	@test -d "$${PDK_ROOT:-/nonexistent}/sky130A" || { echo "missing kit: sky130A under PDK_ROOT"; exit 1; }
+
+cosim: $(COSIM_SO)
+
+# vlnggen (shipped with ngspice) runs Verilator and builds a shared library for d_cosim in the
+# current folder, named after the first .v file; -fpic only, never -march=native.
+VLNGGEN := ngspice -b vlnggen
+
+$(COSIM)/gustwake_cal_cosim.so: rtl/cosim/gustwake_cal_cosim.v rtl/gustwake_cal.sv | tools
+	@mkdir -p $(COSIM) && rm -rf $@ $(COSIM)/gustwake_cal_cosim_obj_dir
+	cd $(COSIM) && $(VLNGGEN) $(ROOT)/rtl/cosim/gustwake_cal_cosim.v $(ROOT)/rtl/gustwake_cal.sv > gustwake_cal_cosim.log 2>&1 \
+	  || { cat gustwake_cal_cosim.log; exit 1; }
+	@test -s $@ || { cat $(COSIM)/gustwake_cal_cosim.log; echo "vlnggen made no $@"; exit 1; }
+
+# A bench's d_cosim top joins the logic and the bench controller in one model.
+$(COSIM)/%_tb.so: benches/cosim/%_tb.v benches/cosim/%_ctrl.v $(LOGIC) | tools
+	@mkdir -p $(COSIM) && rm -rf $@ $(COSIM)/$*_tb_obj_dir
+	cd $(COSIM) && $(VLNGGEN) $(addprefix $(ROOT)/,$^) > $*_tb.log 2>&1 || { cat $*_tb.log; exit 1; }
+	@test -s $@ || { cat $(COSIM)/$*_tb.log; echo "vlnggen made no $@"; exit 1; }
+
+$(COSIM)/%.so: benches/cosim/%.v | tools
+	@mkdir -p $(COSIM) && rm -rf $@ $(COSIM)/$*_obj_dir
+	cd $(COSIM) && $(VLNGGEN) $(ROOT)/$< > $*.log 2>&1 || { cat $*.log; exit 1; }
+	@test -s $@ || { cat $(COSIM)/$*.log; echo "vlnggen made no $@"; exit 1; }
+
+logic-check: | tools
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/tb_cal_rounding tests/logic/tb_cal_rounding.sv rtl/gustwake_cal.sv
+	vvp -n build/logic/tb_cal_rounding | tee build/logic/tb_cal_rounding.log
+	@grep -q "^failures = 0$$" build/logic/tb_cal_rounding.log
+
+sizing: | tools
+	$(PYTHON) sizing/sweep.py
+
+main: cosim
+	signoff sim signoff/gustwake.toml function --corner tt
+
+test: cosim logic-check
+	$(PYTHON) -m pytest -q tests; rc=$$?; if [ $$rc -ne 0 ] && [ $$rc -ne 5 ]; then exit $$rc; fi
+
+signoff: cosim
+	@set -o pipefail; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  signoff run $$c 2>&1 | tee build/$$(basename $$c .toml).signoff.log; \
+	  last=$$(tail -n 1 build/$$(basename $$c .toml).signoff.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$c: $$last"; exit 1;; esac; \
+	done
+
+clean:
+	rm -rf build

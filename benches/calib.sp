@@ -1,0 +1,50 @@
+gustwake calib bench: threshold before trim and residual after calibration, in one transient
+* The whole macro with the calibration logic in d_cosim and mismatch from the run's seed. A bench
+* controller (benches/cosim/calib_ctrl.v) wakes the macro at trim code 0 (override), finds the
+* threshold at the pins by a binary search (+-20 mV, 12 steps, one a cycle), powers down, wakes
+* with calibration, and finds the threshold again (+-1 mV, 8 steps): both searches and the
+* calibration in one transient (design review DR-13). The threshold is the differential input
+* V(INP) - V(INN) at which OUTP changes; the search resolution is about 5 uV.
+* Figures:
+*   raw_offset_mv       threshold at code 0, signed (row offset_before_trim takes its sigma)
+*   residual_offset_mv  |threshold| after calibration (rows residual_offset, _stretch); a search
+*                       that ends at its +-1 mV end means a residual of at least that
+*   trim_code           the signed code the calibration found
+.include $ROOT/spice/gustwake.spice
+.include $ROOT/benches/include/fixtures.inc
+.include $ROOT/benches/include/harness.inc
+
+VDD vdd 0 {vdd}
+VDL vdl 0 {vdd}
+VBR vbr 0 {vdd}
+VCK clksrc 0 pulse(0 {vdd} 12.5n 0.1n 0.1n 24.9n 50n)
+
+.model cb_tb d_cosim simulation="$ROOT/build/cosim/calib_tb.so"
+ALOGIC [dclk ddec] [dpd dcal dt6 dt5 dt4 dt3 dt2 dt1 dt0 drdy ddone1 ddone2
++    v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0] cb_tb
+AVD [v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0] [a15 a14 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4
++    a3 a2 a1 a0] gw_num
+BVD vd 0 V = 1e-6*(-32768*V(a15) + 16384*V(a14) + 8192*V(a13) + 4096*V(a12) + 2048*V(a11)
++    + 1024*V(a10) + 512*V(a9) + 256*V(a8) + 128*V(a7) + 64*V(a6) + 32*V(a5) + 16*V(a4)
++    + 8*V(a3) + 4*V(a2) + 2*V(a1) + V(a0))
+ADN [ddone1 ddone2] [ndone1 ndone2] gw_num
+
+.control
+save clk outp cal pd nrdy ntrim ndone1 ndone2 vd
+tran 0.1n 6.8u
+* each value is read 20 ns after its done flag rises, once the input has settled on it
+meas tran cb_t1 when v(ndone1)=0.5 rise=1
+meas tran cb_t2 when v(ndone2)=0.5 rise=1
+let cb_r1 = cb_t1 + 20n
+let cb_r2 = cb_t2 + 20n
+meas tran cb_raw find v(vd) at=$&cb_r1
+meas tran cb_res find v(vd) at=$&cb_r2
+meas tran cb_code find v(ntrim) at=$&cb_r2
+let raw_offset_mv = cb_raw*1e3
+let residual_offset_mv = abs(cb_res)*1e3
+let trim_code = cb_code
+echo "raw_offset_mv = $&raw_offset_mv"
+echo "residual_offset_mv = $&residual_offset_mv"
+echo "trim_code = $&trim_code"
+.endc
+.end
