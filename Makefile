@@ -5,6 +5,7 @@
 #   make main         the whole macro waking, calibrating and deciding at tt (function bench)
 #   make test         pytest and logic-check
 #   make signoff      signoff run on every configuration in signoff/
+#   make check        everything CI runs: test, then signoff (the README's test command)
 SHELL := /bin/bash
 ROOT  := $(abspath .)
 COSIM := build/cosim
@@ -14,7 +15,7 @@ COSIM_SO := $(COSIM)/gustwake_cal_cosim.so $(COSIM)/function_tb.so $(COSIM)/cali
             $(COSIM)/threshold_ctrl.so
 LOGIC    := rtl/cosim/gustwake_cal_cosim.v rtl/gustwake_cal.sv
 
-.PHONY: all cosim logic-check sizing main test signoff tools clean
+.PHONY: all cosim logic-check sizing main test signoff check tools clean
 all: cosim
 
 tools:
@@ -67,6 +68,8 @@ signoff: cosim
 	  last=$$(tail -n 1 build/$$(basename $$c .toml).signoff.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$c: $$last"; exit 1;; esac; \
 	done
+
+check: test signoff
 
 clean:
 	rm -rf build
