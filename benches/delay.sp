@@ -30,6 +30,8 @@ XBT0  lo 0 0 vdl vdl tm0 sky130_fd_sc_hd__buf_2
 XDUT vdd 0 inp inn ibias clk pd cal ts tm5 tm4 tm3 tm2 tm1 tm0 outp outn gustwake
 XLP outp 0 0 vdl vdl loadp sky130_fd_sc_hd__inv_1
 XLN outn 0 0 vdl vdl loadn sky130_fd_sc_hd__inv_1
+* Start the latch's SR stage from a defined state (OUTP = 0).
+.ic v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd}
 
 .control
 save clk outp outn vd vdd

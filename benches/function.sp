@@ -7,6 +7,7 @@ gustwake function bench: wake, calibrate and decide, whole macro with the logic 
 *   twake_us   pd_req release to ready, i.e. to the logic taking the first calibrated decision
 *              (locked row wakeup_time; ready rises half a period after that decision's edge)
 *   trim_code  the signed trim code the search found
+* It also writes function_wave.txt in its run folder for scripts/main_report.py.
 .include $ROOT/spice/gustwake.spice
 .include $ROOT/benches/include/fixtures.inc
 .include $ROOT/benches/include/harness.inc
@@ -29,7 +30,7 @@ AER [ddone dpdreq e4 e3 e2 e1 e0] [ndone npdreq n4 n3 n2 n1 n0] gw_num
 BER nerr 0 V = 16*V(n4) + 8*V(n3) + 4*V(n2) + 2*V(n1) + V(n0)
 
 .control
-save clk outp cal pd ready nrdy ntrim nerr ndone npdreq vd
+save clk outp cal pd nrdy ntrim nerr ndone npdreq vd
 tran 0.1n 5.8u
 * done must have risen: otherwise the pattern never finished, and every check counts as missing
 meas tran fn_done find v(ndone) at=5.79u
@@ -47,5 +48,8 @@ let trim_code = fn_code
 echo "errors = $&errors"
 echo "twake_us = $&twake_us"
 echo "trim_code = $&trim_code"
+* Waveforms for the main job's report and the calibration plot (scripts/main_report.py), in
+* this run's own folder; never committed.
+wrdata function_wave.txt v(clk) v(vd) v(outp) v(nrdy) v(cal) v(ntrim) v(pd)
 .endc
 .end

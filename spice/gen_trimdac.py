@@ -18,19 +18,22 @@ def pfet(name, d, g, s, b, w, l):
     return f"X{name} {d} {g} {s} {b} sky130_fd_pr__pfet_01v8 W={w} L={l} {geo(w)}"
 
 
-# Trim unit: the bias block's VBD diode is 36 of these, so each carries IBIAS/36 = 0.28 uA
-# at an overdrive of about 0.29 V (tt): long L for low noise (gm/ID about 6.8) and matching.
+# Trim unit: the bias block's VBD diode is 36 devices of 0.42/12 um at IBIAS/36 = 0.28 uA and
+# an overdrive of about 0.29 V (tt); the unit is 0.72/12 um, so it carries 0.72/0.42 x 0.28 =
+# 0.48 uA at the same overdrive: long L for low noise (gm/ID about 6.8) and matching. 0.48 uA
+# keeps the LSB I_u/gm at about 0.26 mV with the preamp's 100 uA a side (the tail grew from the
+# plan's 120 to 200 uA for settling: docs/design-notes.md).
 # From a sweep of W = 0.42..0.7, L = 8..20 um at 0.28 uA per corner (overdrive 0.29 tt, 0.26
 # ss_cold, 0.35 ff_hot); sizing/tables/gmid_nfet_01v8.md has the neighbouring 0.5/20 row (VGS
 # 0.92 V at gm/ID 5, tt). L = 12 rather than 20: W = 0.42 at L = 20 stops the model at -40 C
 # (the tables' note).
-UW, UL = 0.42, 12
+UW, UL = 0.72, 12
 # Switches: NMOS, each a cascode on its bit's drain node: the node sits at VDD less a switch's VGS
 # whichever switch is on, so the units keep their VDS (no step on a code change), stay saturated
 # (about 0.85 V at ss_cold), and an off switch sees at most about 0.5 V. PMOS switches were tried
 # first and starve at ss_cold and even at tt (a pfet_01v8 source at OP, 1.0 to 1.3 V, with its
 # body at VDD has too little VSG): see docs/design-notes.md.
-SW, SL = 1, 0.5
+SW, SL = 2, 0.5
 # Logic: minimum width; L = 0.18 um, since a pfet_01v8 at L = 0.15 leaks about 130 nA/um at
 # ff_hot against 1.4 nA/um at 0.18 (sizing/tables/gmid_pfet_01v8.md, off current): a dozen off
 # PMOS at 0.15 would take the whole preamp-and-trim power-down share of 0.4 uA.
@@ -59,14 +62,14 @@ def main():
     p("*")
     p("* A signed 6-bit binary-weighted current trim DAC at the preamp outputs, sign-magnitude:")
     p("* 63 unit sinks, each its own instance, bit k owning 2^k of them, biased by VBD from the")
-    p("* bias block (unit current IBIAS/36 = 0.28 uA; LSB = I_u/gm of the pair, about 0.26 mV at")
+    p("* bias block (unit current 0.72/0.42 x IBIAS/36 = 0.48 uA; LSB = I_u/gm of the pair, 0.26 mV at")
     p("* tt). Each bit has its own three NMOS switches: to OP when TMk=1 and TS=1 (raises the")
     p("* threshold), to ON when TMk=1 and TS=0, to VDD when TMk=0. The units always conduct, so VBD")
     p("* never glitches, and both outputs carry the same switch load at every code (the design")
     p("* review, DR-9). The half unit (two units stacked: half the current) sinks from ON while")
     p("* CAL=1 (lowers the threshold by half an LSB, DR-2), to VDD otherwise; its dummy switch to")
     p("* OP, always off, keeps the outputs' loads equal.")
-    p(f"* Unit W/L = {UW}/{UL} um: overdrive about 0.29 V at 0.28 uA (tt, 0.26 ss_cold, 0.35 ff_hot;")
+    p(f"* Unit W/L = {UW}/{UL} um: overdrive about 0.29 V at 0.48 uA (tt, 0.26 ss_cold, 0.35 ff_hot;")
     p("* sweep of W = 0.42..0.7, L = 8..20 beside sizing/tables/gmid_nfet_01v8.md's 0.5/20 row; W =")
     p("* 0.42 at L = 20 stops the model at -40 C, so L = 12), long L for low noise")
     p("* (under 7 % of the preamp's noise at full code, noise share line of the architecture")
@@ -75,7 +78,7 @@ def main():
     p(f"* Switches NMOS W/L = {SW}/{SL} um, each a cascode on its bit's node: the node sits at VDD")
     p("* less the switch's VGS whichever switch is on, so the units keep their VDS on a code change")
     p("* and stay saturated (about 0.85 V at ss_cold); L = 0.5 um keeps an off switch's leakage at")
-    p("* ff_hot far below one unit's current; 1 um carries bit 5's 9 uA at modest VGS.")
+    p("* ff_hot far below one unit's current; 2 um carries bit 5's 15 uA at modest VGS.")
     p(f"* Logic W/L = {LW}/{LL} um: static gates, only their leakage counts; L = 0.18 um cuts the")
     p("* pfet_01v8 off current at ff_hot from about 130 to 1.4 nA/um (sizing/tables/gmid_pfet_01v8.md;")
     p("* power-down line: preamp and trim 0.4 uA).")

@@ -1,21 +1,22 @@
 * gustwake_bias: the bias mirror fed from the outside 10 uA at IBIAS, with power-down switches.
 * The NMOS diode on IBIAS is the trim line's diode, and a mirrored branch makes the tail line
 * (the design review, DR-12: two lines):
-*   VBD, trim line: IBIAS flows into a diode of 36 repeated trim units (the trim DAC's unit
-*        device), so each trim unit carries IBIAS/36 = 0.28 uA at an overdrive of about 0.3 V.
+*   VBD, trim line: IBIAS flows into a diode of 36 repeated 0.42/12 um devices (0.28 uA each,
+*        overdrive about 0.3 V); the trim DAC's unit is the same length at 0.72 um, so it carries
+*        0.72/0.42 x IBIAS/36 = 0.48 uA.
 *        A series resistor into the trim units' gates low-passes the diode's and the outside
 *        current's noise, which at full code the trim current copies 1.75x from one output alone.
-*   VBT, tail line: a branch of 36 more trim units on the diode (10 uA) feeds a PMOS mirror that
-*        drives a wide, low-overdrive NMOS diode; the preamp's tail is 12 repeated copies of that
-*        diode device (120 uA). VBT's noise reaches the preamp only as common mode.
+*   VBT, tail line: a branch of 36 more diode devices (10 uA) feeds a PMOS mirror that drives a
+*        wide, low-overdrive NMOS diode; the preamp's tail is 20 repeated copies of that diode
+*        device (200 uA). VBT's noise reaches the preamp only as common mode.
 * The trim diode sits on IBIAS (not behind a PMOS mirror) because a PMOS diode plus the 0.86 V
 * trim diode does not fit in 1.62 V at ss_cold (design failure noted in docs/design-notes.md).
 * Power-down (PD=1): a series switch opens the diode branch, so no current enters IBIAS (DR-5);
 * separate devices clamp VBD and VBT to VSS, and the PMOS mirror's gate is pulled to VDD.
 * Hand-written (the 36-unit rows are repeated instances of one line).
 * Geometry: single finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (um, um^2).
-* Budget lines (the architecture plan, section Budgets): IBIAS 10 uA, tail 120 uA, trim units
-* 18 uA (supply current); bias lines charged in about 0.5 us (wake-up); bias leakage 0.2 uA at
+* Budget lines (the architecture plan, section Budgets): IBIAS 10 uA, tail 200 uA (grown from the
+* plan's 120 uA for the preamp's settling, design notes), trim units 30 uA (supply current); bias lines charged in about 0.5 us (wake-up); bias leakage 0.2 uA at
 * ff_hot (power-down current).
 
 .subckt gustwake_bias VDD VSS IBIAS PD VBT VBD
@@ -32,8 +33,8 @@ XPI_P pdb PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd
 * sizing/tables/gmid_nfet_01v8_lvt.md) plus body effect leaves it on. W = 4 um for a drop of tens
 * of mV; L = 0.5 um keeps its off-current in PD (VDD across it) at 0.17 nA/um at ff_hot (same table).
 XSW IBIAS pdb nbd VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The diode: 36 repeated trim units (W/L = 0.42/12, the trim DAC's unit device) at IBIAS/36 =
-* 0.28 uA each: overdrive about 0.29 V at tt (sweep of the trim unit beside the 0.5/20 row of
+* The diode: 36 repeated 0.42/12 um devices at IBIAS/36 = 0.28 uA each (36 rather than fewer, wider
+* ones: its VGS must stay low enough for the series switch above it at ss_cold, design notes): overdrive about 0.29 V at tt (sweep of the trim unit beside the 0.5/20 row of
 * sizing/tables/gmid_nfet_01v8.md; gm/ID 6.8), so the LSB is I_u/gm = 0.26 mV at tt (trim range
 * and step line; the trim bench prints 0.23 to 0.31 mV over the corners).
 XD0 nbd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -72,18 +73,18 @@ XD32 nbd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=
 XD33 nbd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD34 nbd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD35 nbd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Noise filter into the trim units' gates: 48 kohm (res_high_po, W = 0.35 um, L = 51 um: 348
-* ohm/sq plus about 1 kohm of heads at tt, sizing/tables/res_high_po.md) against
-* the 65 unit gates of the trim DAC (about 1.8 pF): a pole near 1.8 MHz, about 40x below the
-* preamp's noise bandwidth, with a time constant of about 90 ns that lets VBD settle within the
-* 0.5 us wake-up budget (noise share and wake-up lines).
-XRF nbd VBD VSS sky130_fd_pr__res_high_po W=0.35 L=51
+* Noise filter into the trim units' gates: about 31 kohm (res_high_po, W = 0.35 um, L = 30 um:
+* 348 ohm/sq plus about 1 kohm of heads at tt, sizing/tables/res_high_po.md) against the 65 unit
+* gates of the trim DAC (0.72/12 um, about 3 pF): a pole near 1.7 MHz, far below the preamp's
+* noise bandwidth, with a time constant of about 95 ns that lets VBD settle within the 0.5 us
+* wake-up budget (noise share and wake-up lines).
+XRF nbd VBD VSS sky130_fd_pr__res_high_po W=0.35 L=30
 * VBD clamp in PD: discharges the line through the filter; minimum width, L = 0.5 um for leakage.
 XCD VBD PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCN nbd PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --- Tail line VBT. ----------------------------------------------------------------------------
-* Branch: 36 more trim units on the diode node, 10 uA into the PMOS diode (matched to the diode).
+* Branch: 36 more diode devices on the diode node, 10 uA into the PMOS diode (matched to the diode).
 XB0 pb nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB1 pb nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB2 pb nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

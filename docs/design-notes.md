@@ -1,0 +1,77 @@
+# gustwake: design notes
+
+Each design failure met on the way to the first cut, with its cause and its fix. Figures are from
+schematic runs (`signoff sim signoff/gustwake.toml BENCH --corner C`, or own sweeps where said).
+
+## Sizing and kit
+
+1. **The trim unit's first size stopped ngspice at -40 C.** Cause: the kit's nfet_01v8 model at
+   W = 0.42, L = 20 um fails a fatal model check at ss_cold (Pclm below zero for that size).
+   Fix: the sizing tables' trim-unit row uses W = 0.5, L = 20; the trim DAC's unit is 0.42/12 um,
+   which runs at every corner.
+2. **Minimum-length PMOS leak the power-down budget away.** Cause: pfet_01v8 at L = 0.15 um leaks
+   about 130 nA/um at ff_hot (VDS = 1.98 V; sizing tables, nfet/pfet off-current rows), against
+   1.4 nA/um at L = 0.18 um; the latch's first cut drew 958 nA in power-down at ff_hot against its
+   0.4 uA share. Fix: logic PMOS at L = 0.18 um in the switches' inverters and the trim logic, and
+   pfet_01v8_hvt in the latch's logic (about 1 nA/um): the latch now draws 8.5 nA there.
+
+## Input switches
+
+3. **Figures lost between operating points in the switch bench.** Cause: each `op` opens a new
+   plot, so `let` vectors of the previous one are gone. Fix: each figure is carried in an ngspice
+   variable (`set x = $&v`).
+
+## Bias, preamp and trim DAC
+
+4. **Preamp noise 84 uV at tt with the planned 350 fF.** Cause: the kit's channel noise factor is
+   about 1.6 in the pair's moderate inversion (the plan assumed about 2/3), and the 1/f noise of a
+   40/0.5 um pair from 1 kHz added 46 uV. Fix: pair 4 x 20/1 um a side (same gm/ID, four times the
+   area) and C_L = 750 fF: 53 uV at tt, 73 uV at ff_hot. The time constant grew from 3 ns to about
+   7 ns (9.7 ns at ss_hot); the half period is still 2.6 time constants, and the logic's 7 votes a
+   step cover the first, less settled, decision after a code change.
+5. **The bias block's PMOS diode had no headroom at ss_cold.** Cause: a pfet_01v8 diode (VSG 1.3 to
+   1.4 V at 10 uA at ss_cold) above the 0.86 V trim diode does not fit in 1.62 V; the branch node sat
+   at 0.03 V. Fix: IBIAS feeds the trim diode (36 units) directly, and a 36-unit branch drives a
+   pfet_01v8_lvt 8/2 mirror into the VBT diode.
+6. **The power-down series switch starved IBIAS at ss_cold.** Cause: a plain nfet_01v8 with its
+   source at the 0.76 V diode and 1.62 V on its gate passed 4 of the 10 uA (gain fell to 5.2).
+   Fix: nfet_01v8_lvt 4/0.5 um, which leaks 0.17 nA/um at ff_hot.
+7. **PMOS trim switches starved bits 4 and 5, even at tt.** Cause: a pfet_01v8 with its source at
+   OP (1.0 to 1.3 V) and its body at VDD has too little VSG; the bit nodes sat at 0.07 to 0.2 V.
+   Fix: NMOS switches (1/0.5 um) that act as cascodes, driven by NOR gates.
+
+## Latch
+
+8. **The SR latch had hysteresis: the first +6 mV decision went the wrong way.** Cause: the
+   StrongARM outputs drove the top devices of the NAND stacks, so their gate capacitance depended
+   on the stored state (about 1.5 fF of difference, a kick into one side). Fix: a and b drive the
+   bottom devices, whose source and drain sit at VSS in both states.
+9. **Latch noise as large as the preamp's.** Cause: one 4 um device a side gave too little
+   capacitance at the integrating nodes, 0.08 ns of integration: 80 uV referred to the input at
+   ff_hot. Fix: 16 um a side (four repeated 4 um devices): 43 uV at ff_hot.
+10. **The latch-noise operating point put the pair in triode.** Cause: the first estimate held
+    only a and b at VDD. Fix: dp and dn are held at VDD - 0.4 V too, an instant of integration.
+
+## Calibration logic and co-simulation
+
+11. **The search ended one code short for negative codes** (second review of the plan, case 1).
+    Cause: with the half unit lowering the threshold by half an LSB, a search that keeps a trial
+    bit while dec = 0 ends at floor(y - 0.5), one short of the nearest code. The rounding bench
+    (tests/logic/tb_cal_rounding.sv) on the logic without the fix: 131 of 270 offsets wrong, and the
+    review's +10.4 LSB offset ends at code -9 with 1.4 LSB left. Fix: the negative branch adds one
+    to the final magnitude, limited to 63; the bench then finds the nearest code at all 270.
+12. **ready rose while OUTP held the last calibration vote** (second review, case 2). Cause: ready
+    rose on the edge that drove the final code. Fix: ready rises one falling edge later, after the
+    first decision with cal = 0 and the final code, in run and in override; the function bench
+    reads OUTP on rising edges with ready = 1, the first one included.
+13. **ngspice crashed (segmentation fault) with the logic and the bench controller as two d_cosim
+    models.** Cause: every model that vlnggen builds names its class Vlng, and ngspice loads them
+    into one process. Fix: each whole-macro deck loads one model that joins the logic's
+    co-simulation wrapper and its bench controller (benches/cosim/*_tb.v).
+14. **A 36-bit output vector would be read wrongly by d_cosim.** Cause: the shim that vlnggen
+    compiles reads vector bits as `1 << i` on an int. Fix: every vector stays under 32 bits (the
+    function bench's input code in 10 uV units, 11 bits).
+15. **The delay bench's measures failed.** Cause: `v(vdd)` was not among the saved vectors, so the
+    half-supply level was empty. Fix: vdd is saved.
+16. **The first delay runs took 48 s for 420 ns.** Cause: `tran 10p` also sets the largest step to
+    10 ps. Fix: 20 ps there, 0.1 ns in the whole-macro decks; the step control resolves the edges.
