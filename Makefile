@@ -3,6 +3,7 @@
 #   make logic-check  Icarus bench of the calibration search against an ideal comparator
 #   make sizing       regenerate the sizing tables (ngspice sweeps of the kit's devices)
 #   make main         the whole macro waking, calibrating and deciding at tt (function bench)
+#   make plot         docs/plots/calibration_tt.png from the main job (needs matplotlib)
 #   make test         pytest and logic-check
 #   make signoff      signoff run on every configuration in signoff/
 #   make check        everything CI runs: test, then signoff (the README's test command)
@@ -15,7 +16,7 @@ COSIM_SO := $(COSIM)/gustwake_cal_cosim.so $(COSIM)/function_tb.so $(COSIM)/cali
             $(COSIM)/threshold_ctrl.so
 LOGIC    := rtl/cosim/gustwake_cal_cosim.v rtl/gustwake_cal.sv
 
-.PHONY: all cosim logic-check sizing main test signoff check tools clean
+.PHONY: all cosim logic-check sizing main plot test signoff check tools clean
 all: cosim
 
 tools:
@@ -56,7 +57,13 @@ sizing: | tools
 	$(PYTHON) sizing/sweep.py
 
 main: cosim
-	signoff sim signoff/gustwake.toml function --corner tt
+	signoff sim signoff/gustwake.toml function --corner tt --out build/main
+	$(PYTHON) scripts/main_report.py build/main/spec/function/tt/function_wave.txt --vdd 1.8
+
+# The calibration plot of the README and datasheet, from the main job's waveforms.
+plot: main
+	$(PYTHON) scripts/main_report.py build/main/spec/function/tt/function_wave.txt --vdd 1.8 \
+	  --plot docs/plots/calibration_tt.png
 
 test: cosim logic-check
 	$(PYTHON) -m pytest -q tests; rc=$$?; if [ $$rc -ne 0 ] && [ $$rc -ne 5 ]; then exit $$rc; fi

@@ -41,9 +41,12 @@ GMID_TARGETS = [5.0, 10.0, 14.0, 18.0, 22.0]
 # (device, polarity, [(W, L), ...]) in um. The long trim-unit case is W = 0.5: the kit's
 # nfet_01v8 bin for W = 0.42, L = 20 stops ngspice at -40 C (Pclm < 0, a fatal model check).
 FETS = [
-    ("nfet_01v8", "n", [(5, 0.15), (5, 0.18), (5, 0.5), (5, 1), (5, 2), (5, 4), (0.5, 20)]),
+    ("nfet_01v8", "n", [(5, 0.15), (5, 0.18), (5, 0.5), (5, 1), (5, 2), (5, 4), (0.5, 20),
+                        (20, 1), (22, 1), (0.42, 12), (0.72, 12)]),
     ("nfet_01v8_lvt", "n", [(5, 0.15), (5, 0.5), (5, 1), (5, 2), (5, 4)]),
     ("pfet_01v8", "p", [(5, 0.15), (5, 0.18), (5, 0.5), (5, 1), (5, 2), (5, 4)]),
+    ("pfet_01v8_lvt", "p", [(5, 0.35), (8, 2)]),
+    ("pfet_01v8_hvt", "p", [(5, 0.15), (5, 0.18), (5, 0.5)]),
 ]
 # Switch candidates: (label, device, polarity, W, L, body). body "vss"/"vdd" or "src" (own well).
 SWITCHES = [

@@ -13,7 +13,7 @@
 
 * --- Input pair: six 22/1 um devices a side (repeated instances, no m=), laid out as a common
 * centroid. 132/1 um a side at 100 uA (0.76 uA/um) is gm/ID about 18 at tt
-* (sizing/tables/gmid_nfet_01v8.md, 5/1 row: gm/ID 18 at 0.73 uA/um), about 21 at ss_cold and 15
+* (sizing/tables/gmid_nfet_01v8.md, 22/1 row: gm/ID 18 at 0.81 uA/um, 14 at 2.07), about 21 at ss_cold and 15
 * at ff_hot. L = 1 um rather than 0.5: the same gm/ID at twice the area, which cuts the pair's 1/f
 * noise from 1 kHz (46 uV input-referred at 40/0.5 um, tt: design notes) and its offset.
 * 100 uA a side (not the plan's 60): with the gain held at gm R_L, the loads drop to about
@@ -34,7 +34,7 @@ XMB5 ON GP s VSS sky130_fd_pr__nfet_01v8 W=22 L=1 ad=6.38 as=6.38 pd=44.58 ps=44
 XMB6 ON GP s VSS sky130_fd_pr__nfet_01v8 W=22 L=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
 * --- Tail: 20 copies of the bias block's VBT diode (20/1 um at 10 uA each, 0.5 uA/um), 200 uA.
-* Wide and at low overdrive (gm/ID about 20, between the 18 and 22 rows of the 5/1 entry in
+* Wide and at low overdrive (gm/ID about 20, between the 18 and 22 rows of the 20/1 entry in
 * sizing/tables/gmid_nfet_01v8.md; VDSAT about 0.06 V at ss_cold), so it stays saturated with the
 * pair's sources at about 0.2 V at ss_cold (DR-12): the preamp bench prints the margin.
 * Repeated instances, matched to the diode.

@@ -12,7 +12,7 @@ Corners, as in the locked limits: tt (tt, 1.8 V, 27 C, res/cap nominal), ss_cold
 
 | table | what it holds |
 |---|---|
-| `gmid_nfet_01v8.md`, `gmid_nfet_01v8_lvt.md`, `gmid_pfet_01v8.md` | At VDS = VDD/2, W = 5 um, L = 0.15 (0.18 too for nfet_01v8 and pfet_01v8), 0.5, 1, 2, 4 um, and W/L = 0.5/20 for the nfet_01v8 trim unit: VGS, ID/W, ft = gm / (2 pi (Cgg + Cgso + Cgdo)), gm/gds and the model's Vth at gm/ID = 5, 10, 14, 18, 22 and the peak gm/ID, per corner. Off current per um at VGS = 0, VDS = VDD, and Vth there. |
+| `gmid_nfet_01v8.md`, `gmid_nfet_01v8_lvt.md`, `gmid_pfet_01v8.md`, `gmid_pfet_01v8_lvt.md`, `gmid_pfet_01v8_hvt.md` | At VDS = VDD/2, W = 5 um, L = 0.15 (0.18 too for nfet_01v8 and pfet_01v8), 0.5, 1, 2, 4 um; for nfet_01v8 also the design's own sizes 20/1 (tail unit), 22/1 (pair), 0.42/12 (bias diode unit), 0.72/12 (trim unit) and 0.5/20; pfet_01v8_lvt at 5/0.35 and 8/2 (bias mirror); pfet_01v8_hvt at L = 0.15, 0.18, 0.5 (latch logic): VGS, ID/W, ft = gm / (2 pi (Cgg + Cgso + Cgdo)), gm/gds and the model's Vth at gm/ID = 5, 10, 14, 18, 22 and the peak gm/ID, per corner. Off current per um at VGS = 0, VDS = VDD, and Vth there. |
 | `switch.md` | Candidate input switches between 0.9 V nodes: on-resistance x W with the gate at the rail, off leakage per um with 0.1 V across, gate charge moved per um of W (bound on charge injection), threshold with body effect. |
 | `res_high_po.md` | Ohms per square (drawn W) and end resistance for W = 0.35, 0.69, 1, 1.41 um at each corner's temperature and res corner; the ratio of .noise output to 4kTR (1.00: the resistor makes its thermal noise). |
 

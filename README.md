@@ -1,0 +1,84 @@
+# gustwake
+
+A calibrated low-noise clocked comparator macro on SKY130 (sky130A, 1.8 V devices). It makes the
+threshold decision behind load-cell and strain-bridge limit channels on sensor-interface chips
+that are powered down between bursts. One decision per rising edge of a 20 MHz clock. On every
+release from power-down its own calibration logic isolates the inputs, shorts the pair's gates
+and searches a signed 6-bit trim code, so the threshold lands within 0.5 mV of zero without a
+trim set at test, from -40 to 125 C and 1.62 to 1.98 V.
+
+The analog blocks are hand-written SPICE subcircuits on the kit's devices, sized from gm/ID
+tables that `sizing/sweep.py` builds from ngspice sweeps; the calibration logic is synthesisable
+SystemVerilog, co-simulated with the transistors in ngspice through d_cosim and Verilator.
+No block is drawn yet: every figure below comes from the schematic.
+
+## Block diagram
+
+```
+                +------------------------------ gustwake (VDD, VSS) -----------------------------+
+ bridge  INP -R-+-> inswitch --GP--> preamp: NMOS pair 6 x 22/1 um a side --OP/ON--> latch: -----|-> OUTP
+ 350 ohm INN -R-+-> native     --GN-->  res_high_po loads, 750 fF C_L     ^        StrongARM   |-> OUTN
+                |   switches        tail 200 uA <- VBT                    |        + SR latch  |
+                |      ^ CAL                      trim current into OP/ON |        CLK gated   |
+ IBIAS 10 uA -->+-> bias: trim diode on IBIAS -VBD-> trimdac: sign + 6-bit magnitude, half   | by PD
+                |   PD opens it, clamps -VBT->     unit during CAL (63 + 1/2 units, 0.48 uA)  |
+                +--------------^ PD -----------------^ TS, TM5..TM0, CAL ----------^ CLK -----+
+                               |                     |
+           pd_req, rst_n, clk --> gustwake_cal (rtl/gustwake_cal.sv): 2-flop sync, 16 settle
+                                  cycles, sign then 6-bit SAR, 7 votes a step, ready  <-- dec = OUTP
+```
+
+| block | file | what it does |
+|---|---|---|
+| gustwake_bias | spice/gustwake_bias.spice | diode of 36 units on IBIAS makes VBD (trim units); a mirrored branch makes VBT (tail); in PD a series switch opens the diode branch and clamps pull the lines to VSS |
+| gustwake_inswitch | spice/gustwake_inswitch.spice | three native nfet_03v3_nvt switches: INP-GP, INN-GN (open in CAL), GP-GN (closed in CAL) |
+| gustwake_preamp | spice/gustwake_preamp.spice | resistively loaded nfet_01v8 pair, gain about 9 at tt, 750 fF MIM on each output |
+| gustwake_trimdac | spice/gustwake_trimdac.spice (typed out by spice/gen_trimdac.py) | 63 unit sinks, binary-weighted, each bit switched to OP, ON or VDD; half unit during CAL |
+| gustwake_latch | spice/gustwake_latch.spice | PD gate at the CLK pin, StrongARM latch, NAND SR latch, output inverters |
+| gustwake | spice/gustwake.spice | the top: wires the five blocks |
+| gustwake_cal | rtl/gustwake_cal.sv, rtl/cosim/gustwake_cal_cosim.v | the calibration logic and its co-simulation wrapper |
+
+Ports of the macro: `VDD VSS INP INN IBIAS CLK PD CAL TS TM5 TM4 TM3 TM2 TM1 TM0 OUTP OUTN`.
+OUTP = 1 means V(INP) > V(INN) + threshold; TS = 1 raises the threshold by TM LSBs. The logic
+drives PD, CAL and the code; the user reads OUTP on rising clock edges while ready = 1.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+Set-up on a fresh machine (Debian 13 with the tools of this workplace: ngspice 45, Verilator,
+Icarus, the sky130A kit under `$PDK_ROOT`, and `signoff`) is done by the commands themselves.
+
+The main job, the whole macro waking, calibrating and deciding at tt, printing the trim code it
+found and every decision read with ready = 1:
+
+    make main
+
+The tests (what CI runs; it installs its packages first):
+
+    .ci/run
+
+`.ci/run` installs its apt and pip packages, then runs `make check`: it builds the Verilator
+models for d_cosim, runs the calibration logic's rounding bench in Icarus, pytest, and
+`signoff run` on every configuration in `signoff/`. Other targets: `make sizing` regenerates the
+sizing tables, `make plot` the calibration plot.
+
+## Sign-off
+
+This project needs `signoff`, the sign-off command of the workplace, on PATH. It runs every bench
+of `signoff/gustwake.toml` at the locked corners (tt; ss at 1.62 V and -40 C; ss at 1.62 V and
+125 C; ff at 1.98 V and 125 C), with eight fixed mismatch seeds for the calibration, and holds each
+figure to the locked limits (`signoff/gustwake.limits.toml`, an equal copy of the locked file).
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`, which also lists every part of the specification not built
+yet; CI prints that list.
+
+## Documents
+
+- docs/review.md: each finding of the design review and the second review, what the design does,
+  and the test or run that shows it.
+- docs/design-notes.md: each design failure met, with its cause and fix.
+- docs/plots/calibration_tt.png: a wake-up and calibration at tt (schematic, `make plot`).
+- sizing/README.md: the sizing tables.
