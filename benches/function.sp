@@ -1,12 +1,15 @@
 gustwake function bench: wake, calibrate and decide, whole macro with the logic in d_cosim
 * The whole macro (every block on transistors) with the calibration logic co-simulated through
 * d_cosim (Verilator) at 20 MHz: reset, release of pd_req, settle, search, then 24 decisions on
-* +-1 mV and +-10 mV bridge inputs, read as a user would on rising edges with ready = 1
+* +-1 mV and +-10 mV bridge inputs, read as a user would on rising edges with ready = 1; then
+* power-down, a second wake-up and calibration, and the same pattern negated
 * (benches/cosim/function_ctrl.v). Figures:
-*   errors     wrong decisions plus checks never made (locked rows function_typical, _corners)
-*   twake_us   pd_req release to ready, i.e. to the logic taking the first calibrated decision
-*              (locked row wakeup_time; ready rises half a period after that decision's edge)
-*   trim_code  the signed trim code the search found
+*   errors     wrong decisions plus checks never made, over both wake-ups (48 checks; locked rows
+*              function_typical, function_corners)
+*   twake_us   first release of pd_req to ready, i.e. to the logic taking the first calibrated
+*              decision (locked row wakeup_time; ready rises half a period after that decision's
+*              edge)
+*   trim_code  the signed trim code the first search found
 * It also writes function_wave.txt in its run folder for scripts/main_report.py.
 .include $ROOT/spice/gustwake.spice
 .include $ROOT/benches/include/fixtures.inc
@@ -21,27 +24,28 @@ VCK clksrc 0 pulse(0 {vdd} 12.5n 0.1n 0.1n 24.9n 50n)
 * Bench controller: reset, pd_req, bridge input pattern, checks (benches/cosim/function_ctrl.v)
 .model fn_tb d_cosim simulation="$ROOT/build/cosim/function_tb.so"
 ALOGIC [dclk ddec] [dpd dcal dt6 dt5 dt4 dt3 dt2 dt1 dt0 drdy dpdreq ddone
-+    v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 e4 e3 e2 e1 e0] fn_tb
++    v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 e5 e4 e3 e2 e1 e0] fn_tb
 * Bridge input: the controller's signed code (10 uV units) through a bench DAC
 AVD [v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0] [a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] gw_num
 BVD vd 0 V = 1e-5*(-1024*V(a10) + 512*V(a9) + 256*V(a8) + 128*V(a7) + 64*V(a6) + 32*V(a5)
 +    + 16*V(a4) + 8*V(a3) + 4*V(a2) + 2*V(a1) + V(a0))
-AER [ddone dpdreq e4 e3 e2 e1 e0] [ndone npdreq n4 n3 n2 n1 n0] gw_num
-BER nerr 0 V = 16*V(n4) + 8*V(n3) + 4*V(n2) + 2*V(n1) + V(n0)
+AER [ddone dpdreq e5 e4 e3 e2 e1 e0] [ndone npdreq n5 n4 n3 n2 n1 n0] gw_num
+BER nerr 0 V = 32*V(n5) + 16*V(n4) + 8*V(n3) + 4*V(n2) + 2*V(n1) + V(n0)
 
 .control
 save clk outp cal pd nrdy ntrim nerr ndone npdreq vd
-tran 0.1n 5.8u
+tran 0.1n 10.6u
 * done must have risen: otherwise the pattern never finished, and every check counts as missing
-meas tran fn_done find v(ndone) at=5.79u
-meas tran fn_err find v(nerr) at=5.79u
+meas tran fn_done find v(ndone) at=10.59u
+meas tran fn_err find v(nerr) at=10.59u
 meas tran fn_tpd when v(npdreq)=0.5 fall=1
 meas tran fn_trdy when v(nrdy)=0.5 rise=1
-meas tran fn_code find v(ntrim) at=5.79u
+let fn_tc = fn_trdy + 10n
+meas tran fn_code find v(ntrim) at=$&fn_tc
 if fn_done > 0.5
   let errors = fn_err
 else
-  let errors = 24
+  let errors = 48
 end
 let twake_us = (fn_trdy - fn_tpd)*1e6
 let trim_code = fn_code

@@ -1,10 +1,11 @@
 gustwake power bench: supply current deciding at 20 MHz, then in power-down with the clock running
 * The whole macro with the calibration logic in d_cosim (benches/cosim/function_ctrl.v plays the
-* chip: wake, calibrate, 24 decisions on +-1 and +-10 mV, then pd_req with the clock running).
+* chip: two wake-ups, each with calibration and 24 decisions on +-1 and +-10 mV, then pd_req with
+* the clock running).
 * VDD is the macro's supply alone: the bench's clock and logic buffers and the output loads sit on
 * their own supply, while the bias current's mirror output hangs on VDD (design reviews DR-4, DR-5).
 * Averages of I(VDD) from the transient:
-*   idd_ua  over the 24 decisions (20 cycles from the 3rd after ready), bias current included
+*   idd_ua  over 20 cycles of decisions from the 3rd after the first ready, bias current included
 *   ipd_ua  over 20 cycles in power-down, starting 1.5 us after pd_req rises, once the bias lines
 *           have discharged and only leakage and the PD gate's clock input remain
 .include $ROOT/spice/gustwake.spice
@@ -18,7 +19,7 @@ VCK clksrc 0 pulse(0 {vdd} 12.5n 0.1n 0.1n 24.9n 50n)
 
 .model fn_tb d_cosim simulation="$ROOT/build/cosim/function_tb.so"
 ALOGIC [dclk ddec] [dpd dcal dt6 dt5 dt4 dt3 dt2 dt1 dt0 drdy dpdreq ddone
-+    v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 e4 e3 e2 e1 e0] fn_tb
++    v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 e5 e4 e3 e2 e1 e0] fn_tb
 AVD [v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0] [a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] gw_num
 BVD vd 0 V = 1e-5*(-1024*V(a10) + 512*V(a9) + 256*V(a8) + 128*V(a7) + 64*V(a6) + 32*V(a5)
 +    + 16*V(a4) + 8*V(a3) + 4*V(a2) + 2*V(a1) + V(a0))
@@ -26,7 +27,7 @@ AER [ddone] [ndone] gw_num
 
 .control
 save clk outp pd nrdy ndone i(VDD)
-tran 0.1n 8.4u
+tran 0.1n 13.0u
 meas tran pw_trdy when v(nrdy)=0.5 rise=1
 meas tran pw_tdone when v(ndone)=0.5 rise=1
 let pw_r0 = pw_trdy + 150n

@@ -4,16 +4,16 @@
 // share their class names. One input vector and one output vector, each listed MSB first in the
 // deck; under 32 bits each, as the d_cosim shim reads them bit by bit from an int.
 //   in  [1:0]  = {clk, dec}                       dec: the macro's OUTP
-//   out [27:0] = {pd, cal, trim[6:0], ready,      to the macro's pins, and ready
-//                 pd_req, done, vd[10:0], errors[4:0]}   bench: vd in 10 uV units
+//   out [28:0] = {pd, cal, trim[6:0], ready,      to the macro's pins, and ready
+//                 pd_req, done, vd[10:0], errors[5:0]}   bench: vd in 10 uV units
 module function_tb (
     input  wire [1:0]  in,
-    output wire [27:0] out
+    output wire [28:0] out
 );
   wire        clk = in[1], dec = in[0];
   wire        rst_n, pd_req, done, ready;
   wire [10:0] vd;
-  wire [4:0]  errors;
+  wire [5:0]  errors;
   wire [9:0]  logic_out;  // {pd, cal, trim[6:0], ready}
 
   gustwake_cal_cosim u_logic (

@@ -75,3 +75,21 @@ schematic runs (`signoff sim signoff/gustwake.toml BENCH --corner C`, or own swe
     half-supply level was empty. Fix: vdd is saved.
 16. **The first delay runs took 48 s for 420 ns.** Cause: `tran 10p` also sets the largest step to
     10 ps. Fix: 20 ps there, 0.1 ns in the whole-macro decks; the step control resolves the edges.
+
+## Whole macro
+
+17. **The function bench missed two decisions at ss_hot** (first cut: 60 uA a side, 8.5 kohm
+    loads, C_L 750 fF). Cause: the first decision after a 10 mV to -1 mV input step; the preamp's
+    time constant of 9.7 ns at ss_hot left about 0.8 mV of the step after the half period. Fix:
+    100 uA a side with 5.1 kohm loads (the gain held), a 200 uA tail, the pair 6 x 22/1 um a side:
+    6.2 ns at ss_hot, and no wrong decision at any corner. The trim unit widened to 0.72/12 um to
+    keep the LSB. Cost: the supply current at tt rose from 166 to 255 uA (limit 320).
+18. **The first try at that fix starved IBIAS at ss_cold.** Cause: a 21-unit trim diode (for the
+    larger unit current) raised the diode's VGS to 0.87 V, and the PD series switch above it left
+    the IBIAS pin at 1.53 V of 1.62 V; the gain fell to 7.4. Fix: the 36-unit diode stays, and the
+    DAC's unit is wider than the diode's device (0.72 against 0.42 um, the same L).
+19. **The function bench's first cut did not catch an early ready** (second review, case 2). Run:
+    a copy of the logic with ready raised on the edge that drives the final code gave 0 errors at
+    tt, because the nominal macro's last vote (0) matched the first input (-10 mV). Fix: two
+    wake-ups, the second with the pattern negated, so the first read after ready is checked on
+    both signs.

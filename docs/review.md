@@ -22,7 +22,7 @@ stands in the README.
 | DR-12 | The tail shared its line with the trim units. | Two lines: VBT (wide 20/1 um diode, gm/ID about 20) for the tail, VBD (long-L diode) for the trim units. | preamp bench prints tail_margin_mv at each corner (119 mV or more). | met on the schematic. |
 | DR-13 | The calibration bench could swamp CI. | Both searches and the calibration in one transient, one step a cycle (benches/cosim/calib_ctrl.v). | one calib run's time and the CI time (README). | done: see the README's run times. |
 | R2-1 | The half unit rounds the wrong way for negative codes. | The negative branch adds one to the final magnitude, limited to 63 (rtl/gustwake_cal.sv). | tests/logic/tb_cal_rounding.sv (make test): 270 offsets, both signs; without the fix 131 of them miss the nearest code and +10.4 LSB ends at -9 (design notes 11). | fixed. |
-| R2-2 | ready rises while OUTP still holds the last calibration vote. | ready rises one falling edge after the final code and cal = 0 are driven, in run and override. | function bench: the user's reads on rising edges with ready = 1, the first included (row function_typical, function_corners); the rounding bench checks that ready follows cal's fall by exactly one falling edge. | fixed. |
+| R2-2 | ready rises while OUTP still holds the last calibration vote. | ready rises one falling edge after the final code and cal = 0 are driven, in run and override. | function bench: two wake-ups, the second with the input pattern negated, each read on rising edges with ready = 1, the first read included (rows function_typical, function_corners); the planted fault early_ready (the case itself, in a copy of the logic) gives 1 error at tt (`signoff sim` in a copy; design notes 19); the rounding bench checks that ready follows cal's fall by exactly one falling edge. | fixed. |
 
 The second review's cases were filed against a review document under another name; this table is
 the project's review record, so they stand here.
