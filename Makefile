@@ -16,7 +16,7 @@ COSIM_SO := $(COSIM)/gustwake_cal_cosim.so $(COSIM)/function_tb.so $(COSIM)/cali
             $(COSIM)/threshold_ctrl.so
 LOGIC    := rtl/cosim/gustwake_cal_cosim.v rtl/gustwake_cal.sv
 
-.PHONY: all cosim logic-check sizing main plot test signoff check tools clean
+.PHONY: all cosim logic-check sizing main plot test signoff check tools pydeps clean
 all: cosim
 
 tools:
@@ -25,6 +25,11 @@ tools:
 	@test -d "$${PDK_ROOT:-/nonexistent}/sky130A" || { echo "missing kit: sky130A under PDK_ROOT"; exit 1; }
 
 cosim: $(COSIM_SO)
+
+# Python packages the project imports (pytest for the tests, numpy for the scripts), from PyPI
+# where missing.
+pydeps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 
 # vlnggen (shipped with ngspice) runs Verilator and builds a shared library for d_cosim in the
 # current folder, named after the first .v file; -fpic only, never -march=native.
@@ -56,7 +61,7 @@ logic-check: | tools
 sizing: | tools
 	$(PYTHON) sizing/sweep.py
 
-main: cosim
+main: cosim pydeps
 	signoff sim signoff/gustwake.toml function --corner tt --out build/main
 	$(PYTHON) scripts/main_report.py build/main/spec/function/tt/function_wave.txt --vdd 1.8
 
@@ -65,7 +70,7 @@ plot: main
 	$(PYTHON) scripts/main_report.py build/main/spec/function/tt/function_wave.txt --vdd 1.8 \
 	  --plot docs/plots/calibration_tt.png
 
-test: cosim logic-check
+test: cosim pydeps logic-check
 	$(PYTHON) -m pytest -q tests; rc=$$?; if [ $$rc -ne 0 ] && [ $$rc -ne 5 ]; then exit $$rc; fi
 
 signoff: cosim

@@ -56,13 +56,13 @@ found and every decision read with ready = 1:
 
     make main
 
-The tests (what CI runs; it installs its packages first):
+The tests, the command that CI runs (`.ci/run` installs the apt packages first, then calls it):
 
-    .ci/run
+    make check
 
-`.ci/run` installs its apt and pip packages, then runs `make check`: it builds the Verilator
-models for d_cosim, runs the calibration logic's rounding bench in Icarus, pytest, and
-`signoff run` on every configuration in `signoff/`. Other targets: `make sizing` regenerates the
+It installs the Python packages it imports where missing, builds the Verilator models for
+d_cosim, runs the calibration logic's rounding bench in Icarus, pytest, and `signoff run` on every
+configuration in `signoff/`, and fails if any ends in SIGNOFF FAIL or SIGNOFF ERROR. Other targets: `make sizing` regenerates the
 sizing tables, `make plot` the calibration plot.
 
 ## Sign-off
