@@ -44,7 +44,51 @@ drives PD, CAL and the code; the user reads OUTP on rising clock edges while rea
 
 ## Results
 
-RESULTS_TABLE
+Every row of the locked limits at every corner it is held at, from one run:
+`signoff run signoff/gustwake.toml` at commit 4be92c5 (the run of 2026-12-24 that ended at
+23:17 UTC, on 8 cores, 26 min 50 s, in SIGNOFF OPEN, 12 of 18 rows passed, both planted
+faults caught). Every figure is from the **schematic**: no block is drawn, so no figure is
+extracted. Corners: tt (1.8 V, 27 C); ss_cold (1.62 V, -40 C); ss_hot (1.62 V, 125 C); ff_hot
+(1.98 V, 125 C). A dash is a corner the row is not held at.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| residual_offset: \|threshold\| after calibration, worst of 8 mismatch seeds (mV) | <= 0.5 | 0.131 | 0.105 | 0.151 | 0.161 | met |
+| preamp_noise: input-referred rms noise of the preamp (uV) | <= 100 | 50.4 | 39.2 | 55.5 | 69.7 | met |
+| decision_delay: clock edge to decision at 1 mV (ns) | <= 5 | 0.643 | 0.979 | 1.124 | 0.550 | met |
+| wakeup_time: power-down release to first calibrated decision (us) | <= 4 | 3.425 | 3.425 | 3.425 | 3.425 | met |
+| supply_current: average VDD current at 20 MHz (uA) | <= 320 | 254.5 | - | - | - | met |
+| powerdown_current: VDD current in power-down, clock running (uA) | <= 2 | - | - | - | 0.089 | met |
+| model_delay_agreement: model against transistors, delay at 1 mV (%) | <= 15 | not measured | - | - | - | open: the model is not built |
+| residual_offset_stretch (mV) | <= 0.25 | 0.131 | 0.105 | 0.151 | 0.161 | met |
+| preamp_noise_stretch (uV) | <= 70 | 50.4 | 39.2 | 55.5 | 69.7 | met, 0.3 uV to spare at ff_hot |
+| offset_before_trim: sigma of the offset at code 0, 8 seeds (mV) | reported | 0.941 | 0.794 | 0.871 | 1.412 | reported |
+| latch_noise_referred: latch noise over preamp gain (uV) | reported | 28.2 | 21.3 | 32.9 | 42.4 | reported |
+| preamp_gain: differential DC gain, loaded | >= 6 | - | 10.10 | - | - | met |
+| noise_share: share of preamp output noise from loads and trim (%) | <= 30 | 10.9 | 10.5 | 10.7 | 11.9 | met |
+| trim_range: smaller of the shifts at the end codes (mV) | >= 12 | 16.54 | 15.47 | 20.93 | 18.33 | met |
+| trim_step: largest shift between adjacent codes (mV) | <= 0.4 | 0.266 | 0.250 | 0.337 | 0.295 | met |
+| function_typical: wrong or missing decisions (count) | <= 0 | 0 | - | - | - | met |
+| function_corners: wrong or missing decisions (count) | <= 0 | 0 | 0 | 0 | 0 | met |
+| logic_bench: failed checks around the model | <= 0 | not measured | - | - | - | open: not built |
+| logic_reset: outputs unknown after reset | <= 0 | not measured | - | - | - | open: not built |
+| logic_setup_slack (ns) | >= 0 | not measured | - | - | - | open: the flow is not run |
+| logic_hold_slack (ns) | >= 0 | not measured | - | - | - | open: the flow is not run |
+| logic_route: router violations | <= 0 | not measured | - | - | - | open: the flow is not run |
+
+The open rows stand in `signoff/pending`. Two figures of the project's own, not rows of the
+locked limits, from `signoff sim signoff/gustwake.toml switch threshold --corner
+tt,ss_cold,ss_hot,ff_hot` (schematic, 2026-12-24):
+
+| project figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| switch: largest on-resistance of the input switches (ohm) | 158 | 149 | 267 | 189 |
+| threshold: clocked threshold at trim codes -1, 0, +1 (mV) | -0.262, -0.006, +0.262 | -0.238, -0.006, +0.238 | -0.334, +0.006, +0.334 | -0.292, -0.008, +0.292 |
+| threshold: difference of the two steps around code 0 (mV) | 0.012 | 0.012 | 0.012 | 0.016 |
+
+The trim LSB (mean step) from the trim bench: 0.263, 0.246, 0.332 and 0.291 mV at tt, ss_cold,
+ss_hot and ff_hot. One calib sample at tt takes about 170 s of wall time on one core (8 seeds run
+side by side on 8 cores).
 
 ## Commands
 
