@@ -104,12 +104,12 @@ The tests, the command that CI runs (`.ci/run` installs the apt packages first, 
 
     make check
 
-It installs the Python packages it imports where missing, builds the Verilator models for
-d_cosim, runs the calibration logic's rounding bench in Icarus, pytest, and `signoff run` on every
+It installs the Python packages it imports where missing, builds the Verilator models for d_cosim,
+runs the calibration logic's rounding bench in Icarus, pytest, and `signoff run` on every
 configuration in `signoff/`, and fails if any ends in SIGNOFF FAIL or SIGNOFF ERROR. Other
-targets: `make sizing` regenerates the sizing tables, `make plot` the calibration plot. One `.ci/run` on a fresh clone of cbb9a58 with
-an empty HOME took 37 min on 8 cores (2026-12-24), of which `make check` took 2214 s; it ended in
-SIGNOFF OPEN.
+targets: `make sizing` regenerates the sizing tables, `make plot` the calibration plot. One
+`.ci/run` on a fresh clone of cbb9a58 with an empty HOME took 37 min on 8 cores (2026-12-24), of
+which `make check` took 2214 s; it ended in SIGNOFF OPEN.
 
 ## Sign-off
 
