@@ -35,22 +35,24 @@ pydeps:
 # current folder, named after the first .v file; -fpic only, never -march=native.
 VLNGGEN := ngspice -b vlnggen
 
-$(COSIM)/gustwake_cal_cosim.so: rtl/cosim/gustwake_cal_cosim.v rtl/gustwake_cal.sv | tools
-	@mkdir -p $(COSIM) && rm -rf $@ $(COSIM)/gustwake_cal_cosim_obj_dir
-	cd $(COSIM) && $(VLNGGEN) $(ROOT)/rtl/cosim/gustwake_cal_cosim.v $(ROOT)/rtl/gustwake_cal.sv > gustwake_cal_cosim.log 2>&1 \
-	  || { cat gustwake_cal_cosim.log; exit 1; }
-	@test -s $@ || { cat $(COSIM)/gustwake_cal_cosim.log; echo "vlnggen made no $@"; exit 1; }
+# One recipe for every model: its sources are the rule's prerequisites, the logic first where it
+# is the model itself; the log is named after the model.
+define vlnggen
+@mkdir -p $(COSIM) && rm -rf $@ $(basename $@)_obj_dir
+cd $(COSIM) && $(VLNGGEN) $(addprefix $(ROOT)/,$^) > $(notdir $(basename $@)).log 2>&1 \
+  || { cat $(notdir $(basename $@)).log; exit 1; }
+@test -s $@ || { cat $(basename $@).log; echo "vlnggen made no $@"; exit 1; }
+endef
+
+$(COSIM)/gustwake_cal_cosim.so: $(LOGIC) | tools
+	$(vlnggen)
 
 # A bench's d_cosim top joins the logic and the bench controller in one model.
 $(COSIM)/%_tb.so: benches/cosim/%_tb.v benches/cosim/%_ctrl.v $(LOGIC) | tools
-	@mkdir -p $(COSIM) && rm -rf $@ $(COSIM)/$*_tb_obj_dir
-	cd $(COSIM) && $(VLNGGEN) $(addprefix $(ROOT)/,$^) > $*_tb.log 2>&1 || { cat $*_tb.log; exit 1; }
-	@test -s $@ || { cat $(COSIM)/$*_tb.log; echo "vlnggen made no $@"; exit 1; }
+	$(vlnggen)
 
 $(COSIM)/%.so: benches/cosim/%.v | tools
-	@mkdir -p $(COSIM) && rm -rf $@ $(COSIM)/$*_obj_dir
-	cd $(COSIM) && $(VLNGGEN) $(ROOT)/$< > $*.log 2>&1 || { cat $*.log; exit 1; }
-	@test -s $@ || { cat $(COSIM)/$*.log; echo "vlnggen made no $@"; exit 1; }
+	$(vlnggen)
 
 logic-check: | tools
 	@mkdir -p build/logic

@@ -7,7 +7,7 @@ calibration found and every decision a user reads (OUTP on each rising clock edg
 beside the bridge input the macro decided on), and with --plot draws the calibration (trim code,
 cal and OUTP against time) as a small PNG.
 
-    python3 scripts/main_report.py build/signoff/gustwake.sim.function/spec/function/tt/function_wave.txt
+    python3 scripts/main_report.py build/main/spec/function/tt/function_wave.txt
         [--plot docs/plots/calibration_tt.png]
 """
 import argparse
