@@ -76,8 +76,10 @@ XD35 nbd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=
 * Noise filter into the trim units' gates: about 31 kohm (res_high_po, W = 0.35 um, L = 30 um:
 * 348 ohm/sq plus about 1 kohm of heads at tt, sizing/tables/res_high_po.md) against the 65 unit
 * gates of the trim DAC (0.72/12 um, about 3 pF): a pole near 1.7 MHz, far below the preamp's
-* noise bandwidth, with a time constant of about 95 ns that lets VBD settle within the 0.5 us
-* wake-up budget (noise share and wake-up lines).
+* noise bandwidth, with a small-signal time constant of about 95 ns (noise share line). The wake-up
+* is slower than that: IBIAS's 10 uA first has to charge the diode's and the units' gates, and VBD
+* comes within 1 mV of its final value 1.15 us after PD falls at tt, not the plan's 0.5 us (design
+* notes 20).
 XRF nbd VBD VSS sky130_fd_pr__res_high_po W=0.35 L=30
 * VBD clamp in PD: discharges the line through the filter; minimum width, L = 0.5 um for leakage.
 XCD VBD PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

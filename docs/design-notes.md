@@ -93,3 +93,14 @@ schematic runs (`signoff sim signoff/gustwake.toml BENCH --corner C`, or own swe
     tt, because the nominal macro's last vote (0) matched the first input (-10 mV). Fix: two
     wake-ups, the second with the pattern negated, so the first read after ready is checked on
     both signs.
+20. **VBD settles later than the wake-up budget line says** (read from the main run's waveform at
+    tt, a copy of the function deck of the signoff run of 4be92c5 that also saves VBD and VBT).
+    The plan gives the bias lines about 0.5 us of the 0.8 us settle; VBT comes within 1 mV of its
+    final value 0.75 us after PD falls, VBD 1.15 us after, i.e. 0.35 us into the search. Cause:
+    IBIAS's 10 uA has to charge the gates of the 72 diode-side devices and the 65 trim units
+    before the filter's 95 ns time constant matters. Effect at tt: during the sign votes VBD is
+    5 mV low (the half unit about 4 % weak, 0.02 LSB); at the first vote on the 32-unit trial it is
+    0.39 mV low (gm/ID about 8 at that VGS, sizing tables: about 0.1 LSB), and 0.05 mV at the last.
+    The calib bench (8 seeds, 4 corners) includes this and is met. Not fixed yet: the read is
+    at tt only; ss_cold is to be read, and the fix chosen between a start-up charge path on VBD
+    and a longer settle (4 more cycles cost 0.2 us of the 4 us wake-up). Listed in the pending list.
