@@ -1,7 +1,7 @@
 # gustwake: design notes
 
-Each design failure met on the way to the first cut, with its cause and its fix. Figures are from
-schematic runs (`signoff sim signoff/gustwake.toml BENCH --corner C`, or own sweeps where said).
+Each design failure met, with its cause and its fix. Figures are from schematic runs (`signoff sim
+signoff/gustwake.toml BENCH --corner C`, or own sweeps where said) unless a note says extracted.
 
 ## Sizing and kit
 
@@ -23,8 +23,8 @@ schematic runs (`signoff sim signoff/gustwake.toml BENCH --corner C`, or own swe
 
 ## Bias, preamp and trim DAC
 
-4. **Preamp noise 84 uV at tt with the planned 350 fF.** Cause: the kit's channel noise factor is
-   about 1.6 in the pair's moderate inversion (the plan assumed about 2/3), and the 1/f noise of a
+4. **Preamp noise 84 uV at tt with the first budget's 350 fF.** Cause: the kit's channel noise factor is
+   about 1.6 in the pair's moderate inversion (the first budget assumed about 2/3), and the 1/f noise of a
    40/0.5 um pair from 1 kHz added 46 uV. Fix: pair 4 x 20/1 um a side (same gm/ID, four times the
    area) and C_L = 750 fF: 53 uV at tt, 73 uV at ff_hot. The time constant grew from 3 ns to about
    7 ns (9.7 ns at ss_hot); the half period is still 2.6 time constants, and the logic's 7 votes a
@@ -54,13 +54,13 @@ schematic runs (`signoff sim signoff/gustwake.toml BENCH --corner C`, or own swe
 
 ## Calibration logic and co-simulation
 
-11. **The search ended one code short for negative codes** (second review of the plan, case 1).
+11. **The search ended one code short for negative codes** (review table, R2-1).
     Cause: with the half unit lowering the threshold by half an LSB, a search that keeps a trial
     bit while dec = 0 ends at floor(y - 0.5), one short of the nearest code. The rounding bench
     (tests/logic/tb_cal_rounding.sv) on the logic without the fix: 131 of 270 offsets wrong, and the
-    review's +10.4 LSB offset ends at code -9 with 1.4 LSB left. Fix: the negative branch adds one
+    +10.4 LSB offset ends at code -9 with 1.4 LSB left. Fix: the negative branch adds one
     to the final magnitude, limited to 63; the bench then finds the nearest code at all 270.
-12. **ready rose while OUTP held the last calibration vote** (second review, case 2). Cause: ready
+12. **ready rose while OUTP held the last calibration vote** (review table, R2-2). Cause: ready
     rose on the edge that drove the final code. Fix: ready rises one falling edge later, after the
     first decision with cal = 0 and the final code, in run and in override; the function bench
     reads OUTP on rising edges with ready = 1, the first one included.
@@ -88,14 +88,14 @@ schematic runs (`signoff sim signoff/gustwake.toml BENCH --corner C`, or own swe
     larger unit current) raised the diode's VGS to 0.87 V, and the PD series switch above it left
     the IBIAS pin at 1.53 V of 1.62 V; the gain fell to 7.4. Fix: the 36-unit diode stays, and the
     DAC's unit is wider than the diode's device (0.72 against 0.42 um, the same L).
-19. **The function bench's first cut did not catch an early ready** (second review, case 2). Run:
+19. **The function bench's first cut did not catch an early ready** (review table, R2-2). Run:
     a copy of the logic with ready raised on the edge that drives the final code gave 0 errors at
     tt, because the nominal macro's last vote (0) matched the first input (-10 mV). Fix: two
     wake-ups, the second with the pattern negated, so the first read after ready is checked on
     both signs.
 20. **VBD settles later than the wake-up budget line says** (read from the main run's waveform at
     tt, a copy of the function deck of the signoff run of 4be92c5 that also saves VBD and VBT).
-    The plan gives the bias lines about 0.5 us of the 0.8 us settle; VBT comes within 1 mV of its
+    The wake-up budget gave the bias lines about 0.5 us of the 0.8 us settle; VBT comes within 1 mV of its
     final value 0.75 us after PD falls, VBD 1.15 us after, i.e. 0.35 us into the search. Cause:
     IBIAS's 10 uA has to charge the gates of the 72 diode-side devices and the 65 trim units
     before the filter's 95 ns time constant matters. Effect at tt: during the sign votes VBD is
@@ -104,3 +104,41 @@ schematic runs (`signoff sim signoff/gustwake.toml BENCH --corner C`, or own swe
     The calib bench (8 seeds, 4 corners) includes this and is met. Not fixed yet: the read is
     at tt only; ss_cold is to be read, and the fix chosen between a start-up charge path on VBD
     and a longer settle (4 more cycles cost 0.2 us of the 4 us wake-up). Listed in the pending list.
+
+## The drawn preamp and latch
+
+21. **Magic wrote no GDS for the devices.** Cause: layout/kit.py ran Magic inside its work folder
+    and handed it a relative output path, which then pointed nowhere. Fix: the folder is made
+    absolute first.
+22. **LVS: the preamp's load bars were 0.16 um short.** Cause: the generated res_high_po bars
+    extract at their drawn length, not drawn length + 0.16 um. Fix: the schematic's loads are three
+    2/9.5 um bars in series a side, drawn at exactly 9.5 um (5.12 kohm a side, as the one 2/31 um
+    bar before).
+23. **DRC rpm.2, psdm.1 and nsdm.1 between repeated devices.** Cause: each generated bar or unit
+    brings its own implant box, and neighbours at 1 to 2.2 um pitch left gaps under the 0.38 um
+    spacing. Fix: one implant (and one rpm) rectangle over each row or bank.
+24. **The pair's gain fell with 5.5 um units.** Cause: 24 x 5.5/1 um a side gave 8.73 at tt
+    against 8.91 for 6 x 22/1 (a narrow-width effect of the model). Fix: 12 x 11/1 um a side
+    (same 132/1 um): 8.90.
+25. **DRC capm.2b, capm.11 and m3.3cd at the MIM capacitors.** Cause: the output m3 columns ended
+    0.3 um from the bottom plates. Fix: they end 1.3 um away and reach the top plates on m4.
+26. **The drawn preamp's row could not run with its neighbours listed as undrawn cells.** Cause:
+    a cell with `layout = ""` in a drawn block's configuration makes the row wait for its layout.
+    Fix: the bias, trim DAC, latch and switches come in through [spice] include there.
+27. **LVS failed on the estimated wire-load capacitors** of both drawn blocks. Cause: an ideal C
+    has no layout. Fix: removed; the extraction gives the wiring.
+28. **DRC poly.2 between the latch's pair rows**, poly ends 0.04 um apart. Fix: the rows' diffusions
+    0.5 um apart. **diff/tap.10**: the n-tap ran to the n-well's edge; it stops 0.3 um short.
+29. **The clock coupled to OP alone** (1.04 against 0.17 fF extracted, a sign-dependent kick).
+    Cause: the clock line ran down beside OP. Fix: ck comes down both sides of the axis, and the
+    OP/ON tracks moved 0.9 um off the tail's clock track: 0.57 against 0.69 fF. Likewise dp's wire
+    was longer than dn's (1.46 against 1.12 fF to OP/ON) and a VSS strap ran beside ON: equal
+    starts, and one strap at the far left.
+30. **The latch bench's supply current included the stand-in's charging current.** Cause: the
+    preamp stand-in's common-mode source hung on vdd. Fix: its own reference source.
+31. **The latch's two inner p-taps were floating.** Cause: they had li only, beside the
+    cross-coupled NMOS where the dp and dn wires run over them, and reached VSS only through the
+    substrate; Magic's latch-up rule passed with or without them (from the top VSS rail it reaches
+    those devices around the n-well's ends, outside the block, a path a neighbour could close).
+    Fix: each tap moved to 3.35 um off the axis under m1, with an m2 column to the bottom VSS rail;
+    mirrored, OP and ON each gain 0.48 fF.
