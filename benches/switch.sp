@@ -8,12 +8,17 @@
 *   CAL = 1: S3 (GP-GN) carries GN's sink (S2 open)                   -> ron_short_ohm
 *   CAL = 1, VD = 0.1 V: the INN pin current is the open S2's leakage -> ileak_off_na
 * The 10 uA sinks move the nodes by a few mV, so every switch is measured at 0.9 V.
-* A transient then toggles CAL through the buffer and reports the block's static VDD current with
-* CAL = 0 (the state the switches hold in power-down) and with CAL = 1.
+* A transient (test sinks off) then toggles CAL through the buffer: the block's static VDD current
+* with CAL = 0 (the state the switches hold in power-down) and with CAL = 1, and the charge that
+* each pin draws from the bridge over each CAL edge (the switches' net injection, in fC):
+*   qrise_inp_fc, qrise_inn_fc   CAL rising (S2 opens, S3 closes)
+*   qfall_inp_fc, qfall_inn_fc   CAL falling
+* and the break before make on CAL rising: bbm_ns, S2's last gate (CALD) at VDD/2 to S3's first
+* gate (CALE) at VDD/2; positive means S2 opens before S3 closes.
 
 .include $ROOT/benches/include/fixtures.inc
 
-.param calx=0 vdx=0
+.param calx=0 vdx=0 itest=10u
 
 VDD vdd 0 {vdd}
 VBUF vbuf 0 {vdd}
@@ -40,8 +45,8 @@ FIDD 0 nidd VDD -1
 RIDD nidd 0 1e9
 
 * test-current sinks (bench parts)
-IGP gp 0 10u
-IGN gn 0 10u
+IGP gp 0 {itest}
+IGN gn 0 {itest}
 
 .control
 set num_threads=1
@@ -80,12 +85,30 @@ echo "ron_inn_ohm = $ron_inn"
 echo "ron_short_ohm = $ron_short"
 echo "ron_max_ohm = $&rmax"
 echo "ileak_off_na = $&il"
-* transient: CAL 0 -> 1 -> 0 through the buffer, VD = 0; the block's VDD current in each static state
+* transient: CAL 0 -> 1 -> 0 through the buffer, VD = 0, no test current
 alterparam calx=0
 alterparam vdx=0
+alterparam itest=0
 reset
 tran 0.05n 300n
 meas tran idd_cal0_na avg v(nidd) from=60n to=100n
 meas tran idd_cal1_na avg v(nidd) from=160n to=200n
+let vh = 0.5*v(vdd)[0]
+meas tran tcd when v(xdut.cald)=vh rise=1 > /dev/null
+meas tran tce when v(xdut.cale)=vh fall=1 > /dev/null
+let bbm_ns = 1e9*(tce - tcd)
+echo "bbm_ns = $&bbm_ns"
+meas tran qrp integ i(vminp) from=95n to=150n > /dev/null
+meas tran qrn integ i(vminn) from=95n to=150n > /dev/null
+meas tran qfp integ i(vminp) from=195n to=250n > /dev/null
+meas tran qfn integ i(vminn) from=195n to=250n > /dev/null
+let qrise_inp_fc = 1e15*qrp
+let qrise_inn_fc = 1e15*qrn
+let qfall_inp_fc = 1e15*qfp
+let qfall_inn_fc = 1e15*qfn
+echo "qrise_inp_fc = $&qrise_inp_fc"
+echo "qrise_inn_fc = $&qrise_inn_fc"
+echo "qfall_inp_fc = $&qfall_inp_fc"
+echo "qfall_inn_fc = $&qfall_inn_fc"
 .endc
 .end

@@ -11,12 +11,14 @@ Tables:
   gmid_<device>.md   VGS, ID/W, ft, gm/gds and the model's Vth at gm/ID = 5, 10, 14, 18, 22,
                      with VDS = VDD/2, per corner and length; off current per um and Vth at VGS = 0.
   switch.md          on-resistance x W between 0.9 V nodes with the gate at VDD, off leakage per um,
-                     gate charge moved per um of W (the charge-injection budget).
+                     gate charge moved per um of W, and the charge a switch injects into its two
+                     terminals when it opens (channel and overlap) per um of W.
   res_high_po.md     ohms per square and end resistance per width, per corner; thermal-noise check.
 """
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -56,10 +58,12 @@ SWITCHES = [
     ("nfet_01v8", "nfet_01v8", "n", 5, 0.15, "vss"),
     ("pfet_01v8_lvt, well at source", "pfet_01v8_lvt", "p", 5, 0.35, "src"),
     ("pfet_01v8, well at VDD", "pfet_01v8", "p", 5, 0.15, "vdd"),
+    ("pfet_01v8_lvt, well at VDD", "pfet_01v8_lvt", "p", 5, 0.35, "vdd"),
 ]
 SW_VCM = 0.9      # both switch terminals sit at the bridge common mode
 SW_DV = 0.01      # volts across a closed switch for the on-resistance
 SW_VOFF = 0.1     # volts across an open switch for the leakage
+SW_EDGE = 0.1e-9  # gate edge from on to off for the injected charge
 RES_WIDTHS = [0.35, 0.69, 1.0, 1.41]
 RES_LENGTHS = [10.0, 20.0]
 KB = 1.380649e-23
@@ -238,29 +242,47 @@ def switch_deck(comb, corner):
     body = ["* switch on-resistance and leakage between 0.9 V nodes", header(comb, corner),
             "vsup vdd 0 %g" % vdd, "vcm cm 0 %g" % SW_VCM,
             "va a 0 %g" % (SW_VCM + SW_DV / 2), "vb b 0 %g" % (SW_VCM - SW_DV / 2),
-            "vc c 0 %g" % (SW_VCM + SW_VOFF)]
+            "vc c 0 %g" % (SW_VCM + SW_VOFF),
+            # gates that open a switch at 1 ns: NMOS VDD -> 0, PMOS 0 -> VDD
+            "vgqn gqn 0 pwl(0 %g 1n %g %g 0)" % (vdd, vdd, 1e-9 + SW_EDGE),
+            "vgqp gqp 0 pwl(0 0 1n 0 %g %g)" % (1e-9 + SW_EDGE, vdd)]
     saves = []
     for k, (label, dev, pol, w, l, bulk) in enumerate(SWITCHES):
         gon, goff = ("vdd", "0") if pol == "n" else ("0", "vdd")
         # the on device carries SW_DV from a to b; the off device SW_VOFF from c to cm
         bon = {"vss": "0", "vdd": "vdd", "src": "b"}[bulk]
         boff = {"vss": "0", "vdd": "vdd", "src": "cm"}[bulk]
+        bq = {"vss": "0", "vdd": "vdd", "src": "q%d" % k}[bulk]
         # separate zero-volt sources measure each device's terminal current
         body += ["vi%d a ia%d 0" % (k, k), "vj%d c ic%d 0" % (k, k),
                  "xon%d ia%d %s b %s sky130_fd_pr__%s w=%g l=%g %s" % (k, k, gon, bon, dev, w, l, geom(w)),
-                 "xoff%d ic%d %s cm %s sky130_fd_pr__%s w=%g l=%g %s" % (k, k, goff, boff, dev, w, l, geom(w))]
+                 "xoff%d ic%d %s cm %s sky130_fd_pr__%s w=%g l=%g %s" % (k, k, goff, boff, dev, w, l, geom(w)),
+                 # the opening switch: both terminals (and an own well) held at 0.9 V by vq
+                 "vq%d cm q%d 0" % (k, k),
+                 "xq%d q%d gq%s q%d %s sky130_fd_pr__%s w=%g l=%g %s" % (k, k, pol, k, bq, dev, w, l, geom(w))]
         saves += ["i(vi%d)" % k, "i(vj%d)" % k, dev_ref("xon%d" % k, dev, "qg"),
                   dev_ref("xoff%d" % k, dev, "qg"), dev_ref("xon%d" % k, dev, "vth")]
     body += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "save " + " ".join(saves), "op", "wrdata sw.txt " + " ".join(saves), ".endc", ".end"]
+             "save " + " ".join(saves), "op", "wrdata sw.txt " + " ".join(saves),
+             "save " + " ".join("i(vq%d)" % k for k in range(len(SWITCHES))),
+             "tran 2p 4n"]
+    body += ["meas tran qinj%d integ i(vq%d) from=0 to=4n" % (k, k) for k in range(len(SWITCHES))]
+    body += [".endc", ".end"]
     return "\n".join(body) + "\n"
 
 
 def switch_results(comb, corner, workdir):
-    run_ngspice(switch_deck(comb, corner), workdir, "switch")
+    log = run_ngspice(switch_deck(comb, corner), workdir, "switch")
     d = read_wrdata(os.path.join(workdir, "sw.txt"))
+    qinj = {}
+    for ln in log.splitlines():
+        m = re.match(r"\s*qinj(\d+)\s*=\s*(\S+)", ln)
+        if m:
+            qinj[int(m.group(1))] = float(m.group(2))
     out = []
     for k, (label, dev, pol, w, l, bulk) in enumerate(SWITCHES):
+        if k not in qinj:
+            raise SweepError("no injected charge measured for switch %s (see switch.log)" % label)
         ion = abs(d["i(vi%d)" % k][0])
         ioff = abs(d["i(vj%d)" % k][0])
         qon = d[dev_ref("xon%d" % k, dev, "qg")][0]
@@ -269,6 +291,7 @@ def switch_results(comb, corner, workdir):
                     "ronw": (SW_DV / ion) * w if ion > 0 else float("inf"),
                     "ioff_pa_um": ioff / w * 1e12,
                     "dq_fc_um": abs(qon - qoff) / w * 1e15,
+                    "qinj_fc_um": abs(qinj[k]) / w * 1e15,
                     "vth": abs(d[dev_ref("xon%d" % k, dev, "vth")][0])})
     return out
 
@@ -383,17 +406,22 @@ def switch_table(allres):
          "VSS (PMOS) when on, the other rail when off. Body as named: VSS for the NMOS, VDD for the "
          "plain PMOS, its own well tied to the source for the lvt PMOS. Ron x W in ohm um (divide "
          "by W in um); off leakage per um of W with %g V across the open switch, in pA/um; "
-         "dQg the gate charge moved between off and on per um of W (fC/um), the bound on the "
-         "charge that the switch injects into its two sides; Vth the on device's threshold with "
-         "its body effect." % (SW_VCM, SW_DV * 1e3, SW_VOFF), ""]
+         "dQg the gate charge moved between off and on per um of W (fC/um); Qinj the charge that "
+         "leaves through source and drain (and an own well) when the gate swings from on to off in "
+         "%g ns with both terminals held at 0.9 V, per um of W (fC/um): channel and overlap charge, "
+         "what an opening switch injects into its two sides, NMOS and PMOS of opposite sign; Vth "
+         "the on device's threshold with its body effect." % (SW_VCM, SW_DV * 1e3, SW_VOFF,
+                                                             SW_EDGE * 1e9), ""]
     s += ["| device | L (um) | " + " | ".join("%s Ron x W" % c[0] for c in CORNERS) + " | "
-          + " | ".join("%s Ioff" % c[0] for c in CORNERS) + " | dQg tt | Vth tt | Vth ss_cold |",
-          "|---" * (5 + 2 * len(CORNERS)) + "|"]
+          + " | ".join("%s Ioff" % c[0] for c in CORNERS) + " | dQg tt | "
+          + " | ".join("%s Qinj" % c[0] for c in CORNERS) + " | Vth tt | Vth ss_cold |",
+          "|---" * (5 + 3 * len(CORNERS)) + "|"]
     for k, sw in enumerate(SWITCHES):
         r = [allres[c[0]]["switch"][k] for c in CORNERS]
         s.append("| %s | %g | " % (sw[0], sw[4]) + " | ".join(fmt(x["ronw"], 4) for x in r) + " | "
-                 + " | ".join(fmt(x["ioff_pa_um"]) for x in r) + " | %s | %.3f | %.3f |" % (
-                     fmt(r[0]["dq_fc_um"]), r[0]["vth"], r[1]["vth"]))
+                 + " | ".join(fmt(x["ioff_pa_um"]) for x in r) + " | %s | " % fmt(r[0]["dq_fc_um"])
+                 + " | ".join(fmt(x["qinj_fc_um"]) for x in r)
+                 + " | %.3f | %.3f |" % (r[0]["vth"], r[1]["vth"]))
     write("switch.md", "\n".join(s) + "\n")
 
 

@@ -1,42 +1,20 @@
-* gustwake_bias: the bias mirror fed from the outside 10 uA at IBIAS, with power-down switches.
-* The NMOS diode on IBIAS is the trim line's diode, and a mirrored branch makes the tail line
-* (the design review, DR-12: two lines):
-*   VBD, trim line: IBIAS flows into a diode of 36 repeated 0.42/12 um devices (0.28 uA each,
-*        overdrive about 0.3 V); the trim DAC's unit is the same length at 0.72 um, so it carries
-*        0.72/0.42 x IBIAS/36 = 0.48 uA.
-*        A series resistor into the trim units' gates low-passes the diode's and the outside
-*        current's noise, which at full code the trim current copies 1.75x from one output alone.
-*   VBT, tail line: a branch of 36 more diode devices (10 uA) feeds a PMOS mirror that drives a
-*        wide, low-overdrive NMOS diode; the preamp's tail is 20 repeated copies of that diode
-*        device (200 uA). VBT's noise reaches the preamp only as common mode.
-* The trim diode sits on IBIAS (not behind a PMOS mirror) because a PMOS diode plus the 0.86 V
-* trim diode does not fit in 1.62 V at ss_cold (design failure noted in docs/design-notes.md).
-* Power-down (PD=1): a series switch opens the diode branch, so no current enters IBIAS (DR-5);
-* separate devices clamp VBD and VBT to VSS, and the PMOS mirror's gate is pulled to VDD.
-* Hand-written (the 36-unit rows are repeated instances of one line).
-* Geometry: single finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (um, um^2).
-* Budget lines (the architecture plan, section Budgets): IBIAS 10 uA, tail 200 uA (grown from the
-* plan's 120 uA for the preamp's settling, design notes), trim units 30 uA (supply current); bias lines charged in about 0.5 us (wake-up); bias leakage 0.2 uA at
-* ff_hot (power-down current).
+* gustwake_bias: IBIAS into a 36-unit trim diode that makes VBD (through a noise filter) and a
+* mirrored branch that makes the tail line VBT, with power-down switches and a start-up path (hand-written).
+* Hazard: no current may enter IBIAS in power-down: XSW opens the diode branch and clamps pull the
+* lines to VSS. Start-up: from PD falling until a copy of the branch current has charged CTM past an
+* inverter's threshold, XBY shorts the filter resistor; after that, and in power-down, the path draws
+* no current. Geometry: single finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (um, um^2).
 
 .subckt gustwake_bias VDD VSS IBIAS PD VBT VBD
 
-* --- PD inverter (static): pdb = not PD. L = 0.5 um keeps its off-current at ff_hot at a few nA;
-* speed is irrelevant (PD changes while CLK is low).
+* --- PD inverter: static; L = 0.5 for its off-current at ff_hot
 XPI_N pdb PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI_P pdb PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* --- Trim line VBD. ---------------------------------------------------------------------------
-* Series switch IBIAS -> diode, on while pdb = VDD (DR-5): nfet_01v8_lvt, since a plain
-* nfet_01v8 with its source at the 0.76 V diode and 1.62 V on its gate (ss_cold) passed only 4 of
-* the 10 uA (design notes); the lvt device's threshold (0.60 V at ss_cold, 5/0.5 row of
-* sizing/tables/gmid_nfet_01v8_lvt.md) plus body effect leaves it on. W = 4 um for a drop of tens
-* of mV; L = 0.5 um keeps its off-current in PD (VDD across it) at 0.17 nA/um at ff_hot (same table).
+* --- Trim line VBD
+* lvt 4/0.5: passes 10 uA with tens of mV above the 0.76 V diode at ss_cold; L = 0.5 for its leakage in PD
 XSW IBIAS pdb nbd VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The diode: 36 repeated 0.42/12 um devices at IBIAS/36 = 0.28 uA each (36 rather than fewer, wider
-* ones: its VGS must stay low enough for the series switch above it at ss_cold, design notes): overdrive about 0.29 V at tt (sweep of the trim unit beside the 0.5/20 row of
-* sizing/tables/gmid_nfet_01v8.md; gm/ID 6.8), so the LSB is I_u/gm = 0.26 mV at tt (trim range
-* and step line; the trim bench prints 0.23 to 0.31 mV over the corners).
+* 36 x 0.42/12: 0.28 uA each, overdrive about 0.3 V, LSB = I_u/gm 0.26 mV at tt; VGS low enough for XSW
 XD0 nbd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD1 nbd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD2 nbd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -73,20 +51,14 @@ XD32 nbd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=
 XD33 nbd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD34 nbd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD35 nbd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Noise filter into the trim units' gates: about 31 kohm (res_high_po, W = 0.35 um, L = 30 um:
-* 348 ohm/sq plus about 1 kohm of heads at tt, sizing/tables/res_high_po.md) against the 65 unit
-* gates of the trim DAC (0.72/12 um, about 3 pF): a pole near 1.7 MHz, far below the preamp's
-* noise bandwidth, with a small-signal time constant of about 95 ns (noise share line). The wake-up
-* is slower than that: IBIAS's 10 uA first has to charge the diode's and the units' gates, and VBD
-* comes within 1 mV of its final value 1.15 us after PD falls at tt, not the plan's 0.5 us (design
-* notes 20).
+* 31 kohm (0.35/30 um) against the units' 3 pF: a pole near 1.7 MHz, below the preamp's noise band
 XRF nbd VBD VSS sky130_fd_pr__res_high_po W=0.35 L=30
-* VBD clamp in PD: discharges the line through the filter; minimum width, L = 0.5 um for leakage.
+* clamps in PD: minimum width, L = 0.5 for leakage
 XCD VBD PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCN nbd PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* --- Tail line VBT. ----------------------------------------------------------------------------
-* Branch: 36 more diode devices on the diode node, 10 uA into the PMOS diode (matched to the diode).
+* --- Tail line VBT
+* 36 diode units on nbd: 10 uA into the PMOS mirror
 XB0 pb nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB1 pb nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB2 pb nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -123,21 +95,36 @@ XB32 pb nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1
 XB33 pb nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB34 pb nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB35 pb nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PMOS mirror 1:1, pfet_01v8_lvt W/L = 8/2: VSG about 0.94 V at 10 uA at ss_cold (0.58 V at
-* ff_hot; own sweep, the tables hold no lvt PMOS), leaving the branch 0.68 V at 1.62 V where a
-* pfet_01v8 needs 1.38 V at 8/2 (its ss_cold Vth is 0.96 to 1.15 V, sizing/tables/gmid_pfet_01v8.md)
-* and starves it; L = 2 um for gm/ID about 8 (a quiet, close 1:1 copy). Only VBT's line.
+* lvt 8/2: VSG 0.94 V at ss_cold leaves the branch 0.68 V at 1.62 V; L = 2 for a close 1:1 copy
 XMP1 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP2 VBT pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* PD pull-up of the mirror's gate: the mirror is certainly off while VBD is clamped.
+* pulls the mirror off in PD: minimum width
 XPU pb pdb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The VBT diode, the tail's unit device: W/L = 20/1 at 10 uA is gm/ID about 20 (weak to moderate
-* inversion), VDSAT about 0.06 V at ss_cold, so the 12 tail copies stay saturated with the
-* pair's sources at about 0.15 V there (sizing sweep of the tail unit: gm/ID 19.6 tt, 22.7
-* ss_cold); L = 1 um against the drain-voltage difference between diode and tail.
+* 20/1 at 10 uA: gm/ID about 20, VDSAT 0.06 V at ss_cold; the tail's unit (L = 1 against its drain)
 XMD VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* VBT clamp in PD: minimum width, it only discharges the line's 2 to 3 pF.
+* VBT clamp in PD: minimum width, L = 0.5 for leakage
 XCT VBT PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* --- Start-up window: st = 1 from PD falling until tc crosses XT1's threshold
+* native: conducts between 0.8 V nodes on 1.62 V; least size, for the charge it leaves on VBD as it opens
+XBY nbd st VBD VSS sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* lvt 1/8, 1/32 of XMP1: 0.31 uA into CTM once the branch conducts
+XTP tc pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.2 pF MIM: tc reaches XT1's threshold about 0.5 us after the branch conducts
+XCTM tc VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* resets tc in PD: minimum width, L = 0.5 for leakage
+XTR tc PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L = 1: little crowbar current while tc ramps through the threshold
+XT1N tcb tc VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1P tcb tc VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum; hvt PMOS, off in PD
+XT2N tcs tcb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2P tcs tcb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* st = NOR(PD, tcs): minimum; hvt PMOS, off in PD and after the window
+XSTN1 st PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSTN2 st tcs VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSTP1 stx PD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSTP2 st tcs stx VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire load, dropped when the block is drawn
 CWT VBT VSS 20f

@@ -19,7 +19,7 @@ Corners, as in the locked limits: tt (tt, 1.8 V, 27 C, res/cap nominal), ss_cold
 What the tables show that the design leans on:
 - nfet_03v3_nvt at L = 0.5 um is the only candidate under 5 kohm um at every corner; its worst is
   ss_hot (hot mobility), not ss_cold. nfet_01v8 and nfet_01v8_lvt reach 10^5 to 10^6 ohm um at
-  ss_cold (the design review, finding DR-7).
+  ss_cold (review table, DR-7).
 - pfet_01v8 at L = 0.15 um leaks about 130 nA/um at ff_hot (VDS = 1.98 V); at L = 0.18 um, about
   1.4 nA/um. Logic PMOS that sit off in power-down want L = 0.18 um.
 - The kit's nfet_01v8 model at W = 0.42, L = 20 um stops ngspice at -40 C (Pclm below zero, a fatal
