@@ -1,0 +1,33 @@
+"""Writes build/gds/gustwake_preamp.gds and build/gds/gustwake_latch.gds (make gds).
+
+Usage: python3 layout/gds.py [--out DIR] [CELL ...]   (default: build/gds, both cells)
+"""
+import importlib
+import os
+import sys
+
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+OUT = "build/gds"
+CELLS = {"gustwake_preamp": "preamp", "gustwake_latch": "latch"}
+
+
+def main(args):
+    out = OUT
+    if args[:1] == ["--out"]:
+        out, args = args[1], args[2:]
+    os.makedirs(out, exist_ok=True)
+    for name in args or CELLS:
+        top = importlib.import_module(CELLS[name]).build(os.path.join(out, "dev_" + name))
+        if top.name != name:
+            raise SystemExit(f"{name}: the builder returned cell {top.name}")
+        lib = gdstk.Library(name)
+        lib.add(top, *top.dependencies(True))
+        lib.write_gds(os.path.join(out, name + ".gds"))
+        print(f"{out}/{name}.gds")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
