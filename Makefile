@@ -1,11 +1,15 @@
 # gustwake: build and checks. `make` builds the co-simulation models that the decks load.
 #   make cosim        Verilator models for ngspice's d_cosim (logic and bench controllers)
 #   make logic-check  Icarus bench of the calibration search against an ideal comparator
+#   make gds          build/gds/gustwake_preamp.gds and gustwake_latch.gds (layout/gds.py)
 #   make sizing       regenerate the sizing tables (ngspice sweeps of the kit's devices)
+#   make crossings    doc/crossings.md: the blocks' shortest benches at the crossings (outside CI)
+#   make bias-plots   doc/plots/bias_wakeup_*.png; make layout-plots: doc/plots/layout_*.png
+#   make mismatch     doc/mismatch.md: calib over 32 seeds at ff_hot and ss_hot (outside CI)
 #   make main         the whole macro waking, calibrating and deciding at tt (function bench)
-#   make plot         docs/plots/calibration_tt.png from the main job (needs matplotlib)
+#   make plot         doc/plots/calibration_tt.png from the main job (needs matplotlib)
 #   make test         pytest and logic-check
-#   make signoff      signoff run on every configuration in signoff/
+#   make signoff      signoff run on every configuration in signoff/ (scripts/signoff_all.sh)
 #   make check        everything CI runs: test, then signoff (the README's test command)
 SHELL := /bin/bash
 ROOT  := $(abspath .)
@@ -16,11 +20,12 @@ COSIM_SO := $(COSIM)/gustwake_cal_cosim.so $(COSIM)/function_tb.so $(COSIM)/cali
             $(COSIM)/threshold_ctrl.so
 LOGIC    := rtl/cosim/gustwake_cal_cosim.v rtl/gustwake_cal.sv
 
-.PHONY: all cosim logic-check sizing main plot test signoff check tools pydeps clean
+.PHONY: all cosim gds logic-check sizing main plot plotdeps bias-plots layout-plots crossings mismatch test \
+        signoff check tools pydeps clean
 all: cosim
 
 tools:
-	@for t in ngspice verilator iverilog vvp signoff; do \
+	@for t in ngspice verilator iverilog vvp signoff magic netgen klayout; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README, set-up)"; exit 1; }; done
 	@test -d "$${PDK_ROOT:-/nonexistent}/sky130A" || { echo "missing kit: sky130A under PDK_ROOT"; exit 1; }
 
@@ -29,7 +34,7 @@ cosim: $(COSIM_SO)
 # Python packages the project imports (pytest for the tests, numpy for the scripts), from PyPI
 # where missing.
 pydeps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk
 
 # vlnggen (shipped with ngspice) runs Verilator and builds a shared library for d_cosim in the
 # current folder, named after the first .v file; -fpic only, never -march=native.
@@ -54,6 +59,10 @@ $(COSIM)/%_tb.so: benches/cosim/%_tb.v benches/cosim/%_ctrl.v $(LOGIC) | tools
 $(COSIM)/%.so: benches/cosim/%.v | tools
 	$(vlnggen)
 
+# The drawn blocks: layout/gds.py places the kit's Magic-generated devices and wires them (gdstk).
+gds: pydeps | tools
+	$(PYTHON) layout/gds.py
+
 logic-check: | tools
 	@mkdir -p build/logic
 	iverilog -g2012 -o build/logic/tb_cal_rounding tests/logic/tb_cal_rounding.sv rtl/gustwake_cal.sv
@@ -64,24 +73,45 @@ sizing: | tools
 	$(PYTHON) sizing/sweep.py
 
 main: cosim pydeps
-	signoff sim signoff/gustwake.toml function --corner tt --out build/main
-	$(PYTHON) scripts/main_report.py build/main/spec/function/tt/function_wave.txt --vdd 1.8
+	PYTHON=$(PYTHON) scripts/main_job.sh
+
+# Plots take matplotlib from PyPI where missing.
+plotdeps: pydeps
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 
 # The calibration plot of the README and datasheet, from the main job's waveforms.
-plot: main
+plot: main plotdeps
 	$(PYTHON) scripts/main_report.py build/main/spec/function/tt/function_wave.txt --vdd 1.8 \
-	  --plot docs/plots/calibration_tt.png
+	  --plot doc/plots/calibration_tt.png
 
 test: cosim pydeps logic-check
 	$(PYTHON) -m pytest -q tests; rc=$$?; if [ $$rc -ne 0 ] && [ $$rc -ne 5 ]; then exit $$rc; fi
 
-signoff: cosim
-	@set -o pipefail; for c in signoff/*.toml; do \
-	  case $$c in *.limits.toml) continue;; esac; \
-	  signoff run $$c 2>&1 | tee build/$$(basename $$c .toml).signoff.log; \
-	  last=$$(tail -n 1 build/$$(basename $$c .toml).signoff.log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$c: $$last"; exit 1;; esac; \
-	done
+signoff: cosim gds
+	scripts/signoff_all.sh
+
+# VBD and VBT waking from power-down at ss_cold and ff_hot (doc/plots/bias_wakeup_*.png).
+bias-plots: plotdeps | tools
+	signoff sim signoff/gustwake.toml biasup --corner ss_cold,ff_hot -j 2 --out build/biasup
+	for c in ss_cold ff_hot; do $(PYTHON) scripts/plot_bias_wakeup.py build/biasup/spec/biasup/$$c/biasup_wave.txt \
+	  --corner $$c --out doc/plots/bias_wakeup_$$c.png || exit 1; done
+
+# Both drawn blocks as small PNGs (doc/plots/layout_*.png).
+layout-plots: gds
+	$(PYTHON) layout/plot.py build/gds/gustwake_preamp.gds doc/plots/layout_preamp.png
+	$(PYTHON) layout/plot.py build/gds/gustwake_latch.gds doc/plots/layout_latch.png
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+# (doc/crossings.md).
+crossings: cosim gds pydeps
+	$(PYTHON) scripts/crossings.py
+
+# The mismatch record, outside CI: the calib bench over 32 seeds at ff_hot and ss_hot, the
+# corners with the largest raw offset and LSB; doc/mismatch.md names the run.
+mismatch: cosim gds pydeps
+	signoff sim signoff/gustwake.toml calib --corner ff_hot,ss_hot --samples 32 --out build/mismatch
+	$(PYTHON) scripts/mismatch_table.py build/mismatch doc/mismatch.md --corners ff_hot,ss_hot --samples 32 \
+	  --note "From \`signoff sim signoff/gustwake.toml calib --corner ff_hot,ss_hot --samples 32\` at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes'), run on $$(date -u +%F); the preamp and latch extracted, the other blocks schematic, the logic in d_cosim. Seed k is the run's sample k."
 
 check: test signoff
 

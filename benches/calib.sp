@@ -1,15 +1,10 @@
 gustwake calib bench: threshold before trim and residual after calibration, in one transient
-* The whole macro with the calibration logic in d_cosim and mismatch from the run's seed. A bench
-* controller (benches/cosim/calib_ctrl.v) wakes the macro at trim code 0 (override), finds the
-* threshold at the pins by a binary search (+-20 mV, 12 steps, one a cycle), powers down, wakes
-* with calibration, and finds the threshold again (+-1 mV, 8 steps): both searches and the
-* calibration in one transient (design review DR-13). The threshold is the differential input
-* V(INP) - V(INN) at which OUTP changes; the search resolution is about 5 uV.
-* Figures:
-*   raw_offset_mv       threshold at code 0, signed (row offset_before_trim takes its sigma)
-*   residual_offset_mv  |threshold| after calibration (rows residual_offset, _stretch); a search
-*                       that ends at its +-1 mV end means a residual of at least that
-*   trim_code           the signed code the calibration found
+* The macro with mismatch and the logic in d_cosim; the controller (benches/cosim/calib_ctrl.v)
+* finds the threshold at code 0 (+-20 mV, 12 steps), wakes the macro with calibration and finds it
+* again (+-1 mV, 8 steps), one step a cycle, all in one transient.
+*   raw_offset_mv       threshold at code 0, signed
+*   residual_offset_mv  |threshold| after calibration (a search ending at +-1 mV: at least that)
+*   trim_code           the signed code found
 .include $ROOT/spice/gustwake.spice
 .include $ROOT/benches/include/fixtures.inc
 .include $ROOT/benches/include/harness.inc
@@ -31,7 +26,17 @@ ADN [ddone1 ddone2] [ndone1 ndone2] gw_num
 
 .control
 save clk outp cal pd nrdy ntrim ndone1 ndone2 vd
-tran 0.1n 6.8u
+* run until the second search has ended, then 30 ns more; the stop time leaves room for a settle
+* count of up to 28 cycles at each wake-up
+* largest step 0.1 ns: larger steps move the thresholds by tens of uV (doc/design.md, Benches)
+stop when v(ndone2) > 0.5
+tran 0.1n 8.5u
+let cb_tend = time[length(time) - 1] + 30n
+if v(ndone2)[length(time) - 1] > 0.5
+  delete all
+  stop when time > $&cb_tend
+  resume
+end
 * each value is read 20 ns after its done flag rises, once the input has settled on it
 meas tran cb_t1 when v(ndone1)=0.5 rise=1
 meas tran cb_t2 when v(ndone2)=0.5 rise=1

@@ -1,10 +1,7 @@
 gustwake delay bench: clock edge to decision with 1 mV at the pins, both polarities
-* The macro in run mode (PD = 0, CAL = 0, trim code 0), its controls and clock through kit
-* buffers on the bench logic supply, the bridge input through 350 ohm, OUTP/OUTN loaded by kit
-* gates. The input is -1 mV, then +1 mV from the falling edge before the 6th rising edge, then
-* -1 mV from the falling edge before the 8th: the macro decides each after the preamp has settled
-* for half a period. tdelay_ns is the worse of CLK (at the macro's pin) rising through VDD/2 to
-* OUTP crossing VDD/2 up (6th edge) and down (8th edge) (locked row decision_delay).
+* The macro in run mode at code 0, -1 mV then +1 mV then -1 mV through the 350 ohm bridge, each
+* set on a falling edge, decided on the next rising edge.
+*   tdelay_ns  CLK pin at VDD/2 to OUTP at VDD/2, worse of the rising (6th edge) and falling (8th)
 .include $ROOT/spice/gustwake.spice
 .include $ROOT/benches/include/fixtures.inc
 

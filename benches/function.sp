@@ -1,16 +1,11 @@
 gustwake function bench: wake, calibrate and decide, whole macro with the logic in d_cosim
-* The whole macro (every block on transistors) with the calibration logic co-simulated through
-* d_cosim (Verilator) at 20 MHz: reset, release of pd_req, settle, search, then 24 decisions on
-* +-1 mV and +-10 mV bridge inputs, read as a user would on rising edges with ready = 1; then
-* power-down, a second wake-up and calibration, and the same pattern negated
-* (benches/cosim/function_ctrl.v). Figures:
-*   errors     wrong decisions plus checks never made, over both wake-ups (48 checks; locked rows
-*              function_typical, function_corners)
-*   twake_us   first release of pd_req to ready, i.e. to the logic taking the first calibrated
-*              decision (locked row wakeup_time; ready rises half a period after that decision's
-*              edge)
-*   trim_code  the signed trim code the first search found
-* It also writes function_wave.txt in its run folder for scripts/main_report.py.
+* The macro with the logic in d_cosim at 20 MHz; the controller (benches/cosim/function_ctrl.v)
+* wakes it twice and reads 24 decisions on +-1 and +-10 mV after each wake-up, as a user would on
+* rising edges with ready = 1, the second time with the pattern negated.
+*   errors     wrong decisions plus checks never made (48 checks)
+*   twake_us   release of pd_req to ready (the first calibrated decision)
+*   trim_code  the signed code the first search found
+* function_wave.txt, in the run folder, feeds scripts/main_report.py.
 .include $ROOT/spice/gustwake.spice
 .include $ROOT/benches/include/fixtures.inc
 .include $ROOT/benches/include/harness.inc
@@ -34,10 +29,20 @@ BER nerr 0 V = 32*V(n5) + 16*V(n4) + 8*V(n3) + 4*V(n2) + 2*V(n1) + V(n0)
 
 .control
 save clk outp cal pd nrdy ntrim nerr ndone npdreq vd
-tran 0.1n 10.6u
+* run until the pattern has ended, then 20 ns more; the stop time leaves room for a settle count
+* of up to 28 cycles at each wake-up
+* largest step 0.5 ns: the same figures as at 0.1 ns (doc/design.md, Benches)
+stop when v(ndone) > 0.5
+tran 0.5n 12.5u
+let fn_tend = time[length(time) - 1] + 20n
+if v(ndone)[length(time) - 1] > 0.5
+  delete all
+  stop when time > $&fn_tend
+  resume
+end
 * done must have risen: otherwise the pattern never finished, and every check counts as missing
-meas tran fn_done find v(ndone) at=10.59u
-meas tran fn_err find v(nerr) at=10.59u
+let fn_done = v(ndone)[length(time) - 1]
+let fn_err = v(nerr)[length(time) - 1]
 meas tran fn_tpd when v(npdreq)=0.5 fall=1
 meas tran fn_trdy when v(nrdy)=0.5 rise=1
 let fn_tc = fn_trdy + 10n

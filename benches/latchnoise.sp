@@ -1,35 +1,13 @@
 gustwake latch-noise bench: the StrongARM's input-referred noise, estimated from .noise, over the preamp gain
-* ngspice has no periodic noise analysis (and its devices are silent in transient), so the noise
-* of the clocked latch is an estimate from .noise at one operating point of its integration phase.
-*
-* Three independent parts share the supplies:
-* 1. Preamp: bias and preamp (gustwake_bias, gustwake_preamp) fed from bench_ibias and bench_bridge,
-*    loaded by a latch in reset (its real load). A DC sweep of the bridge's differential VD over
-*    +-1 mV gives the preamp's DC gain (gain_pre) and its output common mode.
-* 2. Noise: a second latch with CLK held high (the tail on) and its inputs balanced at the preamp's
-*    output common mode (set from part 1 with alter). Bench sources hold its StrongARM nodes at a
-*    point of the integration phase: a and b at VDD, dp and dn 0.4 V below VDD (the input pair
-*    saturated and discharging them, the cross-coupled NMOS still off at 0.4 V of gate drive). A
-*    DC operating point with these nodes free would be latched, or would pull the pair into
-*    triode. The integrated quantity is the difference of the currents drawn from the two sides;
-*    each side's held nodes hang on one 0 V sense source, two bench CCVS (1 V/A) make the .noise
-*    output, and the input source VID sits in series with OP, so the input-referred spectrum is
-*    referred to OP-ON.
-* 3. Integration time: a third latch, clocked through a kit buffer with 1 mV at its inputs on the
-*    same common mode. T_int runs from its internal clock (node ck) crossing VDD/2 to the mean of
-*    a and b falling 0.4 V below VDD, about where the cross-coupled PMOS start to conduct and
-*    regeneration takes over from integration (earlier than that hand-over at the slow corners,
-*    where |Vthp| is larger, so the estimate errs high there).
-* A white current integrated for T_int has a sinc^2 weighting, |sin(pi f T)/(pi f T)|^2, whose
-* noise bandwidth is 1/(2 T_int). The input-referred spectrum is weighted by it and summed from
-* 1 kHz to 20 GHz (log points to 100 MHz, then linear at 2 MHz steps; above 20 GHz the weight's
-* tail adds under 1 % of the white-noise result, not included).
-*
-* Figures:
-*   latch_in_uv   rms noise of the latch referred to OP-ON, uV
-*   gain_pre      the preamp's DC gain (OP-ON)/(INP-INN)
-*   referred_uv   latch_in_uv / gain_pre: referred to the macro input, uV
-*   tint_ns       the integration time used, ns
+* An estimate from .noise at one operating point of the integration phase, weighted by the
+* integration window (doc/design.md, Latch noise estimate). Three parts share the supplies:
+* 1. bias and preamp loaded by a latch in reset: the preamp's DC gain and output common mode;
+* 2. a latch with CLK high, its a, b held at VDD and dp, dn at VDD - 0.4 V: the noise;
+* 3. a latch clocked with 1 mV in: the integration time.
+*   latch_in_uv   rms noise of the latch referred to OP - ON
+*   gain_pre      the preamp's DC gain
+*   referred_uv   latch_in_uv / gain_pre, at the macro's input
+*   tint_ns       the integration time used
 
 .include $ROOT/benches/include/fixtures.inc
 

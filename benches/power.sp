@@ -1,13 +1,8 @@
 gustwake power bench: supply current deciding at 20 MHz, then in power-down with the clock running
-* The whole macro with the calibration logic in d_cosim (benches/cosim/function_ctrl.v plays the
-* chip: two wake-ups, each with calibration and 24 decisions on +-1 and +-10 mV, then pd_req with
-* the clock running).
-* VDD is the macro's supply alone: the bench's clock and logic buffers and the output loads sit on
-* their own supply, while the bias current's mirror output hangs on VDD (design reviews DR-4, DR-5).
-* Averages of I(VDD) from the transient:
-*   idd_ua  over 20 cycles of decisions from the 3rd after the first ready, bias current included
-*   ipd_ua  over 20 cycles in power-down, starting 1.5 us after pd_req rises, once the bias lines
-*           have discharged and only leakage and the PD gate's clock input remain
+* The macro with the logic in d_cosim (benches/cosim/function_ctrl.v), then pd_req with the clock
+* running. VDD feeds the macro and the bench's IBIAS mirror output only.
+*   idd_ua  average I(VDD) over 20 cycles of decisions from the 3rd after the first ready
+*   ipd_ua  average I(VDD) over 20 cycles in power-down, from 1.5 us after pd_req
 .include $ROOT/spice/gustwake.spice
 .include $ROOT/benches/include/fixtures.inc
 .include $ROOT/benches/include/harness.inc
@@ -27,7 +22,17 @@ AER [ddone] [ndone] gw_num
 
 .control
 save clk outp pd nrdy ndone i(VDD)
-tran 0.1n 13.0u
+* run until the pattern has ended, then 2.6 us of power-down; the stop time leaves room for a
+* settle count of up to 28 cycles at each wake-up
+* largest step 0.5 ns: the same figures as at 0.1 ns (doc/design.md, Benches)
+stop when v(ndone) > 0.5
+tran 0.5n 15.5u
+let pw_tend = time[length(time) - 1] + 2.6u
+if v(ndone)[length(time) - 1] > 0.5
+  delete all
+  stop when time > $&pw_tend
+  resume
+end
 meas tran pw_trdy when v(nrdy)=0.5 rise=1
 meas tran pw_tdone when v(ndone)=0.5 rise=1
 let pw_r0 = pw_trdy + 150n

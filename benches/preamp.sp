@@ -1,19 +1,14 @@
 gustwake preamp bench: bias + preamp + trim DAC at full code, loaded by the latch
-* .op, .ac and .noise of the bias, the preamp and the trim DAC at full code (TS=1, TM=63,
-* CAL=0), the latch in reset (CLK low, PD=0) on OP/ON, inputs from the bridge (noiseless 350 ohm),
-* IBIAS from the bench's kit PMOS mirror on the measured VDD, logic through kit buffers on their
-* own supply. Figures:
-*   gain            differential DC gain (OP-ON)/(INP-INN) at 1 kHz
-*   bw_hz           its -3 dB frequency (the preamp's time constant, for the model)
-*   noise_uv        output noise 1 kHz..10 GHz over the gain (an estimate from .noise)
-*   loads_trim_pct  share of that output noise power from the load resistors, the trim DAC,
-*                   the bias block and the bench's bias mirror (noise2 per-device totals)
-*   tail_margin_mv  tail VDS minus VDSAT: VDSAT is the model's, read from a bench replica of one
-*                   tail unit whose gate and drain copy VBT and the tail node (E sources), so it
-*                   works in sign-off runs where the macro's devices are renumbered
-*   vcm_out_v       (V(OP)+V(ON))/2 at full code
-*   noise_src_uv    noise_uv for a second copy behind the input switches (CAL=0) and noisy
-*                   350 ohm source resistors (the design review, DR-7)
+* .op, .ac and .noise at full code (TS = 1, TM = 63, CAL = 0), the latch in reset as the load.
+*   gain            differential DC gain at 1 kHz
+*   bw_hz           its -3 dB frequency
+*   noise_uv        output noise 1 kHz to 10 GHz over the gain (an estimate from .noise)
+*   loads_trim_pct  share of that noise power from the loads and the trim path (post script
+*                   benches/noise_share.py, by instance path)
+*   tail_margin_mv  tail VDS less VDSAT, VDSAT from a bench replica of one tail unit (E sources
+*                   copy VBT and the tail node, so renumbered extracted devices do not matter)
+*   vcm_out_v       output common mode
+*   noise_src_uv    noise_uv of a second copy behind the input switches and noisy 350 ohm sources
 .include $ROOT/benches/include/fixtures.inc
 VDD VDD 0 {vdd}
 VBREF VBREF 0 {vdd}
@@ -39,7 +34,7 @@ XTRIM VDD 0 VBD CAL TS TM5 TM4 TM3 TM2 TM1 TM0 OP ON gustwake_trimdac
 XLAT VDD 0 OP ON CLK PD OUTP OUTN gustwake_latch
 XLP OUTP 0 0 VDD VDD lp sky130_fd_sc_hd__inv_1
 XLN OUTN 0 0 VDD VDD ln sky130_fd_sc_hd__inv_1
-* Second copy, for noise_src_uv (the design review, DR-7): the same blocks behind the input
+* Second copy, for noise_src_uv (review table, DR-7): the same blocks behind the input
 * switches (CAL=0) and noisy 350 ohm source resistors from the same VD.
 VCM2 cm2 0 0.9
 ESP2 sp2 cm2 VD 0 0.5
@@ -82,59 +77,8 @@ noise v(OP, ON) VD dec 20 1k 10G 1
 setplot noise2
 let nin = 1e6*onoise_total/$ga
 echo "noise_uv = $&nin"
-* share of the output noise power from the loads and the trim path: the load resistors, every
-* trim unit and switch, the bias block and the bench's bias mirror (the trim current's source)
-let plt = onoise_total_r.xpre.xrla.rbody^2 + onoise_total_r.xpre.xrla.rhead^2
-let plt = plt + onoise_total_r.xpre.xrlb.rbody^2 + onoise_total_r.xpre.xrlb.rhead^2
-let plt = plt + onoise_total_r.xbias.xrf.rbody^2 + onoise_total_r.xbias.xrf.rhead^2
-set nf = msky130_fd_pr__nfet_01v8
-set pf = msky130_fd_pr__pfet_01v8
-foreach k 0 1 2 3 4 5
-  foreach sw sop son svd
-    set nm = onoise_total.m.xtrim.x{$sw}{$k}.$nf
-    let plt = plt + $nm^2
-  end
-end
-foreach nm xuh_a xuh_b xsonh xsvdh xsoph
-  set nm = onoise_total.m.xtrim.{$nm}.$nf
-  let plt = plt + $nm^2
-end
-let k = 0
-while k < 6
-  let n = 2^k
-  let i = 0
-  while i < n
-    set nm = onoise_total.m.xtrim.xu{$&k}_{$&i}.$nf
-    let plt = plt + $nm^2
-    let i = i + 1
-  end
-  let k = k + 1
-end
-let i = 0
-while i < 36
-  set nm = onoise_total.m.xbias.xd{$&i}.$nf
-  let plt = plt + $nm^2
-  set nm = onoise_total.m.xbias.xb{$&i}.$nf
-  let plt = plt + $nm^2
-  let i = i + 1
-end
-foreach nm xmd xcd xcn xct xpi_n
-  set nm = onoise_total.m.xbias.{$nm}.$nf
-  let plt = plt + $nm^2
-end
-foreach nm xpu xpi_p
-  set nm = onoise_total.m.xbias.{$nm}.$pf
-  let plt = plt + $nm^2
-end
-foreach nm xmp1 xmp2
-  set nm = onoise_total.m.xbias.{$nm}.{$pf}_lvt
-  let plt = plt + $nm^2
-end
-set nm = onoise_total.m.xbias.xsw.{$nf}_lvt
-let plt = plt + $nm^2
-let plt = plt + onoise_total.m.xib.xmr1.$pf^2 + onoise_total.m.xib.xmr2.$pf^2
-let share = 100*plt/onoise_total^2
-echo "loads_trim_pct = $&share"
+* every contribution, for the noise share (post script benches/noise_share.py, by instance path)
+print all > noise_contrib.txt
 * the same noise through the input switches and the noisy source resistors
 noise v(OP2, ON2) VD dec 20 1k 10G
 setplot noise4

@@ -1,12 +1,9 @@
 gustwake threshold bench: clocked threshold at trim codes -1, 0 and +1
-* The macro clocked at 20 MHz in run mode (PD = 0, CAL = 0) with the trim sign and LSB set by a
-* bench controller (benches/cosim/threshold_ctrl.v), which finds the threshold at the pins at
-* t = -1, 0 and +1 by binary searches (+-2 mV, 10 steps, about 2 uV resolution). Design review
-* DR-9: a trim node whose capacitance followed the sign gave a sign-dependent offset that the DC
-* trim bench can't see; DR-7: the run path through the input switches. Figures (project's own):
+* The macro clocked at 20 MHz in run mode; the controller (benches/cosim/threshold_ctrl.v) sets
+* t = -1, 0, +1 and finds the threshold at the pins at each by a binary search (+-2 mV, 10 steps).
 *   th_m1_mv, th_0_mv, th_p1_mv  thresholds at t = -1, 0, +1
-*   step_lo_mv, step_hi_mv       th_0 - th_m1 and th_p1 - th_0 (both one LSB, positive)
-*   step_asym_mv                 |step_hi - step_lo|
+*   step_lo_mv, step_hi_mv       th_0 - th_m1 and th_p1 - th_0
+*   step_asym_mv                 |step_hi - step_lo| (a sign-dependent load on OP/ON shows here)
 .include $ROOT/spice/gustwake.spice
 .include $ROOT/benches/include/fixtures.inc
 
@@ -52,6 +49,7 @@ XLN outn 0 0 vdl vdl loadn sky130_fd_sc_hd__inv_1
 
 .control
 save clk outp vd ndm1 nd0 ndp1
+* largest step 0.1 ns: larger steps move the thresholds by tens of uV (doc/design.md, Benches)
 tran 0.1n 3.1u
 meas tran th_t1 when v(ndm1)=0.5 rise=1
 meas tran th_t2 when v(nd0)=0.5 rise=1

@@ -1,8 +1,6 @@
 gustwake trim bench: input-referred shift of every trim code, DC, bias + preamp + trim DAC + latch load
-* For each signed code t = -63..+63 (TS = sign, TM = |t|, CAL = 0) the deck finds the input VD
-* that nulls V(OP) - V(ON) (a secant step from VD = 0 and 1 mV, then one more from 0 and that estimate), and
-* reports each code's shift against code 0. TS = 1 sinks from OP, so t > 0 must raise the
-* threshold (shift > 0). Logic inputs through kit buffers on their own supply.
+* DC, CAL = 0: for each code t = -63..+63 the input that nulls V(OP) - V(ON) (two secant steps),
+* and its shift from code 0; t > 0 must raise the threshold.
 .include $ROOT/benches/include/fixtures.inc
 VDD VDD 0 {vdd}
 VBREF VBREF 0 {vdd}

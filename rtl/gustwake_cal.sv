@@ -1,31 +1,8 @@
-// gustwake_cal: the calibration logic of the gustwake comparator macro.
-//
-// On every release from power-down it powers the analog core up, lets the bias lines settle,
-// shorts the pair's gates (cal = 1) and searches the signed trim code t in -63..+63 that nulls the
-// comparator's offset: first the sign (one step at t = 0), then the 6-bit magnitude MSB first, each
-// step decided by a majority of VOTES decisions. It then drives the found code with cal = 0 and,
-// one decision later, raises ready. trim[6] is the sign TS (1 = positive t, sinks from OP, raising
-// the threshold), trim[5:0] the magnitude TM.
-//
-// Timing (the architecture plan, section Modes and their order): the comparator decides on the
-// rising edge of clk; this logic takes dec and changes pd, cal and trim on the falling edge, half a
-// period after the decision and half a period before the next, so the preamp settles and no
-// decision races a register. Every register here is clocked on the falling edge; pd comes from one
-// such flop, so it changes only while clk is low and never cuts a decision short.
-//
-// Rounding (the architecture plan, trim DAC; review case on negative codes): during the search the
-// trim DAC's half unit lowers the threshold by half an LSB. With the sign positive the search keeps
-// a trial bit while dec = 1 and lands on the nearest code. With the sign negative it keeps a trial
-// bit while dec = 0 and ends one code short of the nearest, so the negative branch adds one to the
-// final magnitude, limited to 63.
-//
-// ready (review case on ready): ready rises one falling edge after cal = 0 and the final code are
-// driven, i.e. after the first decision made in run (or override) conditions, so a user sampling
-// OUTP on a rising edge with ready = 1 reads a decision taken on the bridge input.
-//
-// Override: with trim_ovr = 1 at the end of settle, the logic drives trim_ext, cal = 0 and skips
-// the search (trim follows trim_ext while in override). trim_ovr and trim_ext are configuration
-// inputs, held static from the release of power-down.
+// gustwake_cal: calibration logic of the gustwake comparator macro. On every release from
+// power-down it powers the core up, lets the bias settle, shorts the pair's gates (cal = 1) and
+// searches the signed trim code, sign first, then the 6-bit magnitude MSB first, each step a
+// majority of VOTES decisions; ready rises one decision after the found code is driven. All
+// registers take the falling clock edge, half a period from each decision (doc/design.md, Modes).
 
 module gustwake_cal #(
     parameter int VOTES  = 7,   // decisions per search step (odd: a strict majority)

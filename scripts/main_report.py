@@ -8,7 +8,7 @@ beside the bridge input the macro decided on), and with --plot draws the calibra
 cal and OUTP against time) as a small PNG.
 
     python3 scripts/main_report.py build/main/spec/function/tt/function_wave.txt
-        [--plot docs/plots/calibration_tt.png]
+        [--plot doc/plots/calibration_tt.png]
 """
 import argparse
 import sys

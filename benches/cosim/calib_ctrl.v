@@ -1,6 +1,6 @@
 // Bench controller of the calib deck (bench code, not part of the macro), run in ngspice through
-// d_cosim (Verilator). Both threshold searches and the calibration run in one transient (design
-// review DR-13), one search step a clock cycle:
+// d_cosim (Verilator). Both threshold searches and the calibration run in one transient (review
+// table, DR-13), one search step a clock cycle:
 //   1. reset; wake with trim_ovr = 1 and trim_ext = 0 (the deck ties trim_ext low): code 0;
 //   2. after ready, a binary search of the bridge input over +-20 mV in 12 steps: the threshold
 //      before trim (raw offset), held on vd when done1 rises;

@@ -6,7 +6,7 @@
 // Two wake-ups, each followed by 24 checks: eight inputs of +-1 mV and +-10 mV, each held for
 // three decisions; the second wake-up runs the same pattern negated. Each wake-up's first input is
 // applied from the release of pd_req onwards, so the first sample with ready = 1 is checked too
-// (the second review's case on ready: a ready that rose with the last calibration vote still in
+// (review table, R2-2: a ready that rose with the last calibration vote still in
 // OUTP reads that vote; whichever its value, one of the two wake-ups starts on the other sign).
 // The input changes on the falling edge, half a period before the next decision.
 //
@@ -117,6 +117,20 @@ module function_ctrl (
       default: ;
     endcase
     exp_dec <= ~vd[10] && (vd != 11'd0);
+  end
+
+  // Progress lines for the main job (make main), one a microsecond of simulated time; no "=" in
+  // them, so that nothing reads them as figures.
+  reg [15:0] tick = 16'd0;
+  always @(posedge clk) begin
+    tick <= tick + 16'd1;
+    if (tick % 16'd20 == 16'd19)
+      case (state)
+        S_WAIT:  $display("progress: %0d us simulated, wake-up %0d of 2, calibrating", (tick + 1) / 20, round + 1);
+        S_CHECK: $display("progress: %0d us simulated, wake-up %0d of 2, checking decisions", (tick + 1) / 20, round + 1);
+        S_PD:    $display("progress: %0d us simulated, power-down between wake-ups", (tick + 1) / 20);
+        default: $display("progress: %0d us simulated, pattern done", (tick + 1) / 20);
+      endcase
   end
 
   always @(negedge clk)

@@ -2,7 +2,7 @@
 // through d_cosim (Verilator). With the macro clocked in run mode (PD = 0, CAL = 0), it sets the
 // trim codes t = -1, 0 and +1 in turn (TS and TM0; TM5..TM1 stay 0) and finds the clocked
 // threshold at each by a binary search of the bridge input over +-2 mV in 10 steps, one step a
-// cycle (design review DR-7 and DR-9: the clocked steps beside the DC trim bench's).
+// cycle (review table, DR-7 and DR-9: the clocked steps beside the DC trim bench's).
 // A step: input set on a falling edge, decision on the next rising edge, read on the falling
 // edge after it (OUTP = 1: input above the threshold).
 //

@@ -4,7 +4,7 @@
 // rising edge. For each untrimmed threshold th0 the bench wakes the logic, waits for ready and
 // checks: the found code is the nearest one (|th0 + t| <= 0.5 LSB, or the end code beyond the
 // range), cal fell exactly one falling edge before ready rose, and the wake-up took at most 69
-// cycles. Cases: both signs, k + 0.1 and k + 0.9 LSB, the review's +10.4 LSB case, and beyond both
+// cycles. Cases: both signs, k + 0.1 and k + 0.9 LSB, R2-1's +10.4 LSB case, and beyond both
 // ends. Prints "failures = N" and exits non-zero on any failure.
 `timescale 1ns/1ps
 module tb_cal_rounding;
