@@ -103,7 +103,8 @@ signoff/gustwake.toml BENCH --corner C`, or own sweeps where said) unless a note
     0.39 mV low (gm/ID about 8 at that VGS, sizing tables: about 0.1 LSB), and 0.05 mV at the last.
     The calib bench (8 seeds, 4 corners) includes this and is met. Not fixed yet: the read is
     at tt only; ss_cold is to be read, and the fix chosen between a start-up charge path on VBD
-    and a longer settle (4 more cycles cost 0.2 us of the 4 us wake-up). Listed in the pending list.
+    and a longer settle (4 more cycles cost 0.2 us of the 4 us wake-up). Fixed by a start-up
+    window (note 35): VBD within 0.2 mV at the first magnitude vote at every corner.
 
 ## The drawn preamp and latch
 
@@ -142,3 +143,28 @@ signoff/gustwake.toml BENCH --corner C`, or own sweeps where said) unless a note
     those devices around the n-well's ends, outside the block, a path a neighbour could close).
     Fix: each tap moved to 3.35 um off the axis under m1, with an m2 column to the bottom VSS rail;
     mirrored, OP and ON each gain 0.48 fF.
+
+## Corners closed: switches and bias start-up
+
+32. **PMOS halves sized on channel charge cancelled little.** Cause: the native NMOS's overlap
+    charge is about as large as its channel charge (2.21 against 1.17 fC/um at tt), and the PMOS
+    is near threshold at 0.9 V: at 20 um the charge INN drew on CAL rising fell only from 16.2 to
+    13.4 fC at tt. Fix: the PMOS sized on the charge each half pushes out as it opens (the Qinj
+    column of sizing/tables/switch.md): 30/0.35 um, 11.2 fC at tt, 5.7 fC at ss_hot.
+33. **Narrow pfet_01v8 leak more than the tables say.** Cause: a 2/0.18 um device leaks 3.9 nA/um at
+    ff_hot against 1.44 for the tables' 5 um device, so the switch block drew 9.3 nA in power-down.
+    Fix: hvt for the inverter PMOS that sit off in power-down: 0.42 nA.
+34. **The biasup bench's settle figure read 1.15 us at every corner.** Cause: when the first
+    magnitude trial switches 32 units, their drains kick VBD by 0.4 to 1.3 mV for under 5 ns.
+    Fix: the settle figure leaves out the 5 ns after the code change, and the kick is printed as a
+    figure of its own (vbd_kick_mv). Its first run printed nothing: vdd was not saved (as note 15).
+35. **The first filter bypass left a 0.5 mV step on VBD as it opened.** Cause: the channel charge
+    of a 2/0.5 um native switch. Fix: 0.42/0.5 um. The window closes 0.68 to 0.89 us after PD
+    falls; a later end is better for the settling (the bypassed time constant is shorter), and the
+    first magnitude vote at 1.175 us bounds it.
+36. **ngspice reports "Too many iterations without convergence" where a deck stops on its done
+    flag.** Seen in the function, power and calib decks since the switches and the bias changed:
+    the transient pauses on `stop when` with that message instead of "pause requested", then
+    resumes from its last accepted point and stops at the second condition, 20 ns to 2.6 us later.
+    The figures are read after the second stop.
+
