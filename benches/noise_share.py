@@ -2,7 +2,7 @@
 
 Reads noise_contrib.txt, which the preamp deck prints from its .noise summary plot
 (`print all`: "name = value", integrated rms per device and per noise part), and prints
-loads_trim_pct. Contributions are sorted by instance path and device kind, never by a device's
+loads_trim_pct; on a missing or garbled file it prints no figure (the share's row then fails). Contributions are sorted by instance path and device kind, never by a device's
 schematic name, so an extracted preamp's renumbered devices count alike:
   loads      resistor contributions under the preamp's instance (xpre)
   trim path  every contribution under the trim DAC (xtrim), the bias block (xbias) and the
@@ -33,10 +33,10 @@ def parse(text):
     return out
 
 
-def contributions(vectors):
-    """(kind, top instance, rms) of each noise part (".id", ".1overf", "_thermal", ...) of
-    every device: the leaves of ngspice's naming, so no device is counted twice. Parts add in
-    power to their device's total."""
+def device_totals(vectors):
+    """(kind, top instance, rms) of each device's total, the name that its noise parts (".id",
+    "_thermal", ...) extend. ngspice's own totals, which onoise_total sums, are taken as they are;
+    the kit's model can give a part of an off device as nan, which ngspice leaves out of both."""
     parents = set()
     for name in vectors:
         for sep in (".", "_"):
@@ -44,7 +44,7 @@ def contributions(vectors):
                 parents.add(name.rsplit(sep, 1)[0])
     out = []
     for name, v in vectors.items():
-        if name in parents:
+        if name == "onoise_total" or name not in parents:
             continue
         if name.startswith("onoise_total_r."):
             kind, path = "r", name[len("onoise_total_r."):].split(".")
@@ -62,14 +62,14 @@ def loads_trim_pct(vectors):
     total = vectors["onoise_total"] ** 2
     if total <= 0:
         raise ValueError("onoise_total is not positive")
-    parts = contributions(vectors)
-    if not any(top == PREAMP for _, top, _ in parts):
+    devs = device_totals(vectors)
+    if not any(top == PREAMP for _, top, _ in devs):
         raise ValueError("no contribution under the preamp's instance")
     part = 0.0
-    for kind, top, v in parts:
+    for kind, top, v in devs:
         if top in TRIM_PATH or (top == PREAMP and kind == "r"):
             if v != v:
-                raise ValueError(f"{kind} under {top}: a noise part is not a number")
+                raise ValueError(f"{kind} under {top}: a device's noise is not a number")
             part += v * v
     return 100.0 * part / total
 
@@ -81,8 +81,10 @@ def main(argv):
         with open(path) as f:
             pct = loads_trim_pct(parse(f.read()))
     except (OSError, ValueError) as e:
+        # No figure: the share's row fails for want of it, while the deck's own figures
+        # (noise_uv among them) stand; a non-zero exit would void the whole run.
         print(f"noise_share: {path}: {e}", file=sys.stderr)
-        return 1
+        return 0
     print(f"loads_trim_pct = {pct:.4g}")
     return 0
 

@@ -62,8 +62,9 @@ extracted.
      - high
      - Transmission gates of a native nfet_03v3_nvt and a PMOS, at most 350 ohm at every corner
        and crossing.
-     - switch bench (project row switch_ron); preamp bench's noise_src_uv beside noise_uv;
-       crossings record.
+     - switch bench (project row switch_ron): 120 to 180 ohm at the four corners (README run),
+       78 to 180 ohm at the crossings (doc/crossings.md); preamp bench's noise_src_uv beside
+       noise_uv.
    * - DR-8
      - pd_req taken unsynchronised: an illegal state, a 1-0-1 glitch of pd, a decision cut
        short.
@@ -76,7 +77,8 @@ extracted.
      - The trim node's capacitance followed the sign: 0.07 to 0.2 mV of sign-dependent offset.
      - medium
      - Each bit has its own three switches; the half unit has a dummy switch to OP.
-     - threshold bench, clocked threshold at t = -1, 0, +1 (project row step_asymmetry).
+     - threshold bench, clocked threshold at t = -1, 0, +1 (project row step_asymmetry): 0.008
+       to 0.014 mV (README run).
    * - DR-10
      - A blanket long-L rule for leakage would take the delay to 3.6 to 4.9 ns at ss_hot.
      - medium
@@ -91,7 +93,8 @@ extracted.
      - A tail on the trim units' line sits in triode at ss_cold.
      - high
      - Two lines: VBT (wide, low overdrive) for the tail, VBD (long L) for the trim units.
-     - preamp bench's tail_margin_mv at each corner (project row tail_margin).
+     - preamp bench's tail_margin_mv at each corner (project row tail_margin): 118 mV or more
+       (README run).
    * - DR-13
      - A calibration bench that restarts the transient for each search step takes hours.
      - medium
@@ -115,24 +118,30 @@ extracted.
      - The share is summed by instance path in a post script (benches/noise_share.py, pytest
        cases in tests/test_noise_share.py); the noise figure no longer depends on it. Inner
        nets that benches probe are labelled in the layouts.
-     - preamp bench at four corners on the extracted preamp (signoff run; the drawn preamp's own
-       configuration).
+     - preamp bench at four corners on the extracted preamp (README run: noise 48.1 to 66.0 uV,
+       share 10.6 to 12.0 %); the drawn preamp's configuration (SIGNOFF PASS); the latch-noise
+       and harness benches hold the latch's labelled nets on its extraction.
    * - DR-15
      - The planted fault on the preamp's schematic capacitor is disarmed once the preamp is
        drawn.
      - medium
      - Circuit faults sit in blocks that stay schematic; the drawn preamp's slip is a layout
        fault planted in the layout script and rebuilt in its build step.
-     - the faults check of every configuration.
+     - the faults check (README run): trim_unit_length_slip (trim DAC, schematic) caught by
+       trim_step, early_ready by function_typical, op_via_missing (layout script) by LVS in the
+       drawn preamp's configuration.
    * - DR-16
      - A longer settle overruns the whole-macro decks' fixed stop times: every calib run void.
      - medium
      - The decks stop on their done flags, with stop times that leave room for a settle count of
        up to 28.
-     - function, calib and power with the logic built at SETTLE = 28 (README, run named there).
+     - function, power and calib (2 seeds) at tt with the logic built at SETTLE = 28, on a copy
+       of the tree with the decks of commit 4b36e74 (2026-12-25): every deck gave its figures
+       (wake-up 4.025 us, errors 0, residual 0.105 mV or less).
    * - DR-17
      - CI at 37 min before the drawn core; the analog configurations add 6 to 9 min.
      - medium
      - Analog configurations run beside the models run; the whole-macro decks' time step chosen
        from a comparison.
-     - the CI time of each configuration (README).
+     - the time of each configuration in the README run and the CI time (README, Commands);
+       the step comparison in doc/design.md, Benches.

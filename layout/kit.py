@@ -34,7 +34,6 @@ CUTS = {
     ("m3", "m4"): ("via3", 0.20, 0.20, 0.06, 0.09, 0.065, 0.065),    # via3.1-2, via3.4-5, m4.3
 }
 STACK = ["li", "m1", "m2", "m3", "m4"]
-MINW = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.30, "m4": 0.30}     # li.1, m1.1, m2.1, m3.1, m4.1
 
 # single-cut wiring
 TW = 0.26      # m1 and m2 track width: via1 enclosure 0.055 across (via.4a, m2.4)

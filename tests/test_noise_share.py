@@ -43,16 +43,33 @@ def test_garbled_or_incomplete_fails(name):
         share(name)
 
 
-def test_missing_file_fails(tmp_path, capsys):
-    assert noise_share.main(["noise_share.py", str(tmp_path / "none.txt")]) == 1
+def test_missing_file_prints_no_figure(tmp_path, capsys):
+    # no figure (the share's row fails for want of it); exit 0 so the deck's own figures stand
+    assert noise_share.main(["noise_share.py", str(tmp_path / "none.txt")]) == 0
+    out = capsys.readouterr()
+    assert "loads_trim_pct" not in out.out
+    assert "none.txt" in out.err
 
 
-def test_nan_in_the_counted_paths_fails():
+def test_garbled_file_prints_no_figure(capsys):
+    noise_share.main(["noise_share.py", os.path.join(CASES, "noise_contrib_garbled.txt")])
+    assert "loads_trim_pct" not in capsys.readouterr().out
+
+
+def test_nan_device_in_the_counted_paths_fails():
     with open(os.path.join(CASES, "noise_contrib_ok.txt")) as f:
-        text = f.read().replace("xu0_0.msky130_fd_pr__nfet_01v8.id = 1.0000000000e-04",
-                                "xu0_0.msky130_fd_pr__nfet_01v8.id = nan")
+        text = f.read().replace("xu0_0.msky130_fd_pr__nfet_01v8 = 1.0000000000e-04",
+                                "xu0_0.msky130_fd_pr__nfet_01v8 = nan")
     with pytest.raises(ValueError):
         noise_share.loads_trim_pct(noise_share.parse(text))
+
+
+def test_nan_part_under_a_device_total_takes_the_total():
+    # ngspice leaves a nan part out of its device total and of onoise_total: the total stands
+    with open(os.path.join(CASES, "noise_contrib_ok.txt")) as f:
+        text = f.read().replace("xu0_0.msky130_fd_pr__nfet_01v8.id = 1.0000000000e-04",
+                                "xu0_0.msky130_fd_pr__nfet_01v8.id = -nan")
+    assert noise_share.loads_trim_pct(noise_share.parse(text)) == pytest.approx(8.0, rel=1e-9)
 
 
 def test_no_preamp_contribution_fails():

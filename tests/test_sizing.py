@@ -1,5 +1,4 @@
 """Known-answer tests of the measurement helpers in sizing/sweep.py (no simulator needed)."""
-import math
 import os
 import sys
 

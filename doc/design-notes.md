@@ -166,5 +166,7 @@ signoff/gustwake.toml BENCH --corner C`, or own sweeps where said) unless a note
     flag.** Seen in the function, power and calib decks since the switches and the bias changed:
     the transient pauses on `stop when` with that message instead of "pause requested", then
     resumes from its last accepted point and stops at the second condition, 20 ns to 2.6 us later.
-    The figures are read after the second stop.
+    The figures are read after the second stop. Check: calib seed 1 at tt (extracted core) run
+    through a fixed stop time instead gave the same raw offset (-0.366 mV), residual (0.105 mV)
+    and code (+1) as the README run's, whose first stop printed that message.
 

@@ -76,130 +76,22 @@ cycles (3.45 us), plus the decision delay, against 4 us.
 
 ## Budgets
 
-Each row of the specification and how the design splits it; figures are the first cut's on the
-schematic (`signoff run signoff/gustwake.toml` at commit 4be92c5) unless a later run is named.
+Each row of the specification and how the design splits it. Figures are from the `make signoff`
+run at commit 984f400 (README, Results): the preamp and latch extracted, the other blocks
+schematic.
 
 | row (limit) | how it is met |
 |---|---|
-| residual offset (0.5 mV) | Trim quantisation at most LSB/2 (the half unit makes the search round to nearest), about 0.13 to 0.17 mV; calibration against operation (INN's switch against the short, kickback into different source impedances, common mode at INP) within about 0.15 mV; the rest is margin. Offset before trim: sigma 0.8 to 1.4 mV over 8 seeds. |
-| preamp noise (100 uV) | The rms noise of the preamp is set by its output capacitance and gain, v^2 = kT (n A + 2) / (A^2 C_L) at the input; the pair's gm sets only the bandwidth. The kit's channel noise factor is about 1.6 in the pair's moderate inversion, so C_L is 750 fF a side: 50 uV at tt, 70 uV at ff_hot, where the loads are lowest and gm/ID falls. Band 1 kHz to 10 GHz; the pair at L = 1 um keeps 1/f noise small. |
-| noise share (30 %) | Loads add 2/(n A) of the pair's noise power; trim units long-L at about 0.3 V overdrive: 11 to 12 % in all. |
-| preamp gain (6 at ss_cold) | A = gm R_L with R_L about 5.1 kohm (0.5 V drop at tt): about 9 at tt, 10 at ss_cold. |
-| trim range (12 mV) and step (0.4 mV) | 63 steps each way: the LSB may lie between 0.19 and 0.40 mV. LSB = I_u / gm with I_u = 0.48 uA: 0.25 mV cold to 0.33 mV hot. |
-| decision delay (5 ns) | Preamp already settled: PD gate and clock buffer 0.3 ns, StrongARM 1.2, SR latch and output 0.5: about 2 ns at ss_hot with minimum-L logic; 1.1 ns on the schematic. |
-| wake-up (4 us) | Bias lines settle within the 16-cycle settle and the sign votes, helped by the start-up window; 69 cycles, 3.425 us on the function bench at every corner. |
-| supply current (320 uA at tt) | Tail 200 uA, IBIAS 10 uA (the bench's mirror hangs on the measured VDD), trim units 31 uA, latch and clock a few uA at 20 MHz: 255 uA. |
-| power-down current (2 uA at ff_hot) | The clock keeps running at the pin; only the PD gate's input toggles. IBIAS stops. Leakage: logic PMOS at L = 0.18 um or hvt, the StrongARM tail at L = 0.5 um: 0.09 uA. |
-| model delay (15 %) | t = t0 + tau ln(V_swing / (A V_in)), with A, t0 and tau from the block benches at the same corner. |
-
-## Input switches
-
-- NMOS halves: native nfet_03v3_nvt 14/0.5 um. A 1.8 V or lvt NMOS barely conducts at 0.9 V on
-  1.62 V at -40 C (1.5e5 ohm um for nfet_01v8_lvt at ss_cold against 2.2e3 for the native device,
-  sizing/tables/switch.md); the native device's threshold with 0.9 V of body bias stays near 0.1
-  to 0.3 V, so 0.7 V of drive closes it and its gate at VSS opens it. Its worst is ss_hot (hot
-  mobility, 4.1e3 ohm um); L = 0.5 um is the kit's least for it.
-- PMOS halves: pfet_01v8_lvt 30/0.35 um, n-well on VDD, on the complementary control (S1's gate
-  at VSS). Sized on the charge each half pushes out as it opens (channel and overlap, column
-  Qinj of switch.md): the 3.3 V NMOS's overlap charge is about as large as its channel charge,
-  so sizing on channel charge alone (20 um) cancelled little (design notes 32). At 30 um the PMOS
-  gives 0.76, 1.16 and 1.17 times the NMOS's charge at tt, ss_hot and ff_hot, 0.34 at ss_cold
-  where it is near threshold at 0.9 V.
-- Control: CAL -> CALB -> CALD -> CALE -> CALF. On CAL rising S2 opens (CALB, CALD) before S3
-  closes (CALE, CALF); on CAL falling INN meets INP for a few inverter delays, which the preamp
-  settles from within the half period. The PMOS of the inverters that sit off in power-down are
-  hvt: a narrow pfet_01v8 at L = 0.18 um leaks 3.9 nA/um at ff_hot (design notes 33).
-- All three switches have one size and orientation, so the run path (INN through S2) and the
-  calibration path (INP through S1 and S3) match and GP and GN carry equal loads.
-
-## Bias and its start-up
-
-- Trim diode: 36 units of 0.42/12 um at 0.28 uA each straight on IBIAS, behind an lvt 4/0.5 um
-  series switch (a plain nfet_01v8 passed only 4 of the 10 uA at ss_cold, design notes 6). 36 units
-  keep its VGS low enough for that switch at ss_cold (design notes 18).
-- VBD filter: 31 kohm of res_high_po (0.35/30 um) into the 65 unit gates (about 3 pF), a pole near
-  1.7 MHz, far below the preamp's noise band.
-- Tail line: 36 more diode units feed an lvt PMOS mirror (8/2 um; a pfet_01v8 needs 1.38 V of VSG at
-  ss_cold) into the 20/1 um VBT diode at 10 uA, gm/ID about 20 and VDSAT about 0.06 V at ss_cold,
-  so the 20 tail copies stay saturated.
-- Start-up window. With the filter in the path VBD's last millivolts decay with 155 ns at tt
-  (184 ns at ss_hot), and VBD came within 1 mV only 1.15 us after PD fell, after the first
-  magnitude vote (design notes 20). From PD falling until a 1/32 copy of the branch current has
-  charged a 0.2 pF MIM capacitor past an inverter's threshold, a native 0.42/0.5 um device shorts
-  the filter (time constants 76 and 94 ns). The window lasts 0.68 to 0.89 us over the corners and
-  crossings; after it, and in power-down, the path draws no current. VBD is within 0.2 mV of its
-  final value at the first magnitude vote (23.5 cycles after PD falls) at every corner and
-  crossing (biasup bench; doc/crossings.md).
-
-## Preamp
-
-- Pair: 12 x 11/1 um a side (132/1 um) at 100 uA, 0.76 uA/um: gm/ID about 18 at tt, 21 at
-  ss_cold, 15 at ff_hot. L = 1 um rather than 0.5: the same gm/ID at twice the area, which cuts the
-  1/f noise (46 uV input-referred at 40/0.5 um, design notes 4) and the offset. 11 um units: 5.5 um
-  units lowered the gain (design notes 24).
-- Current: 100 uA a side, not 60: with the gain held at gm R_L, R_L C_L is about 4.5 ns at tt and
-  6.2 ns at ss_hot (6.7 ns extracted), so a 10 mV to -1 mV step settles within the half period
-  (design notes 17).
-- Tail: 20 copies of the VBT diode device (200 uA), drawn as two 10-finger devices; the preamp
-  bench prints its saturation margin at each corner.
-- Loads: three 2/9.5 um res_high_po bars in series a side, 5.12 kohm (0.5 V drop at tt); 2 um wide
-  for matching.
-- C_L: a 19.4 x 19.4 um MIM capacitor (750 fF) a side; it sets the noise.
-
-## Latch
-
-- PD gate first at the CLK pin (the pin sees about 3 fF), then the clock buffer (hvt PMOS 3 um:
-  the widest device off in power-down). Logic PMOS are pfet_01v8_hvt: a minimum-L pfet_01v8 leaks
-  133 nA/um at ff_hot (design notes 2).
-- StrongARM tail 2/0.5 um: L = 0.5 um for leakage with the full supply across it in power-down;
-  W sets the integration current (1 um made the latch 0.4 ns slower at ss_hot for the same noise).
-- Input pair 4 x 4/0.15 um a side, repeated for interleaving: the drains' capacitance and the
-  pair's gm/ID set the integrated noise, 28 uV at the macro input at tt (80 uV at ff_hot with one
-  4 um device a side, design notes 9); threshold mismatch 3.1 mV one sigma, divided by the
-  preamp's gain.
-- Cross-coupled pairs 1/0.15 um, resets 0.65 um pfet_01v8 (no voltage across them in power-down).
-- SR latch: a and b drive the bottom devices of the NAND stacks, so the load on the StrongARM does
-  not depend on the stored decision (design notes 8).
-
-## Drawn blocks
-
-One gdstk script draws both (`make gds`: layout/gds.py, with layout/kit.py's primitives and one
-file a cell); single devices come from the kit's Magic generators in one Magic run. Port labels
-are on metal in the top cell; inner nets that benches probe (the preamp's tail node s; the
-latch's q, qb, a, b, dp, dn, ck) are named by labels without pins, so they are nets, not ports.
-
-- gustwake_preamp, 4030 um^2: bottom to top, the two MIM capacitors side by side, mirrored about
-  the axis (OP's on the left); the tail; the pair, 12 units a side in two rows, ABBAAB ABBAAB over
-  BAABBA BAABBA, the second row the first mirrored about a shared gate channel with A and B
-  swapped, a dummy at each row end; the loads, 2 um bars D A B B | A A B D with dummies outside,
-  joined in metal. Each section sits in a substrate tap ring. OP and ON run on m3 columns alike:
-  extracted, OP and ON each carry 45.5 fF to VSS, within 1 %.
-- gustwake_latch, 341 um^2: mirrored about its vertical axis: VSS rail; tail; the input pair in
-  two rows of four (B A B A under A B A B); the cross-coupled NMOS; the resets and cross-coupled
-  PMOS under one n-well; VDD rail; the SR latch and output inverters as mirrored columns, the PD
-  gate and clock buffer to their left; VSS rail. The clock comes down both sides of the axis, so
-  OP and ON see it alike.
-- A planted layout fault (tests/faults/preamp_op_via.patch: a via left out of OP's route) is
-  caught by LVS in the drawn preamp's configuration.
-
-## Trim DAC
-
-- Unit sink 0.72/12 um. The bias block's VBD diode is 36 units of 0.42/12 um at IBIAS/36 =
-  0.28 uA, overdrive about 0.29 V at tt; the unit is wider at the same L, so it carries
-  0.72/0.42 x 0.28 = 0.48 uA at the same overdrive (0.26 V ss_cold, 0.35 V ff_hot). Long L puts
-  it at gm/ID about 6.8: its noise stays under 7 % of the preamp's at full code and its
-  current matches to about 1.5 % a unit. LSB = I_u / gm of the pair, about 0.26 mV at tt with
-  100 uA a side. L = 12 rather than 20: the kit's model stops at -40 C for W = 0.42, L = 20 um
-  (design notes 1).
-- Switch NMOS 2/0.5 um, one each to OP, ON and VDD a bit. Each is a cascode on its bit's node,
-  which sits at VDD less a switch's VGS whichever switch is on, so the units keep their VDS on a
-  code change and stay saturated (about 0.85 V at ss_cold), and an off switch sees at most about
-  0.5 V. L = 0.5 um keeps an off switch's leakage at ff_hot far below one unit's current; 2 um
-  carries bit 5's 15 uA at a modest VGS. PMOS switches starved (design notes 7).
-- Logic 0.42/0.18 um: static gates, only their leakage counts; L = 0.18 um cuts the pfet_01v8
-  off current at ff_hot from about 130 to 1.4 nA/um (sizing/tables/gmid_pfet_01v8.md).
-- Half unit: two units stacked (half the current), switched to ON while CAL = 1 and to VDD
-  otherwise, with a dummy switch to OP so both outputs carry the same switch load.
+| residual offset (0.5 mV) | Trim quantisation at most LSB/2 (the half unit makes the search round to nearest); calibration against operation (INN's switch against the short, kickback into different source impedances, common mode at INP) within about 0.15 mV; the rest is margin. 0.161 mV worst over 8 seeds at 4 corners; offset before trim, sigma 1.5 to 2.1 mV. |
+| preamp noise (100 uV) | The rms noise of the preamp is set by its output capacitance and gain, v^2 = kT (n A + 2) / (A^2 C_L) at the input; the pair's gm sets only the bandwidth. The kit's channel noise factor is about 1.6 in the pair's moderate inversion, so C_L is 750 fF a side: 48 uV at tt, 66 uV at ff_hot, where the loads are lowest and gm/ID falls. Band 1 kHz to 10 GHz; the pair at L = 1 um keeps 1/f noise small. |
+| noise share (30 %) | Loads add 2/(n A) of the pair's noise power; trim units long-L at about 0.3 V overdrive: 10.6 to 12.0 % in all. |
+| preamp gain (6 at ss_cold) | A = gm R_L with R_L about 5.1 kohm (0.5 V drop at tt): 8.9 at tt, 10.1 at ss_cold. |
+| trim range (12 mV) and step (0.4 mV) | 63 steps each way: the LSB may lie between 0.19 and 0.40 mV. LSB = I_u / gm with I_u = 0.48 uA: 0.25 mV cold to 0.33 mV hot; range 15.5 mV or more, step 0.34 mV or less. |
+| decision delay (5 ns) | Preamp already settled: PD gate and clock buffer 0.3 ns, StrongARM 1.2, SR latch and output 0.5: about 2 ns at ss_hot with minimum-L logic; 1.39 ns at ss_hot with the latch extracted. |
+| wake-up (4 us) | 2 to 3 synchroniser cycles, 16 settle, 49 votes, 1 first decision: 3.425 us at every corner; the bias lines settle within the settle and the sign votes, helped by the start-up window. |
+| supply current (320 uA at tt) | Tail 200 uA, IBIAS 10 uA (the bench's mirror hangs on the measured VDD), VBT branch 10 uA, trim units 31 uA, latch and clock a few uA at 20 MHz: 255.1 uA. |
+| power-down current (2 uA at ff_hot) | The clock keeps running at the pin; only the PD gate's input toggles. IBIAS stops. Leakage: logic PMOS at L = 0.18 um or hvt, the StrongARM tail at L = 0.5 um: 0.081 uA. |
+| model delay (15 %) | t = t0 + tau ln(V_swing / (A V_in)), with A, t0 and tau from the block benches at the same corner (not built yet). |
 
 ## Benches
 
