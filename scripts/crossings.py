@@ -93,10 +93,22 @@ def record(figs, rows, command, date):
                 cells.append("*void*" if VOID in f else fmt(f[k]) if k in f else "-")
             lines.append(f"| {BLOCK[b]} | {b}.{k} | " + " | ".join(cells) + " |")
     bad += [r for r in rows if not r.split(",")[1].strip().startswith(("met", "measured"))]
-    lines += ["", "Rows judged at these crossings, as signoff printed them:", ""]
+    lines += ["", "Rows judged at these crossings, as signoff printed them (signoff says \"on the "
+              "schematic\" of a bench in which any block is simulated from its schematic):", ""]
     lines += [f"- {r}" for r in rows] or ["- none"]
     lines += ["", "Void runs and missed rows: " + ("none." if not bad else "; ".join(bad) + "."), ""]
     return "\n".join(lines), bad
+
+
+def commit():
+    """'commit X', and whether the design, benches or configurations differ from it."""
+    git = ["git", "-C", ROOT]
+    head = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if head.returncode:
+        return "an unrecorded commit (no git)"
+    dirty = subprocess.run(git + ["diff", "--quiet", "HEAD", "--", "spice", "benches", "rtl", "layout",
+                                  "signoff", "crossings"]).returncode
+    return "commit " + head.stdout.strip() + (" with uncommitted changes to the design" if dirty else "")
 
 
 def main(argv=None):
@@ -106,19 +118,27 @@ def main(argv=None):
     corners = ",".join(c[0] for c in CORNERS)
     cmd = ["signoff", "sim", CONFIG] + BENCHES + ["--corner", corners, "-j", "2", "--out", OUT]
     log = os.path.join(ROOT, OUT + ".log")
+    stamp = os.path.join(ROOT, OUT + ".commit")
     if args.record_only:
         if not os.path.isfile(log):
             sys.exit(f"crossings: no {log}; run without --record-only first")
         date = datetime.datetime.fromtimestamp(os.path.getmtime(log), datetime.timezone.utc)
     else:
         os.makedirs(os.path.join(ROOT, "build"), exist_ok=True)
+        with open(stamp, "w") as f:
+            f.write(commit() + "\n")
         r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
         with open(log, "w") as f:
             f.write(r.stdout + r.stderr)
         date = datetime.datetime.now(datetime.timezone.utc)
     with open(log) as f:
         figs, rows = parse(f.read())
-    text, bad = record(figs, rows, " ".join(cmd), date.strftime("%Y-%m-%d %H:%M UTC"))
+    try:
+        with open(stamp) as f:
+            at = f.read().strip()
+    except OSError:
+        at = "an unrecorded commit"
+    text, bad = record(figs, rows, " ".join(cmd), date.strftime("%Y-%m-%d %H:%M UTC") + " at " + at)
     with open(os.path.join(ROOT, RECORD), "w") as f:
         f.write(text)
     print(f"crossings: {RECORD} written; " + ("no void run or missed row" if not bad else "; ".join(bad)))
