@@ -72,7 +72,7 @@ logic-check: | tools
 sizing: | tools
 	$(PYTHON) sizing/sweep.py
 
-main: cosim pydeps
+main: cosim gds pydeps
 	PYTHON=$(PYTHON) scripts/main_job.sh
 
 # Plots take matplotlib from PyPI where missing.

@@ -6,7 +6,7 @@ out=build/main
 log=$out/spec/function/tt/run.log
 echo "main job: the whole macro on transistors with the calibration logic in d_cosim, at tt:"
 echo "  reset, wake-up, calibration and 24 decisions on +-1 and +-10 mV, then a second wake-up with"
-echo "  the pattern negated; about 11 us simulated, ${MAIN_MINUTES:-5 to 15} min on one core."
+echo "  the pattern negated; about 11 us simulated, 1 to 2 min on an idle core, longer on a loaded machine."
 echo "  One progress line a simulated microsecond; the report follows the run."
 rm -rf "$out"
 mkdir -p build

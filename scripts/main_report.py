@@ -102,7 +102,7 @@ def plot(wave, vdd, path):
     ax[2].plot(t, wave["outp"] / vdd, lw=0.6)
     ax[2].set_ylabel("OUTP")
     ax[2].set_xlabel("time (us)")
-    fig.suptitle("gustwake wake-up and calibration, tt, schematic (function bench)", fontsize=9)
+    fig.suptitle("gustwake wake-up and calibration, tt, preamp and latch extracted (function bench)", fontsize=9)
     fig.tight_layout()
     fig.savefig(path)
 

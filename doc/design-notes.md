@@ -170,3 +170,17 @@ signoff/gustwake.toml BENCH --corner C`, or own sweeps where said) unless a note
     through a fixed stop time instead gave the same raw offset (-0.366 mV), residual (0.105 mV)
     and code (+1) as the README run's, whose first stop printed that message.
 
+37. **Partly explained: the offset before trim spread more on the extracted core.** The README
+    run (preamp and latch extracted, 8 seeds a corner) gave a sigma of 1.46 to 2.08 mV, the
+    schematic run of the same circuit 0.73 to 0.99 mV; the hand estimate (pair 0.41 mV, latch
+    3.1 mV over a gain of 9, loads) is about 0.7 mV. Traced at tt with the two blocks apart:
+    offset_preamp (preamp, bias and trim DAC at code 0, 16 seeds) gives 0.597 mV extracted against
+    0.509 mV schematic; offset_latch (the latch alone on a slow ramp, 12 seeds, run from a scratch
+    copy of the same deck) gives 5.09 mV extracted against 7.57 mV schematic at its own input. So
+    neither drawn block spreads more when extracted. Over 32 seeds the gap shrinks: the mismatch
+    record gives 0.950 mV at ss_hot (its first 8 seeds 1.65 mV) and 1.385 mV at ff_hot, against
+    0.953 mV from 16 schematic seeds at ff_hot; that last ratio of variances (about 2.1) sits near
+    the 5 % bound for those counts and is not settled. The hand estimate is low because the latch's
+    own offset is about twice the 3.1 mV assumed, 0.6 to 0.8 mV at the preamp's input. The trim
+    range (13.8 mV or more at every corner and crossing) covers it and every residual is met. Open
+    until a 32-seed schematic run at ff_hot is set beside the extracted one.

@@ -82,7 +82,7 @@ schematic.
 
 | row (limit) | how it is met |
 |---|---|
-| residual offset (0.5 mV) | Trim quantisation at most LSB/2 (the half unit makes the search round to nearest); calibration against operation (INN's switch against the short, kickback into different source impedances, common mode at INP) within about 0.15 mV; the rest is margin. 0.161 mV worst over 8 seeds at 4 corners; offset before trim, sigma 1.5 to 2.1 mV. |
+| residual offset (0.5 mV) | Trim quantisation at most LSB/2 (the half unit makes the search round to nearest); calibration against operation (INN's switch against the short, kickback into different source impedances, common mode at INP) within about 0.15 mV; the rest is margin. 0.161 mV worst over 8 seeds at 4 corners (extracted preamp and latch) and over 32 seeds at ff_hot and ss_hot; offset before trim, sigma 0.95 to 1.39 mV over 32 seeds (mismatch record). |
 | preamp noise (100 uV) | The rms noise of the preamp is set by its output capacitance and gain, v^2 = kT (n A + 2) / (A^2 C_L) at the input; the pair's gm sets only the bandwidth. The kit's channel noise factor is about 1.6 in the pair's moderate inversion, so C_L is 750 fF a side: 48 uV at tt, 66 uV at ff_hot, where the loads are lowest and gm/ID falls. Band 1 kHz to 10 GHz; the pair at L = 1 um keeps 1/f noise small. |
 | noise share (30 %) | Loads add 2/(n A) of the pair's noise power; trim units long-L at about 0.3 V overdrive: 10.6 to 12.0 % in all. |
 | preamp gain (6 at ss_cold) | A = gm R_L with R_L about 5.1 kohm (0.5 V drop at tt): 8.9 at tt, 10.1 at ss_cold. |
@@ -113,6 +113,8 @@ hangs on the measured VDD, and load OUTP and OUTN with a kit gate.
 | biasup | the bias block with its loads waking from power-down | vbd_err_mv, vbd_settle_us |
 | latch | the latch alone: decisions of both signs at 6 and 10 mV, supply and power-down current | tlatch_ns, errors_latch |
 | threshold | clocked threshold at codes -1, 0, +1 | step_asym_mv |
+| offset_preamp | DC offset of bias, preamp and trim DAC at code 0 with mismatch (no row; run by hand) | pre_off_mv |
+| offset_latch | the latch alone on a slow ramp of -30 to +30 mV over 300 clocks with mismatch, tt only (no row; run by hand) | lat_off_mv |
 
 The whole-macro decks stop on their done flags (ngspice `stop when`), with a stop time that
 leaves room for a settle count of up to 28 cycles at each wake-up.
