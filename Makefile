@@ -109,11 +109,10 @@ crossings: cosim gds pydeps
 # The mismatch record, outside CI: the calib bench over 32 seeds at ff_hot and ss_hot, the
 # corners with the largest raw offset and LSB; doc/mismatch.md names the run.
 mismatch: cosim gds pydeps
-	@mkdir -p build && echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches rtl layout signoff \
-	  || echo ' with uncommitted changes to the design or benches')" > build/mismatch.commit
+	@mkdir -p build && $(PYTHON) scripts/runstamp.py > build/mismatch.commit
 	signoff sim signoff/gustwake.toml calib --corner ff_hot,ss_hot --samples 32 --out build/mismatch
 	$(PYTHON) scripts/mismatch_table.py build/mismatch doc/mismatch.md --corners ff_hot,ss_hot --samples 32 \
-	  --note "From \`signoff sim signoff/gustwake.toml calib --corner ff_hot,ss_hot --samples 32\` at commit $$(cat build/mismatch.commit), ended on $$(date -u '+%F %H:%M UTC'); the preamp and latch extracted, the other blocks schematic, the logic in d_cosim. Seed k is the run's sample k."
+	  --note "From \`signoff sim signoff/gustwake.toml calib --corner ff_hot,ss_hot --samples 32\` at $$(cat build/mismatch.commit), ended on $$(date -u '+%F %H:%M UTC'); the preamp and latch extracted, the other blocks schematic, the logic in d_cosim. Seed k is the run's sample k."
 
 check: test signoff
 

@@ -18,6 +18,8 @@ import re
 import subprocess
 import sys
 
+from runstamp import commit
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "crossings/gustwake_crossings.toml"
 OUT = "build/crossings"
@@ -98,17 +100,6 @@ def record(figs, rows, command, date):
     lines += [f"- {r}" for r in rows] or ["- none"]
     lines += ["", "Void runs and missed rows: " + ("none." if not bad else "; ".join(bad) + "."), ""]
     return "\n".join(lines), bad
-
-
-def commit():
-    """'commit X', and whether the design, benches or configurations differ from it."""
-    git = ["git", "-C", ROOT]
-    head = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if head.returncode:
-        return "an unrecorded commit (no git)"
-    dirty = subprocess.run(git + ["diff", "--quiet", "HEAD", "--", "spice", "benches", "rtl", "layout",
-                                  "signoff", "crossings"]).returncode
-    return "commit " + head.stdout.strip() + (" with uncommitted changes to the design" if dirty else "")
 
 
 def main(argv=None):
