@@ -143,5 +143,6 @@ extracted.
      - medium
      - Analog configurations run beside the models run; the whole-macro decks' time step chosen
        from a comparison.
-     - the time of each configuration in the README run and the CI time (README, Commands);
-       the step comparison in doc/design.md, Benches.
+     - ``.ci/run`` on a fresh clone at 4f33bea, 8 idle cores: 25 min 18 s (whole macro 1469 s,
+       latch 103 s, preamp 31 s, side by side); one calib sample 123 to 134 s at tt and ss_cold
+       (README, Commands); the step comparison in doc/design.md, Benches.
