@@ -1,6 +1,10 @@
 # gustwake: build and checks. `make` builds the co-simulation models that the decks load.
 #   make cosim        Verilator models for ngspice's d_cosim (logic and bench controllers)
-#   make logic-check  Icarus bench of the calibration search against an ideal comparator
+#   make logic-check  Icarus benches of the logic: tb_logic around the model, the reset test
+#   make flow         the logic through the stock OpenROAD flow on sky130hd (scripts/flow.sh)
+#   make model        modelcheck at the four corners: the model fitted, its delay and yield
+#   make noisecal     one noisy transistor calibration at ff_hot replayed on the model (outside CI)
+#   make datasheet-plots  doc/plots/{trim_transfer,noise_density,delay_overdrive,yield_histogram}.png
 #   make gds          build/gds/gustwake_preamp.gds and gustwake_latch.gds (layout/gds.py)
 #   make sizing       regenerate the sizing tables (ngspice sweeps of the kit's devices)
 #   make crossings    doc/crossings.md: the blocks' shortest benches at the crossings (outside CI)
@@ -20,12 +24,12 @@ COSIM_SO := $(COSIM)/gustwake_cal_cosim.so $(COSIM)/function_tb.so $(COSIM)/cali
             $(COSIM)/threshold_ctrl.so
 LOGIC    := rtl/cosim/gustwake_cal_cosim.v rtl/gustwake_cal.sv
 
-.PHONY: all cosim gds logic-check sizing main plot plotdeps bias-plots layout-plots crossings mismatch test \
+.PHONY: all cosim gds logic-check flow model noisecal datasheet-plots sizing main plot plotdeps bias-plots layout-plots crossings mismatch test \
         signoff check tools pydeps clean
 all: cosim
 
 tools:
-	@for t in ngspice verilator iverilog vvp signoff magic netgen klayout; do \
+	@for t in ngspice verilator iverilog vvp signoff magic netgen klayout openroad yosys jq; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README, set-up)"; exit 1; }; done
 	@test -d "$${PDK_ROOT:-/nonexistent}/sky130A" || { echo "missing kit: sky130A under PDK_ROOT"; exit 1; }
 
@@ -64,10 +68,25 @@ gds: pydeps | tools
 	$(PYTHON) layout/gds.py
 
 logic-check: | tools
-	@mkdir -p build/logic
-	iverilog -g2012 -o build/logic/tb_cal_rounding tests/logic/tb_cal_rounding.sv rtl/gustwake_cal.sv
-	vvp -n build/logic/tb_cal_rounding | tee build/logic/tb_cal_rounding.log
-	@grep -q "^failures = 0$$" build/logic/tb_cal_rounding.log
+	scripts/logic_bench.sh
+	@grep -qx "failures = 0" build/logic/tb_logic.log
+	@grep -qx "unknown_outputs = 0" build/logic/tb_reset.log
+
+# The logic through the stock OpenROAD flow (sky130hd), about 2 min on 2 cores.
+flow: | tools
+	scripts/flow.sh build/flow
+
+# The model's parameters fitted from block runs at each corner, its delay at 1 mV against the
+# transistors' and the calibration yield over 1000 draws (the modelcheck bench, as CI runs it).
+model: cosim gds pydeps
+	signoff sim signoff/gustwake.toml modelcheck --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/model
+
+# One transistor calibration with seeded noise of the comparator's input-referred size at ff_hot,
+# replayed on the model (outside CI): modelcheck at ff_hot first, then the noisy calib deck.
+noisecal: cosim gds pydeps
+	rm -rf build/noisecal
+	signoff sim signoff/gustwake.toml modelcheck --corner ff_hot --out build/noisecal/fit
+	signoff sim noisecal/gustwake_noisecal.toml noisecal --corner ff_hot --samples 4 -j 4 --out build/noisecal/run
 
 sizing: | tools
 	$(PYTHON) sizing/sweep.py
@@ -100,6 +119,18 @@ bias-plots: plotdeps | tools
 layout-plots: gds
 	$(PYTHON) layout/plot.py build/gds/gustwake_preamp.gds doc/plots/layout_preamp.png
 	$(PYTHON) layout/plot.py build/gds/gustwake_latch.gds doc/plots/layout_latch.png
+
+# The datasheet's curves at the four corners, from trim, preamp and modelcheck runs (about 4 min,
+# 4 cores).
+datasheet-plots: cosim gds plotdeps | tools
+	rm -rf build/ds
+	signoff sim signoff/gustwake.toml trim --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/ds/trim
+	signoff sim signoff/gustwake.toml preamp --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/ds/preamp
+	signoff sim signoff/gustwake.toml modelcheck --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/ds/mc
+	$(PYTHON) scripts/datasheet_plots.py trim build/ds/trim --out doc/plots/trim_transfer.png
+	$(PYTHON) scripts/datasheet_plots.py noise build/ds/preamp --out doc/plots/noise_density.png
+	$(PYTHON) scripts/datasheet_plots.py delay build/ds/mc --out doc/plots/delay_overdrive.png
+	$(PYTHON) scripts/datasheet_plots.py yield build/ds/mc --out doc/plots/yield_histogram.png
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
 # (doc/crossings.md).

@@ -79,6 +79,11 @@ let nin = 1e6*onoise_total/$ga
 echo "noise_uv = $&nin"
 * every contribution, for the noise share (post script benches/noise_share.py, by instance path)
 print all > noise_contrib.txt
+* input-referred density of this run over the gain at 1 kHz, V/sqrt(Hz) (noise_density.txt)
+setplot noise1
+let in_density = onoise_spectrum/$ga
+set wr_vecnames
+wrdata noise_density.txt in_density
 * the same noise through the input switches and the noisy source resistors
 noise v(OP2, ON2) VD dec 20 1k 10G
 setplot noise4

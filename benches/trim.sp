@@ -138,5 +138,12 @@ let sp63 = sh[126]
 let sm63 = sh[0]
 echo "shift_p63_mv = $&sp63"
 echo "shift_m63_mv = $&sm63"
+* shift of every code against t (trim_shift.txt, for the datasheet's transfer plot)
+setplot new
+let tcode = vector(127) - 63
+let shift_mv = const.sh[0,126]
+setscale tcode
+set wr_vecnames
+wrdata trim_shift.txt shift_mv
 .endc
 .end

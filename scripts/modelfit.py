@@ -1,0 +1,123 @@
+"""Measurements of the model check: reading figures from ngspice and Icarus logs, fitting the
+model's delay law, comparing delays and summing up a calibration yield.
+
+Every function fails (ValueError) on a missing, garbled or impossible input, never returning a
+default figure.
+"""
+import math
+import re
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def parse_figures(text, names):
+    """The figures `names` from lines "name = number" in `text` (the last of each wins)."""
+    found = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if m and m.group(1) in names:
+            try:
+                value = float(m.group(2))
+            except ValueError:
+                raise ValueError(f"garbled figure: {line.strip()!r}")
+            if not math.isfinite(value):
+                raise ValueError(f"figure not finite: {line.strip()!r}")
+            found[m.group(1)] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise ValueError("missing figures: " + ", ".join(missing))
+    return found
+
+
+def worst_delay(up_ns, dn_ns):
+    """The worse of both polarities; a delay at or below zero is a swapped edge, not a figure."""
+    for d in (up_ns, dn_ns):
+        if not d > 0.0:
+            raise ValueError(f"delay {d} ns is not positive (swapped or missed edge)")
+    return max(up_ns, dn_ns)
+
+
+def fit_log_delay(levels_mv, delays_ns):
+    """Least squares of t = a - tau ln(V / 1 mV); returns (a_ns, tau_ns).
+
+    tau must come out positive: a delay that does not fall with overdrive is not a latch."""
+    if len(levels_mv) != len(delays_ns) or len(levels_mv) < 2:
+        raise ValueError("need two or more (level, delay) pairs of equal count")
+    if any(not v > 0.0 for v in levels_mv):
+        raise ValueError("levels must be positive")
+    x = [math.log(v) for v in levels_mv]
+    n = len(x)
+    mx = sum(x) / n
+    my = sum(delays_ns) / n
+    sxx = sum((xi - mx) ** 2 for xi in x)
+    if sxx == 0.0:
+        raise ValueError("levels must differ")
+    sxy = sum((xi - mx) * (yi - my) for xi, yi in zip(x, delays_ns))
+    tau = -sxy / sxx
+    if not tau > 0.0:
+        raise ValueError(f"delay does not fall with overdrive (tau = {tau:.4g} ns)")
+    a = my + tau * mx
+    return a, tau
+
+
+def model_t0(a_ns, tau_ns, gain, v_swing):
+    """T0 of t = T0 + tau ln(V_swing / (A V)) from the fit t = a - tau ln(V / 1 mV)."""
+    if not gain > 0.0 or not v_swing > 0.0:
+        raise ValueError("gain and swing must be positive")
+    return a_ns - tau_ns * math.log(v_swing / (gain * 1.0e-3))
+
+
+def delay_error_pct(model_ns, transistor_ns):
+    """|model - transistors| / transistors, in %."""
+    if not transistor_ns > 0.0 or not model_ns > 0.0:
+        raise ValueError("delays must be positive")
+    return abs(model_ns - transistor_ns) / transistor_ns * 100.0
+
+
+def read_yield(text):
+    """Residuals (mV, signed) from the yield bench's lines "draw offset code residual"."""
+    res = []
+    for k, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != 4:
+            raise ValueError(f"yield line {k} garbled: {line!r}")
+        try:
+            int(parts[0]), float(parts[1]), int(parts[2])
+            r = float(parts[3])
+        except ValueError:
+            raise ValueError(f"yield line {k} garbled: {line!r}")
+        if not math.isfinite(r):
+            raise ValueError(f"yield line {k} not finite: {line!r}")
+        res.append(r)
+    if not res:
+        raise ValueError("no yield lines")
+    return res
+
+
+def quantile(values, q):
+    """The q-quantile (0..1) by linear interpolation between order statistics."""
+    if not values:
+        raise ValueError("no values")
+    s = sorted(values)
+    pos = q * (len(s) - 1)
+    lo = int(math.floor(pos))
+    hi = min(lo + 1, len(s) - 1)
+    return s[lo] + (s[hi] - s[lo]) * (pos - lo)
+
+
+def yield_summary(residuals_mv):
+    """Share within 0.5 and 0.25 mV (in %) and quantiles of |residual| (mV)."""
+    mags = [abs(r) for r in residuals_mv]
+    n = len(mags)
+    if n == 0:
+        raise ValueError("no residuals")
+    return {
+        "draws": n,
+        "yield_05_pct": 100.0 * sum(1 for m in mags if m <= 0.5) / n,
+        "yield_025_pct": 100.0 * sum(1 for m in mags if m <= 0.25) / n,
+        "residual_p50_mv": quantile(mags, 0.5),
+        "residual_p99_mv": quantile(mags, 0.99),
+        "residual_max_mv": max(mags),
+    }

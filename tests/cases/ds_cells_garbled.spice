@@ -1,0 +1,2 @@
+.subckt gustwake_preamp VDD VSS GP GN VBT OP ON
+.ends

@@ -1,0 +1,122 @@
+"""Known-answer cases of the model check's measurements (scripts/modelfit.py)."""
+import math
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+import modelfit  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+LEVELS = [1, 2, 4, 8, 16, 32]
+NAMES = [f"td_{d}_{v}mv_ns" for v in LEVELS for d in ("up", "dn")]
+
+
+def case(name):
+    return open(os.path.join(CASES, name)).read()
+
+
+def test_parse_reads_every_figure():
+    f = modelfit.parse_figures(case("mc_delay_ok.log"), NAMES)
+    assert f["td_up_1mv_ns"] == pytest.approx(0.9)
+    assert f["td_dn_1mv_ns"] == pytest.approx(0.8)
+    assert f["td_up_8mv_ns"] == pytest.approx(0.9 - 0.05 * math.log(8), abs=1e-6)
+
+
+def test_parse_missing_fails():
+    with pytest.raises(ValueError, match="missing"):
+        modelfit.parse_figures(case("mc_delay_missing.log"), NAMES)
+
+
+def test_parse_garbled_fails():
+    with pytest.raises(ValueError, match="garbled"):
+        modelfit.parse_figures(case("mc_delay_garbled.log"), NAMES)
+
+
+def test_parse_nan_fails():
+    with pytest.raises(ValueError):
+        modelfit.parse_figures("gain = nan\n", ["gain"])
+
+
+def test_worst_in_both_orders():
+    assert modelfit.worst_delay(0.8, 0.7) == 0.8
+    assert modelfit.worst_delay(0.7, 0.8) == 0.8
+
+
+def test_worst_rejects_swapped_edge():
+    # a target edge found before its trigger gives a negative delay
+    with pytest.raises(ValueError):
+        modelfit.worst_delay(-0.8, 0.7)
+    with pytest.raises(ValueError):
+        modelfit.worst_delay(0.8, 0.0)
+
+
+def test_fit_recovers_known_law():
+    f = modelfit.parse_figures(case("mc_delay_ok.log"), NAMES)
+    a, tau = modelfit.fit_log_delay([2, 4, 8, 16], [f[f"td_up_{v}mv_ns"] for v in (2, 4, 8, 16)])
+    assert a == pytest.approx(0.9, abs=1e-5)
+    assert tau == pytest.approx(0.05, abs=1e-5)
+
+
+def test_fit_sees_a_factor_of_two():
+    v = [2, 4, 8, 16]
+    _, tau1 = modelfit.fit_log_delay(v, [1.0 - 0.05 * math.log(x) for x in v])
+    _, tau2 = modelfit.fit_log_delay(v, [1.0 - 0.10 * math.log(x) for x in v])
+    assert tau2 == pytest.approx(2 * tau1, rel=1e-9)
+
+
+def test_fit_rejects_rising_delay():
+    # delays that grow with overdrive: levels and delays swapped, not a latch
+    v = [2, 4, 8, 16]
+    with pytest.raises(ValueError, match="does not fall"):
+        modelfit.fit_log_delay(v, [1.0 + 0.05 * math.log(x) for x in v])
+
+
+def test_fit_rejects_bad_input():
+    with pytest.raises(ValueError):
+        modelfit.fit_log_delay([2], [1.0])
+    with pytest.raises(ValueError):
+        modelfit.fit_log_delay([2, 4], [1.0])
+    with pytest.raises(ValueError):
+        modelfit.fit_log_delay([0, 4], [1.0, 0.9])
+
+
+def test_t0_from_fit():
+    # t = T0 + tau ln(Vs / (A V)): with A = 10, Vs = 0.9 V, at V = 1 mV, t = T0 + tau ln(90)
+    a, tau = 1.0, 0.05
+    t0 = modelfit.model_t0(a, tau, 10.0, 0.9)
+    assert t0 + tau * math.log(0.9 / (10.0 * 1e-3)) == pytest.approx(a)
+    with pytest.raises(ValueError):
+        modelfit.model_t0(a, tau, 0.0, 0.9)
+
+
+def test_delay_error():
+    assert modelfit.delay_error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert modelfit.delay_error_pct(0.9, 1.0) == pytest.approx(10.0)
+    assert modelfit.delay_error_pct(2.0, 1.0) == pytest.approx(100.0)
+    with pytest.raises(ValueError):
+        modelfit.delay_error_pct(1.0, 0.0)
+
+
+def test_yield_known_answer():
+    s = modelfit.yield_summary(modelfit.read_yield(case("yield_ok.txt")))
+    # |r| = 0.10 0.20 0.30 0.45 0.55 0.05 0.25 0.26
+    assert s["draws"] == 8
+    assert s["yield_05_pct"] == pytest.approx(700 / 8)
+    assert s["yield_025_pct"] == pytest.approx(400 / 8)
+    assert s["residual_max_mv"] == pytest.approx(0.55)
+    assert s["residual_p50_mv"] == pytest.approx((0.25 + 0.26) / 2)
+
+
+def test_yield_worst_in_both_orders():
+    assert modelfit.yield_summary([0.1, -0.6])["residual_max_mv"] == pytest.approx(0.6)
+    assert modelfit.yield_summary([-0.6, 0.1])["residual_max_mv"] == pytest.approx(0.6)
+
+
+def test_yield_garbled_or_empty_fails():
+    with pytest.raises(ValueError, match="garbled"):
+        modelfit.read_yield(case("yield_garbled.txt"))
+    with pytest.raises(ValueError):
+        modelfit.read_yield("")
