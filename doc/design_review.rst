@@ -28,8 +28,9 @@ extracted.
      - The search rounds down: residual in (-1 LSB, 0], 0.35 + 0.15 mV at ss_hot against 0.5 mV.
      - high
      - A half unit sinks from ON while CAL = 1, so the search lands on the nearest code.
-     - calib bench, 8 seeds, four corners (row residual_offset); tests/logic/tb_cal_rounding.sv
-       (offsets at k+0.1 and k+0.9 LSB, both signs).
+     - calib bench, 8 seeds, four corners (row residual_offset); the logic's bench around the
+       model, tests/logic/tb_logic.sv case a (row logic_bench): offsets at k+0.1 and k+0.9 LSB of
+       both signs, each against the model's nearest code.
    * - DR-3
      - Gain and noise budgeted at the benign corner: at ff_hot noise about 86 to 90 uV against
        100.
@@ -55,7 +56,8 @@ extracted.
      - Code -64 wrapped to zero trim: full offset with ready = 1.
      - high
      - Sign first, then a 6-bit magnitude: -63..+63, no wrap.
-     - tests/logic/tb_cal_rounding.sv: offsets of +-63.3 and +-80 LSB end at the end codes.
+     - tests/logic/tb_logic.sv case a (row logic_bench): offsets of +-63.3 to +-200 LSB end at
+       the end codes, never at 0.
    * - DR-7
      - The input switches barely conducted at ss_cold: kilohms of noise, and a calibration path
        unlike the run path.
@@ -71,8 +73,11 @@ extracted.
      - high
      - One 2-flop synchroniser for both edges; reset asserted at once, released on a clock edge;
        pd from one flop on the falling edge.
-     - not built: the logic's bench around the model with pd_req pulses and the reset test
-       (signoff/pending: logic-bench, reset-test).
+     - tests/logic/tb_logic.sv cases b and e (row logic_bench): 420 pd_req pulses of 0.5, 1 and
+       2 cycles at four phases in every mode and the override path, with monitors for pd pulses
+       shorter than a cycle, illegal modes and the end state; tests/logic/tb_reset.sv (row
+       logic_reset): outputs known from power-up and from reset in every mode, clock running or
+       stopped.
    * - DR-9
      - The trim node's capacitance followed the sign: 0.07 to 0.2 mV of sign-dependent offset.
      - medium
@@ -104,13 +109,16 @@ extracted.
      - The half unit rounds the wrong way for negative codes: +10.4 LSB ends at -9.
      - high
      - The negative branch adds one to the final magnitude, limited to 63.
-     - tests/logic/tb_cal_rounding.sv (make test); calib bench at every corner.
+     - tests/logic/tb_logic.sv case a (row logic_bench), +-10.4 LSB among the offsets; calib
+       bench at every corner.
    * - R2-2
      - ready rose while OUTP still held the last calibration vote: a false first read.
      - high
      - ready rises one falling edge after cal = 0 and the final code.
      - function bench, two wake-ups with the pattern negated (rows function_typical,
-       function_corners); planted fault early_ready.
+       function_corners); tests/logic/tb_logic.sv case d (row logic_bench): the first read with
+       ready = 1 against an input opposite the last vote; planted fault early_ready, caught by
+       logic_bench.
    * - DR-14
      - The preamp bench found noise contributions by schematic device names: on the extracted
        preamp the run is void and four rows fail.
@@ -128,8 +136,9 @@ extracted.
      - Circuit faults sit in blocks that stay schematic; the drawn preamp's slip is a layout
        fault planted in the layout script and rebuilt in its build step.
      - the faults check (README run): trim_unit_length_slip (trim DAC, schematic) caught by
-       trim_step, early_ready by function_typical, op_via_missing (layout script) by LVS in the
-       drawn preamp's configuration.
+       trim_step, tail_mirror_width_slip (bias, schematic; moves the model's gain) by
+       preamp_gain, early_ready (logic) by logic_bench, op_via_missing (layout script) by LVS in
+       the drawn preamp's configuration.
    * - DR-16
      - A longer settle overruns the whole-macro decks' fixed stop times: every calib run void.
      - medium
@@ -142,7 +151,10 @@ extracted.
      - CI at 37 min before the drawn core; the analog configurations add 6 to 9 min.
      - medium
      - Analog configurations run beside the models run; the whole-macro decks' time step chosen
-       from a comparison.
+       from a comparison; the logic fault on the Icarus bench (a few seconds) instead of the
+       function bench.
      - ``.ci/run`` on a fresh clone at 4f33bea, 8 idle cores: 25 min 18 s (whole macro 1469 s,
-       latch 103 s, preamp 31 s, side by side); one calib sample 123 to 134 s at tt and ss_cold
+       latch 103 s, preamp 31 s, side by side); at b56b790, with the model, logic and flow
+       benches: 27 min 45 s, part of it beside other runs (whole macro 1624 s, its three faults
+       134 s against two in 174 s before); one calib sample 123 to 134 s at tt and ss_cold
        (README, Commands); the step comparison in doc/design.md, Benches.

@@ -1,8 +1,8 @@
 // Calibration yield on the model: N_DRAWS wake-ups of the calibration logic (rtl/gustwake_cal.sv)
 // beside the model, each with a fresh offset drawn from N(0, OFFSET_SIGMA_MV) and the model's
-// input-referred noise in every vote (NOISE_UV). Writes one line a draw to yield.txt: the draw, its offset
-// before trim, the code found and the residual threshold (mV, signed, at cal = 0). The other parameters come
-// from model_params.svh (scripts/modelcheck.py, at the run's corner).
+// input-referred noise in every vote (NOISE_UV). Writes one line a draw to yield.txt: the draw,
+// its offset before trim, the code found and the residual threshold (mV, signed, at cal = 0).
+// The other parameters come from model_params.svh (scripts/modelcheck.py, at the run's corner).
 `timescale 1ns / 1fs
 module tb_yield;
   parameter int N_DRAWS = 1000;

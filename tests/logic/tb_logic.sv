@@ -20,6 +20,8 @@
 
 module tb_logic;
 
+  `include "tb_modes.svh"
+
   localparam real T        = 50.0;    // 20 MHz
   localparam int  WAKE_MAX = 69;      // falling edges, pd_req falling to ready
   localparam int  SETTLE   = 16;      // the logic's default
@@ -27,20 +29,6 @@ module tb_logic;
   localparam int  LIMIT    = 160;     // falling edges a case waits for a mode or for ready
   localparam real OVER_MV  = 5.0;     // first run input beyond the trimmed threshold
   localparam real STOP_T   = 400000 * T;  // watchdog: 400000 cycles, about four times the bench
-
-  // the logic's state_t
-  localparam logic [2:0] S_PD = 3'd0, S_SETTLE = 3'd1, S_SIGN = 3'd2, S_MAG = 3'd3,
-                         S_FIRST = 3'd4, S_RUN = 3'd5;
-
-  // where a pd_req pulse starts
-  localparam int M_PD_HELD = 0,   // power-down, pd_req high: the pulse is a short release
-                 M_PD_REL  = 1,   // power-down, pd_req just released, still in the synchroniser
-                 M_SETTLE  = 2,
-                 M_SIGN    = 3,
-                 M_FIRST   = 4,
-                 M_RUN     = 5,
-                 M_MAG     = 6;   // M_MAG + j: magnitude step j (trial bit 5 - j), j = 0..5
-  localparam int N_MODES   = M_MAG + 6;
 
   // monitors
   localparam int K_UNKNOWN = 0, K_MODE = 1, K_PDCAL = 2, K_READY = 3, K_GLITCH = 4, K_R22 = 5,
@@ -88,12 +76,6 @@ module tb_logic;
   // ---- Codes ---------------------------------------------------------------------------------
   function automatic int t_of(input logic [6:0] c);
     return c[6] ? int'(c[5:0]) : -int'(c[5:0]);
-  endfunction
-
-  function automatic logic [6:0] code_of(input int t);
-    logic [5:0] m;
-    m = (t < 0) ? -t : t;
-    return {t >= 0, m};
   endfunction
 
   // The code of the 127 that minimises |threshold| at cal = 0, from the model's own weights.
@@ -314,23 +296,6 @@ module tb_logic;
 
   // ---- b: pd_req pulses --------------------------------------------------------------------
   integer n_b = 0, n_seen = 0;
-
-  function automatic string mode_name(input int mode);
-    case (mode)
-      M_PD_HELD: return "power-down";
-      M_PD_REL:  return "power-down after release";
-      M_SETTLE:  return "settle";
-      M_SIGN:    return "sign step";
-      M_FIRST:   return "first";
-      M_RUN:     return "run";
-      default:   return $sformatf("magnitude step %0d", mode - M_MAG);
-    endcase
-  endfunction
-
-  function automatic string ovr_tag(input bit ovr);
-    if (ovr) return ", override";
-    return "";
-  endfunction
 
   function automatic real offset_b(input int i);
     case (i % 10)

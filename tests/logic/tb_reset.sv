@@ -14,19 +14,13 @@
 
 module tb_reset;
 
+  `include "tb_modes.svh"
+
   localparam real T      = 50.0;   // 20 MHz
   localparam int  SETTLE = 16;     // the logic's default
   localparam int  LIMIT  = 160;    // falling edges a case waits for a mode or for ready
   localparam int  NP     = 6;      // power-up copies
   localparam real STOP_T = 200000 * T;   // watchdog: 200000 cycles, about eight times the bench
-
-  // the logic's state_t
-  localparam logic [2:0] S_PD = 3'd0, S_SETTLE = 3'd1, S_SIGN = 3'd2, S_MAG = 3'd3,
-                         S_FIRST = 3'd4, S_RUN = 3'd5;
-
-  localparam int M_PD_HELD = 0, M_PD_REL = 1, M_SETTLE = 2, M_SIGN = 3, M_FIRST = 4, M_RUN = 5,
-                 M_MAG = 6;   // M_MAG + j: magnitude step j, j = 0..5
-  localparam int N_MODES = M_MAG + 6;
 
   // ---- Count -------------------------------------------------------------------------------
   integer unknown_outputs = 0;
@@ -178,12 +172,6 @@ module tb_reset;
     end
   end
 
-  function automatic logic [6:0] code_of(input int t);
-    logic [5:0] m;
-    m = (t < 0) ? -t : t;
-    return {t >= 0, m};
-  endfunction
-
   function automatic bit at_target(input int mode);
     case (mode)
       M_PD_HELD: return dut.state == S_PD && pd_req === 1'b1;
@@ -196,29 +184,12 @@ module tb_reset;
     endcase
   endfunction
 
-  function automatic string mode_name(input int mode);
-    case (mode)
-      M_PD_HELD: return "power-down";
-      M_PD_REL:  return "power-down after release";
-      M_SETTLE:  return "settle";
-      M_SIGN:    return "sign step";
-      M_FIRST:   return "first";
-      M_RUN:     return "run";
-      default:   return $sformatf("magnitude step %0d", mode - M_MAG);
-    endcase
-  endfunction
-
   function automatic string clock_name(input int ck);
     case (ck)
       0:       return "clk running";
       1:       return "clk stopped high";
       default: return "clk stopped low";
     endcase
-  endfunction
-
-  function automatic string ovr_tag(input bit ovr);
-    if (ovr) return ", override";
-    return "";
   endfunction
 
   // assertion and release phases with clk running, ns after a falling edge: on the rising edge

@@ -1,0 +1,40 @@
+// Shared by the logic's benches (tb_logic.sv, tb_reset.sv), included inside each module: the
+// logic's modes as the benches name them, and the code helpers.
+
+  // the logic's state_t
+  localparam logic [2:0] S_PD = 3'd0, S_SETTLE = 3'd1, S_SIGN = 3'd2, S_MAG = 3'd3,
+                         S_FIRST = 3'd4, S_RUN = 3'd5;
+
+  // modes a case drives the logic into
+  localparam int M_PD_HELD = 0,   // power-down, pd_req high
+                 M_PD_REL  = 1,   // power-down, pd_req just released, still in the synchroniser
+                 M_SETTLE  = 2,
+                 M_SIGN    = 3,
+                 M_FIRST   = 4,
+                 M_RUN     = 5,
+                 M_MAG     = 6;   // M_MAG + j: magnitude step j (trial bit 5 - j), j = 0..5
+  localparam int N_MODES   = M_MAG + 6;
+
+  // signed code t to {TS, TM}
+  function automatic logic [6:0] code_of(input int t);
+    logic [5:0] m;
+    m = (t < 0) ? -t : t;
+    return {t >= 0, m};
+  endfunction
+
+  function automatic string mode_name(input int mode);
+    case (mode)
+      M_PD_HELD: return "power-down";
+      M_PD_REL:  return "power-down after release";
+      M_SETTLE:  return "settle";
+      M_SIGN:    return "sign step";
+      M_FIRST:   return "first";
+      M_RUN:     return "run";
+      default:   return $sformatf("magnitude step %0d", mode - M_MAG);
+    endcase
+  endfunction
+
+  function automatic string ovr_tag(input bit ovr);
+    if (ovr) return ", override";
+    return "";
+  endfunction

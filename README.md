@@ -12,7 +12,10 @@ tables that `sizing/sweep.py` builds from ngspice sweeps; the calibration logic 
 SystemVerilog, co-simulated with the transistors in ngspice through d_cosim and Verilator. The
 preamp and the latch are drawn (one gdstk script on the kit's Magic device generators), clean in
 DRC and LVS, and every whole-macro bench simulates their extracted netlists with the other blocks
-as schematic. The design description is doc/design.md.
+as schematic. A real-number SystemVerilog model of offset, noise, trim steps and delay takes its
+parameters from block simulations at each corner and runs the calibration yield; the logic has a
+self-checking bench around the model, a reset test, and goes through the kit's stock OpenROAD
+flow. The design description is doc/design.md; the datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -39,6 +42,7 @@ as schematic. The design description is doc/design.md.
 | gustwake_latch | spice/gustwake_latch.spice, drawn by layout/latch.py | PD gate at the CLK pin, StrongARM latch, NAND SR latch, output inverters; mirrored about its axis, the input pair interleaved |
 | gustwake | spice/gustwake.spice | the top: wires the five blocks |
 | gustwake_cal | rtl/gustwake_cal.sv, rtl/cosim/gustwake_cal_cosim.v | the calibration logic and its co-simulation wrapper |
+| gustwake_model | model/gustwake_model.sv | the real-number model of the macro for Icarus: offset, noise in every decision, the 127 trim steps, delay t0 + tau ln(V_swing / (A V_in)) |
 
 Ports of the macro: `VDD VSS INP INN IBIAS CLK PD CAL TS TM5 TM4 TM3 TM2 TM1 TM0 OUTP OUTN`.
 OUTP = 1 means V(INP) > V(INN) + threshold; TS = 1 raises the threshold by TM LSBs. The logic
@@ -46,12 +50,14 @@ drives PD, CAL and the code; the user reads OUTP on rising clock edges while rea
 
 ## Results
 
-Every row of the locked limits at every corner it is held at, from one run: `make signoff`
-(scripts/signoff_all.sh: `signoff run` on the three configurations side by side) at commit
-984f400, on 2026-12-25, ended 05:59 UTC, 8 cores, 70 min. `signoff/gustwake.toml` ended SIGNOFF
-OPEN: 17 of 23 rows met, the six others not built (listed in `signoff/pending`), both planted
-faults caught. Each figure there is **extracted** for the preamp and the latch and **schematic**
-for the bias, input switches and trim DAC. Corners: tt (1.8 V, 27 C); ss_cold (1.62 V, -40 C);
+Every row of the locked limits at every corner it is held at, from one run: `.ci/run` (make
+check, whose last step runs `signoff run` on the three configurations side by side) on a fresh
+clone of commit b56b790, 2026-12-25, ended 13:58 UTC, 8 cores. `signoff/gustwake.toml` ended
+SIGNOFF PASS: 23 of 23 rows met, the three planted faults caught. Each figure there is
+**extracted** for the preamp and the latch and **schematic** for the bias, input switches and
+trim DAC; the model's row compares the **model** with those. The same circuit gave the same
+figures at 984f400 (`make signoff`), where the six rows of the model, the logic and the flow were
+not built yet. Corners: tt (1.8 V, 27 C); ss_cold (1.62 V, -40 C);
 ss_hot (1.62 V, 125 C); ff_hot (1.98 V, 125 C). A dash is a corner the row is not held at. The
 last column is the worst figure of the same benches with every block schematic: `signoff sim
 signoff/gustwake.toml BENCHES --corner tt,ss_cold,ss_hot,ff_hot --schematic` at commit f6dbfd8
@@ -65,7 +71,7 @@ signoff/gustwake.toml BENCHES --corner tt,ss_cold,ss_hot,ff_hot --schematic` at 
 | wakeup_time: power-down release to first calibrated decision (us) | <= 4 | 3.425 | 3.425 | 3.425 | 3.425 | met | 3.425 |
 | supply_current: average VDD current at 20 MHz (uA) | <= 320 | 255.1 | - | - | - | met | 254.3 |
 | powerdown_current: VDD current in power-down, clock running (uA) | <= 2 | - | - | - | 0.081 | met | 0.079 |
-| model_delay_agreement: model against transistors, delay at 1 mV (%) | <= 15 | not measured | - | - | - | open: the model is not built | - |
+| model_delay_agreement: model against transistors, delay at 1 mV, worse edge (%) | <= 15 | 1.52 | 0.13 | 1.40 | 1.82 | met (model) | not run |
 | residual_offset_stretch (mV) | <= 0.25 | 0.137 | 0.105 | 0.151 | 0.161 | met | 0.161 (ff_hot) |
 | preamp_noise_stretch (uV) | <= 70 | 48.1 | 37.7 | 53.4 | 66.0 | met (missed on the schematic) | 70.2 (ff_hot) |
 | offset_before_trim: sigma of the offset at code 0, 8 seeds (mV) | reported | 1.641 | 1.458 | 1.654 | 2.082 | reported | 0.73 to 0.99 |
@@ -76,11 +82,11 @@ signoff/gustwake.toml BENCHES --corner tt,ss_cold,ss_hot,ff_hot --schematic` at 
 | trim_step: largest shift between adjacent codes (mV) | <= 0.4 | 0.266 | 0.250 | 0.338 | 0.295 | met | 0.338 (ss_hot) |
 | function_typical: wrong or missing decisions (count) | <= 0 | 0 | - | - | - | met | 0 |
 | function_corners: wrong or missing decisions (count) | <= 0 | 0 | 0 | 0 | 0 | met | 0 |
-| logic_bench: failed checks around the model | <= 0 | not measured | - | - | - | open: not built | - |
-| logic_reset: outputs unknown after reset | <= 0 | not measured | - | - | - | open: not built | - |
-| logic_setup_slack (ns) | >= 0 | not measured | - | - | - | open: the flow is not run | - |
-| logic_hold_slack (ns) | >= 0 | not measured | - | - | - | open: the flow is not run | - |
-| logic_route: router violations | <= 0 | not measured | - | - | - | open: the flow is not run | - |
+| logic_bench: failed checks around the model (Icarus) | <= 0 | 0 | - | - | - | met | - |
+| logic_reset: outputs unknown after reset (Icarus) | <= 0 | 0 | - | - | - | met | - |
+| logic_setup_slack: slow and fast Liberty, 5 % derate (ns) | >= 0 | 4.516 | - | - | - | met | - |
+| logic_hold_slack: slow and fast Liberty, 5 % derate (ns) | >= 0 | 0.080 | - | - | - | met | - |
+| logic_route: router violations | <= 0 | 0 | - | - | - | met | - |
 
 The project's own rows in `signoff/gustwake.toml` (not locked; each gates CI like a locked row),
 from the same run:
@@ -98,8 +104,8 @@ run (extracted; DRC clean in KLayout and in Magic's full rules, LVS matched):
 
 | configuration | row | tt | ss_cold | ss_hot | ff_hot | area | verdict, time |
 |---|---|---|---|---|---|---|---|
-| signoff/gustwake_preamp.toml | preamp_noise_drawn (uV, <= 100) | 48.2 | 37.8 | 53.5 | 66.2 | 4030 um^2 | SIGNOFF PASS, 71 s; layout fault caught by LVS |
-| signoff/gustwake_latch.toml | latch_delay_drawn (ns, <= 5) | 0.940 | 2.116 | 1.830 | 0.724 | 341 um^2 | SIGNOFF PASS, 226 s |
+| signoff/gustwake_preamp.toml | preamp_noise_drawn (uV, <= 100) | 48.2 | 37.8 | 53.5 | 66.2 | 4030 um^2 | SIGNOFF PASS, 33 s; layout fault caught by LVS |
+| signoff/gustwake_latch.toml | latch_delay_drawn (ns, <= 5) | 0.940 | 2.116 | 1.830 | 0.724 | 341 um^2 | SIGNOFF PASS, 122 s |
 
 The offset before trim spread more in the 8-seed extracted run than on the schematic (1.46 to
 2.08 against 0.73 to 0.99 mV). Over 32 seeds (doc/mismatch.md) it is 0.950 mV at ss_hot and
@@ -117,17 +123,31 @@ and VDD - 0.47 V); the worse is the lower one. Trim LSB (mean step, trim bench, 
 +1 (threshold bench, same run): -0.272, -0.012, +0.256 mV at tt; -0.334, -0.042, +0.258 mV at
 ff_hot.
 
+The model (modelcheck bench, same run), fitted at each corner from block simulations of that
+run: decision delay at 1 mV within 1.82 % of the transistors' on either edge of OUTP; over 1000
+calibrations a corner with noise in every vote, every residual within 0.25 mV (largest 0.247 mV,
+ff_hot). The three planted faults, each caught (faults check, same run): trim_unit_length_slip
+(trim DAC) by trim_step, 20.6 mV; tail_mirror_width_slip (bias; the model's gain falls to 1.6)
+by preamp_gain, 1.59; early_ready (logic) by logic_bench, 1848 failed checks. The logic through
+the stock flow: 368 instances, no router violation, setup slack 4.52 ns (the bound on pd_req's
+wiring; 11.08 ns on the worst clocked path), hold slack 0.080 ns.
+
 Records made outside CI, each naming its run:
 - doc/crossings.md: each block's shortest bench at six crossings of the specification's ranges.
 - doc/mismatch.md: the calib bench over 32 seeds at ff_hot and ss_hot.
-- doc/plots/: the calibration at tt, VBD and VBT waking at ss_cold and ff_hot, both layouts.
+- doc/yield.md: the model's calibration yield (from the run above) and one noisy transistor
+  calibration at ff_hot replayed on the model (`make noisecal`).
+- doc/plots/: the datasheet's curves (trim transfer, delay against overdrive, noise density,
+  yield; from the run above), the calibration at tt, VBD and VBT waking at ss_cold and ff_hot,
+  both layouts.
 
 ## Commands
 
 Set-up on a fresh machine (Debian 13 with the tools of this workplace: ngspice 45, Verilator,
-Icarus, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`) is done by the
-commands themselves; Python packages the project imports (numpy, pytest, gdstk, and matplotlib
-for the plots) come from PyPI where missing.
+Icarus, Magic, netgen, KLayout, OpenROAD and Yosys with the OpenROAD flow scripts at
+`$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`) is done by the commands
+themselves; `.ci/run` installs jq from Debian, and Python packages the project imports (numpy,
+pytest, gdstk, and matplotlib for the plots) come from PyPI where missing.
 
 The main job, the whole macro waking, calibrating and deciding at tt, printing its progress while
 ngspice runs, then the trim code it found and every decision read with ready = 1:
@@ -140,18 +160,23 @@ calls it):
     make check
 
 It builds the Verilator models for d_cosim and the two layouts (`make gds`), runs the calibration
-logic's rounding bench in Icarus, pytest, and `signoff run` on every configuration in
-`signoff/` (the drawn blocks' beside the whole macro's), and fails if any ends in SIGNOFF FAIL or
-SIGNOFF ERROR. Other targets: `make crossings`, `make mismatch` (the records above),
-`make bias-plots`, `make layout-plots`, `make plot` (the calibration plot), `make sizing` (the
-sizing tables).
+logic's benches in Icarus (`make logic-check`: the bench around the model and the reset test),
+pytest, and `signoff run` on every configuration in `signoff/` (the drawn blocks' beside the whole
+macro's, which also runs the modelcheck, logic and flow command benches), and fails if any ends in
+SIGNOFF FAIL or SIGNOFF ERROR. Other targets: `make model` (modelcheck at the four corners),
+`make flow` (the logic through the stock OpenROAD flow, about 2 min), `make noisecal`,
+`make crossings`, `make mismatch` (the records above), `make datasheet-plots`, `make bias-plots`,
+`make layout-plots`, `make plot` (the calibration plot), `make sizing` (the sizing tables). The
+datasheet's tables are printed into it from a run by `scripts/datasheet_tables.py`.
 
-CI time: 25 min 18 s for `.ci/run` on a fresh clone at commit 4f33bea, 2026-12-25, 8 idle
-cores (make check 1510 s). Inside it, run side by side: `signoff/gustwake.toml` 1469 s (its
-benches 1294 s, the two faults 174 s), `signoff/gustwake_latch.toml` 103 s,
-`signoff/gustwake_preamp.toml` 31 s. One calib sample (`signoff sim signoff/gustwake.toml calib
---corner C --samples 2 -j 1`, two at once on the idle 8-core host): 134 s and 123 s at tt, 130 s
-and 125 s at ss_cold.
+CI time: 27 min 45 s for `.ci/run` on a fresh clone at commit b56b790, 2026-12-25, 8 cores
+(make check 1662 s); for its first 5 minutes `make noisecal` (four ngspice runs) and for 4
+minutes later a two-seed calib run shared the cores. Inside it, run side by side:
+`signoff/gustwake.toml` 1624 s (its benches 1489 s, the three faults 134 s),
+`signoff/gustwake_latch.toml` 122 s, `signoff/gustwake_preamp.toml` 33 s. The modelcheck bench
+takes about 2 min a corner, the flow about 2 min on 2 cores, the logic bench 5 s. One calib
+sample (`signoff sim signoff/gustwake.toml calib --corner C --samples 2 -j 1`, two at once on
+the idle 8-core host, at 4f33bea): 134 s and 123 s at tt, 130 s and 125 s at ss_cold.
 
 ## Sign-off
 
@@ -166,9 +191,12 @@ list.
 
 ## Documents
 
-- doc/design.md: the design description: blocks, modes, budgets, benches, the drawn blocks.
+- doc/datasheet.md: the datasheet: pins, modes, timing, electrical characteristics at every
+  corner, calibration yield, the logic's implementation, curves.
+- doc/design.md: the design description: blocks, modes, budgets, benches, the drawn blocks, the
+  model, the logic's benches and flow.
 - doc/design_review.rst: each finding of the design reviews, its severity, the fix and the test
   or run that covers it.
 - doc/design-notes.md: each design failure met, with its cause and fix.
-- doc/crossings.md, doc/mismatch.md: the records outside CI.
+- doc/crossings.md, doc/mismatch.md, doc/yield.md: the records outside CI.
 - sizing/README.md: the sizing tables.

@@ -57,7 +57,7 @@ signoff/gustwake.toml BENCH --corner C`, or own sweeps where said) unless a note
 11. **The search ended one code short for negative codes** (review table, R2-1).
     Cause: with the half unit lowering the threshold by half an LSB, a search that keeps a trial
     bit while dec = 0 ends at floor(y - 0.5), one short of the nearest code. The rounding bench
-    (tests/logic/tb_cal_rounding.sv) on the logic without the fix: 131 of 270 offsets wrong, and the
+    (an ideal-comparator bench since folded into tests/logic/tb_logic.sv) on the logic without the fix: 131 of 270 offsets wrong, and the
     +10.4 LSB offset ends at code -9 with 1.4 LSB left. Fix: the negative branch adds one
     to the final magnitude, limited to 63; the bench then finds the nearest code at all 270.
 12. **ready rose while OUTP held the last calibration vote** (review table, R2-2). Cause: ready
@@ -184,3 +184,25 @@ signoff/gustwake.toml BENCH --corner C`, or own sweeps where said) unless a note
     own offset is about twice the 3.1 mV assumed, 0.6 to 0.8 mV at the preamp's input. The trim
     range (13.8 mV or more at every corner and crossing) covers it and every residual is met. Open
     until a 32-seed schematic run at ff_hot is set beside the extracted one.
+
+## Model, logic bench and flow
+
+38. **The logic bench's first run counted 701 unknown outputs on known values.** Cause: Icarus
+    13.0's `$isunknown` returns 1 for a concatenation of known bits. Fix: the monitors test
+    `(^v) === 1'bx`.
+
+39. **The model's delay at 1 mV was first read with an offset in the model.** Cause: the delay
+    bench of the model left its offset at the default draw (-0.52 mV at seed 1), so +1 mV was
+    1.52 mV of overdrive and -1 mV only 0.48 mV. Fix: benches/model/tb_delay.sv sets the offset
+    to the transistors' threshold at code 0 from the same run.
+
+40. **One delay law for both edges overstated the falling decision by 12 to 15 %.** Cause: OUTP
+    rises 0.07 to 0.16 ns later than it falls at every overdrive (the path from the StrongARM to
+    OUTP is not symmetric in delay; not traced further), and the first fit took the slower edge
+    only; the row's worse-of-both figure hid it. Fix: T0 and TAU for each edge, each fitted on its own edge, and
+    delay_error_pct is the worse of the two edges' errors.
+
+41. **The first noisy calibration runs were void.** Cause: the runner of the command benches took
+    ngspice's "doAnalyses: Too many iterations without convergence" for a failure; that message
+    is the pause on `stop when` in the whole-macro decks (note 36). Fix: the runner judges
+    ngspice's exit code, lines with "Error", and the figures, each of which must be there.

@@ -91,7 +91,7 @@ schematic.
 | wake-up (4 us) | 2 to 3 synchroniser cycles, 16 settle, 49 votes, 1 first decision: 3.425 us at every corner; the bias lines settle within the settle and the sign votes, helped by the start-up window. |
 | supply current (320 uA at tt) | Tail 200 uA, IBIAS 10 uA (the bench's mirror hangs on the measured VDD), VBT branch 10 uA, trim units 31 uA, latch and clock a few uA at 20 MHz: 255.1 uA. |
 | power-down current (2 uA at ff_hot) | The clock keeps running at the pin; only the PD gate's input toggles. IBIAS stops. Leakage: logic PMOS at L = 0.18 um or hvt, the StrongARM tail at L = 0.5 um: 0.081 uA. |
-| model delay (15 %) | t = t0 + tau ln(V_swing / (A V_in)), with A, t0 and tau from the block benches at the same corner (not built yet). |
+| model delay (15 %) | t = t0 + tau ln(V_swing / (A V_in)) for each edge of OUTP, with A, t0 and tau fitted from block runs at the same corner and 1 mV left out of the fit: within 1.82 % of the transistors at every corner (Model, below). |
 
 ## Benches
 
@@ -115,6 +115,9 @@ hangs on the measured VDD, and load OUTP and OUTN with a kit gate.
 | threshold | clocked threshold at codes -1, 0, +1 | step_asym_mv |
 | offset_preamp | DC offset of bias, preamp and trim DAC at code 0 with mismatch (no row; run by hand) | pre_off_mv |
 | offset_latch | the latch alone on a slow ramp of -30 to +30 mV over 300 clocks with mismatch, tt only (no row; run by hand) | lat_off_mv |
+| modelcheck | command bench (scripts/modelcheck.py): block decks at the run's corner fit the model, Icarus runs its delay and the calibration yield (Model, below) | delay_error_pct, yield_05_pct, yield_025_pct, residual_max_mv |
+| logic | command bench (scripts/logic_bench.sh): the logic's self-checking bench around the model and its reset test, in Icarus | failures, unknown_outputs |
+| flow | command bench (scripts/flow.sh): the logic through the stock OpenROAD flow on sky130hd | setup_slack_ns, hold_slack_ns, route_violations |
 
 The whole-macro decks stop on their done flags (ngspice `stop when`), with a stop time that
 leaves room for a settle count of up to 28 cycles at each wake-up.
@@ -153,6 +156,74 @@ integrated for T_int has the weighting |sin(pi f T)/(pi f T)|^2, noise bandwidth
 input-referred spectrum is weighted by it and summed from 1 kHz to 20 GHz (log points to 100 MHz,
 then linear at 2 MHz; above 20 GHz the weight's tail adds under 1 %). Divided by the preamp's DC
 gain it is the latch's noise at the macro's input.
+
+## Model
+
+model/gustwake_model.sv is a real-number model of the macro for Icarus, beside the logic. On each
+rising edge with pd = 0 it decides on v_d = v_in - th + n, with v_in = 0 while CAL = 1 (the gates
+shorted), th = v_os + s(t) + CAL h the threshold at the pins, s(t) the trim shift summed over the
+magnitude bits with a weight for each bit and sign, h the half unit, and n a fresh Gaussian
+sample of the comparator's input-referred noise; OUTP follows after
+t_d = T0 + TAU ln(V_SWING / (A |v_d|)), with T0 and TAU of the edge that OUTP makes. v_os is a draw
+from N(0, 1.385 mV), the largest sigma of the mismatch record.
+
+The modelcheck bench (scripts/modelcheck.py) fits it at each corner from block simulations of the
+same run, through the run's header and netlist (the preamp and latch extracted):
+- benches/model/mc_blocks.sp: bias, preamp and trim DAC loaded by the latch: the gain at code 0,
+  the preamp's noise at full code (the preamp row's estimate), the threshold at code 0, at
+  +-2^k and with the half unit (two secant steps on OP - ON, as the trim bench);
+- benches/latchnoise.sp: the latch's noise referred to the input; NOISE_UV is the root sum of
+  squares of the two estimates (55 uV at tt, 77 uV at ff_hot);
+- benches/model/mc_delay.sp: the whole macro in run mode at code 0, as the delay bench drives it,
+  with +-1, 2, 4, 8, 16 and 32 mV; T0 and TAU of each edge are a least-squares fit of the delay
+  against ln V_in from 2 to 16 mV, and V_SWING is VDD/2.
+Icarus then runs the model as the delay deck drives the transistors (benches/model/tb_delay.sv,
+the offset set to the transistors' threshold at code 0, no noise) and prints delay_error_pct, the
+worse of the two edges' |model - transistors| / transistors at 1 mV, a point outside the fit.
+TAU comes out at 16 to 60 ps: the delay is mostly T0, the part that does not depend on the
+overdrive, and a 16x change of overdrive moves it by 0.05 to 0.16 ns. OUTP rises 0.07 to
+0.16 ns later than it falls, so each edge has its own law (design notes, 40).
+
+Calibration yield: benches/model/tb_yield.sv wakes the logic beside the model 1000 times a corner,
+each with a new offset draw and noise in every vote, and writes each residual; the bench prints
+the shares within 0.5 and 0.25 mV and the distribution (doc/yield.md, and the datasheet).
+
+What the model leaves out: mismatch of the trim DAC's units, the difference between calibrating
+with the gates shorted and deciding on the bridge, the preamp's settling after a code change, and
+metastability (a decision always ends well inside the half period). `make noisecal` sets a
+transistor calibration with seeded noise of the model's size (a piecewise-linear source at GN,
+applied while CAL = 1) beside the model fed the same offset and samples: at four seeds at ff_hot
+both find the same code, and the residuals differ by 0.02 to 0.04 mV (doc/yield.md).
+
+## Logic: bench, reset test and flow
+
+tests/logic/tb_logic.sv runs the logic beside the model without noise and checks, on every falling
+edge, that the outputs are known, the mode register is legal and agrees with the mode table, cal
+and ready are low with pd, ready is low with cal and rises one edge after cal falls and within 69
+edges of the release, and no pd pulse is shorter than a cycle. Its cases: offsets at k + 0.1 and
+k + 0.9 LSB for k = -63..62, beyond both ends and near t = -1, 0, +1, each against the model's
+nearest code; pd_req pulses of 0.5, 1 and 2 cycles at four phases started in every mode and the
+override path (power-down follows if and only if the synchroniser took the pulse, and the macro
+ends calibrated); the override; and the first read with ready = 1 against an input opposite the
+last calibration vote. tests/logic/tb_reset.sv asserts reset from power-up and from every mode,
+with the clock running or stopped, and counts each output bit seen unknown. scripts/logic_bench.sh
+runs both (rows logic_bench, logic_reset).
+
+trim_ovr and trim_ext reach the logic's registers without a synchroniser: they come from logic on
+the same clock and must be steady around its falling edge. A change near that edge at the end of
+settle could split the mode register from cal and trim; the flow constrains them as synchronous
+inputs, and the benches change them away from the edges.
+
+scripts/flow.sh runs the kit's stock OpenROAD flow ($FLOW_HOME) on sky130hd (flow/config.mk,
+flow/constraint.sdc) to the final report, 2 cores, about 2 minutes: 20 MHz; CORNERS = slow fast
+(ss at 100 C and 1.60 V, ff at -40 C and 1.95 V) with HOLD_SLACK_MARGIN = 0.1 ns; a 5 % derate
+early and late; dec, trim_ovr and trim_ext arriving up to 10 ns after the rising edge; outputs
+settled 3 ns before it; rst_n and pd_req bound at 5 ns of wiring into their synchronisers. It
+prints the worst setup and hold slack over both corners from the flow's final report and the
+detailed router's violations (rows logic_setup_slack, logic_hold_slack, logic_route). The setup
+figure is that 5 ns bound (4.52 ns); the worst clocked path, dec into the trim register, has
+11.08 ns at the slow corner. The hold figure (0.080 ns) is a reset removal check at the fast
+corner, after the flow's hold repair.
 
 ## Sizing
 
