@@ -120,17 +120,16 @@ layout-plots: gds
 	$(PYTHON) layout/plot.py build/gds/gustwake_preamp.gds doc/plots/layout_preamp.png
 	$(PYTHON) layout/plot.py build/gds/gustwake_latch.gds doc/plots/layout_latch.png
 
-# The datasheet's curves at the four corners, from trim, preamp and modelcheck runs (about 4 min,
-# 4 cores).
-datasheet-plots: cosim gds plotdeps | tools
+# The datasheet's curves at the four corners, from trim and preamp runs and make model's run
+# (about 4 min, 4 cores).
+datasheet-plots: model plotdeps | tools
 	rm -rf build/ds
 	signoff sim signoff/gustwake.toml trim --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/ds/trim
 	signoff sim signoff/gustwake.toml preamp --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/ds/preamp
-	signoff sim signoff/gustwake.toml modelcheck --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/ds/mc
 	$(PYTHON) scripts/datasheet_plots.py trim build/ds/trim --out doc/plots/trim_transfer.png
 	$(PYTHON) scripts/datasheet_plots.py noise build/ds/preamp --out doc/plots/noise_density.png
-	$(PYTHON) scripts/datasheet_plots.py delay build/ds/mc --out doc/plots/delay_overdrive.png
-	$(PYTHON) scripts/datasheet_plots.py yield build/ds/mc --out doc/plots/yield_histogram.png
+	$(PYTHON) scripts/datasheet_plots.py delay build/model --out doc/plots/delay_overdrive.png
+	$(PYTHON) scripts/datasheet_plots.py yield build/model --out doc/plots/yield_histogram.png
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
 # (doc/crossings.md).

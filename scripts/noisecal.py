@@ -17,6 +17,7 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
+import datasheet_plots  # noqa: E402
 import modelfit  # noqa: E402
 from simrun import env, icarus, spice, write_spiceinit  # noqa: E402
 
@@ -27,13 +28,14 @@ EDGE_NS = 0.1
 
 
 def noise_uv_of(fitdir):
-    for line in open(os.path.join(fitdir, "model_fit.txt")):
-        parts = line.split()
-        if len(parts) >= 3 and parts[:2] == ["#", "noise_uv"]:
-            v = float(parts[2])
-            if v > 0.0:
-                return v
-    sys.exit(f"noisecal: no noise_uv in {fitdir}/model_fit.txt")
+    """The comparator's noise from the modelcheck run's model_fit.txt (its one reader)."""
+    try:
+        v = datasheet_plots.read_model_fit(os.path.join(fitdir, "model_fit.txt"))["noise_uv"]
+    except ValueError as e:
+        sys.exit(f"noisecal: {e}")
+    if not v > 0.0:
+        sys.exit(f"noisecal: noise_uv {v} in {fitdir}/model_fit.txt is not positive")
+    return v
 
 
 def pwl(samples_mv):
