@@ -10,6 +10,8 @@
 #   make crossings    doc/crossings.md: the blocks' shortest benches at the crossings (outside CI)
 #   make bias-plots   doc/plots/bias_wakeup_*.png; make layout-plots: doc/plots/layout_*.png
 #   make mismatch     doc/mismatch.md: calib over 32 seeds at ff_hot and ss_hot (outside CI)
+#   make drift        doc/drift.md: the calibrated threshold carried between ss_cold and ss_hot
+#   make bigoffset    doc/bigoffset.md: calibration of offsets of about 11 and 5 mV (outside CI)
 #   make main         the whole macro waking, calibrating and deciding at tt (function bench)
 #   make plot         doc/plots/calibration_tt.png from the main job (needs matplotlib)
 #   make test         pytest and logic-check
@@ -24,7 +26,7 @@ COSIM_SO := $(COSIM)/gustwake_cal_cosim.so $(COSIM)/function_tb.so $(COSIM)/cali
             $(COSIM)/threshold_ctrl.so
 LOGIC    := rtl/cosim/gustwake_cal_cosim.v rtl/gustwake_cal.sv
 
-.PHONY: all cosim gds logic-check flow model noisecal datasheet-plots sizing main plot plotdeps bias-plots layout-plots crossings mismatch test \
+.PHONY: all cosim gds logic-check flow model noisecal datasheet-plots sizing main plot plotdeps bias-plots layout-plots crossings mismatch drift bigoffset test \
         signoff check tools pydeps clean
 all: cosim
 
@@ -58,6 +60,10 @@ $(COSIM)/gustwake_cal_cosim.so: $(LOGIC) | tools
 
 # A bench's d_cosim top joins the logic and the bench controller in one model.
 $(COSIM)/%_tb.so: benches/cosim/%_tb.v benches/cosim/%_ctrl.v $(LOGIC) | tools
+	$(vlnggen)
+
+# The drift deck's top runs the calib controller with the override code from the deck.
+$(COSIM)/drift_tb.so: benches/cosim/drift_tb.v benches/cosim/calib_ctrl.v $(LOGIC) | tools
 	$(vlnggen)
 
 $(COSIM)/%.so: benches/cosim/%.v | tools
@@ -143,6 +149,27 @@ mismatch: cosim gds pydeps
 	signoff sim signoff/gustwake.toml calib --corner ff_hot,ss_hot --samples 32 --out build/mismatch
 	$(PYTHON) scripts/mismatch_table.py build/mismatch doc/mismatch.md --corners ff_hot,ss_hot --samples 32 \
 	  --note "From \`signoff sim signoff/gustwake.toml calib --corner ff_hot,ss_hot --samples 32\` at $$(cat build/mismatch.commit), ended on $$(date -u '+%F %H:%M UTC'); the preamp and latch extracted, the other blocks schematic, the logic in d_cosim. Seed k is the run's sample k."
+
+# The drift record, outside CI: calib at ss_cold and ss_hot over 4 seeds, then each seed wakes at
+# the other temperature with the code found there in override and its threshold is searched.
+drift: cosim gds pydeps $(COSIM)/drift_tb.so
+	@mkdir -p build && $(PYTHON) scripts/runstamp.py > build/drift.commit
+	rm -rf build/drift
+	signoff sim signoff/gustwake.toml calib --corner ss_cold,ss_hot --samples 4 -j 4 --out build/drift/calib
+	signoff sim records/gustwake_records.toml drift_hot --corner ss_hot --samples 4 -j 4 --out build/drift/hot
+	signoff sim records/gustwake_records.toml drift_cold --corner ss_cold --samples 4 -j 4 --out build/drift/cold
+	$(PYTHON) scripts/drift_table.py build/drift/hot build/drift/cold doc/drift.md --samples 4 --dtemp 165 \
+	  --note "From \`make drift\` at $$(cat build/drift.commit), ended on $$(date -u '+%F %H:%M UTC'): \`signoff sim signoff/gustwake.toml calib --corner ss_cold,ss_hot --samples 4\`, then the benches drift_hot and drift_cold of records/gustwake_records.toml (scripts/drift.py); the preamp and latch extracted, the other blocks schematic, the logic in d_cosim. Seed k is each run's sample k. ss_cold and ss_hot differ in temperature only (1.62 V, slow transistors, high passives)."
+
+# Calibration of large offsets, outside CI: the calib bench with a bench current sink of 20 uA on OP
+# (about +11 mV) and 9 uA on ON (about -5 mV), 3 seeds at ss_hot and ff_hot.
+BIGOFF := ss_hot_ioff_20u,ss_hot_ioff_-9u,ff_hot_ioff_20u,ff_hot_ioff_-9u
+bigoffset: cosim gds pydeps
+	@mkdir -p build && $(PYTHON) scripts/runstamp.py > build/bigoffset.commit
+	signoff sim records/gustwake_records.toml calib_offset --corner ss_hot,ff_hot --at ioff=20u,-9u --samples 3 -j 4 --out build/bigoffset
+	$(PYTHON) scripts/mismatch_table.py build/bigoffset doc/bigoffset.md --bench calib_offset --corners $(BIGOFF) --samples 3 \
+	  --title "Large-offset record: calibration of offsets of about 11 and 5 mV" \
+	  --note "From \`signoff sim records/gustwake_records.toml calib_offset --corner ss_hot,ff_hot --at ioff=20u,-9u --samples 3\` at $$(cat build/bigoffset.commit), ended on $$(date -u '+%F %H:%M UTC'); the calib bench with a kit NMOS mirror sinking ioff from OP (ioff > 0) or ON (ioff < 0); the preamp and latch extracted, the other blocks schematic, the logic in d_cosim. Seed k is the run's sample k; the raw offset is the bench's plus the macro's own."
 
 check: test signoff
 

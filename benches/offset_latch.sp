@@ -1,10 +1,13 @@
 offset_latch: the latch's offset at its own input, by a slow differential ramp
 * The latch alone, OP/ON from the stand-in of the preamp outputs of the latch bench (5.1 kohm and
-* 750 fF a side) at VDD - 0.65 V, clocked at 20 MHz through a kit buffer, OUTP/OUTN loaded by kit
-* inverters. OP - ON ramps from -30 to +30 mV over 300 clock periods (0.2 mV a decision); the
-* figure is OP - ON at the rising edge before OUTP's first rise. Run with --samples for its
-* spread; no row reads it. The measure's level is VDD/2 at 1.8 V: tt only.
+* 750 fF a side) at VDD - dcm, clocked at 20 MHz through a kit buffer, OUTP/OUTN loaded by kit
+* inverters. dcm = 0.477 V is the preamp's output common mode at code 0 at ff_hot (offset_preamp's
+* cm_drop_v: 0.501 V at tt, 0.487 at ss_cold, 0.602 at ss_hot); set another with --at dcm=V.
+* OP - ON ramps from -30 to +30 mV over 300 clock periods (0.2 mV a decision); the figure is
+* OP - ON at the rising edge before OUTP's first rise. Run with --samples for its spread; no row
+* reads it.
 *   lat_off_mv   the latch's offset (mV) at OP - ON
+.param dcm=0.477
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VBUF vbuf 0 {vdd}
@@ -13,7 +16,7 @@ VCKI cki 0 PULSE(0 {vdd} 25n 0.1n 0.1n 24.9n 50n)
 XBCK cki 0 0 vbuf vbuf clk sky130_fd_sc_hd__buf_2
 VPDI pdi 0 0
 XBPD pdi 0 0 vbuf vbuf pd sky130_fd_sc_hd__buf_2
-VCM cm cmr -0.65
+VCM cm cmr {-dcm}
 VHP opx cm PWL(0 -15m 15.025u 15m)
 VHN onx cm PWL(0 15m 15.025u -15m)
 RLP opx op 5.1k
@@ -28,9 +31,10 @@ XLN outn 0 0 vbuf vbuf ln sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save outp op on
+save vdd outp op on
 tran 0.2n 15.05u
-meas tran tx when v(outp)=0.9 rise=1
+let vh = 0.5*v(vdd)[0]
+meas tran tx when v(outp)=vh rise=1
 let k = floor((tx - 25n)/50n)
 let te = k*50n + 25n
 let dv = v(op) - v(on)

@@ -4,6 +4,7 @@ offset_preamp: the preamp's DC offset at code 0, with the bias and the trim DAC
 * differential input finds where OP - ON crosses zero. Run with --samples for its spread; no row
 * reads it.
 *   pre_off_mv   the input (mV) at which OP = ON
+*   cm_drop_v    VDD less the outputs' common mode at zero input: where the latch's offset is taken
 .include $ROOT/benches/include/fixtures.inc
 
 VDD VDD 0 {vdd}
@@ -24,5 +25,7 @@ let d = v(OP) - v(ON)
 meas dc voff when d=0
 let pre_off_mv = voff*1e3
 echo "pre_off_mv = $&pre_off_mv"
+let cm_drop_v = v(VDD)[10] - 0.5*(v(OP)[10] + v(ON)[10])
+echo "cm_drop_v = $&cm_drop_v"
 .endc
 .end

@@ -138,6 +138,33 @@ let sp63 = sh[126]
 let sm63 = sh[0]
 echo "shift_p63_mv = $&sp63"
 echo "shift_m63_mv = $&sm63"
+* Hysteresis windows: h LSB each side of a run code tr, the codes tr - h and tr + h saturated at
+* +-63 (design description, Hysteresis); at tr = 0, and the least and largest over |tr| <= 63 - h
+* where the window is centred on the run code
+foreach h 1 2 4
+  let w0 = sh[63 + $h] - sh[63 - $h]
+  let wmin = w0
+  let wmax = w0
+  let j = $h
+  while j < 127 - $h
+    let w = sh[j + $h] - sh[j - $h]
+    if w < wmin
+      let wmin = w
+    end
+    if w > wmax
+      let wmax = w
+    end
+    let j = j + 1
+  end
+  echo "win{$h}_mv = $&w0"
+  echo "win{$h}_min_mv = $&wmin"
+  echo "win{$h}_max_mv = $&wmax"
+end
+* the window at the end codes: tr = +-63 drives +-(63 - h) and +-63
+let wend = sh[126] - sh[122]
+echo "win4_p63_mv = $&wend"
+let wend = sh[4] - sh[0]
+echo "win4_m63_mv = $&wend"
 * shift of every code against t (trim_shift.txt, for the datasheet's transfer plot)
 setplot new
 let tcode = vector(127) - 63

@@ -1,9 +1,11 @@
 """The mismatch record (make mismatch): one table row per seed of a calib run over many seeds.
 
 Reads raw_offset_mv, residual_offset_mv and trim_code from each sample's run.log under
-RUN/spec/calib/CORNER_sample_K/ and writes a Markdown table with a summary per corner.
+RUN/spec/BENCH/CORNER_sample_K/ (BENCH calib unless --bench names a variant of it; CORNER may be
+a corner with a swept parameter, as signoff names its folder: ss_hot_ioff_20u) and writes a
+Markdown table with a summary per corner.
 Usage: python3 scripts/mismatch_table.py RUN_FOLDER OUT.md --corners ff_hot,ss_hot --samples 32
-       [--title "..."] [--note "..."]
+       [--bench calib] [--title "..."] [--note "..."]
 """
 import argparse
 import math
@@ -19,9 +21,9 @@ class RecordError(Exception):
     pass
 
 
-def read_sample(log):
-    """The three figures of one sample's run log; a figure missing, repeated or not a number
-    fails."""
+def read_sample(log, figures=FIGURES):
+    """The figures of one sample's run log (by default the calib bench's three); a figure
+    missing, repeated or not a number fails."""
     try:
         with open(log) as f:
             text = f.read()
@@ -30,14 +32,14 @@ def read_sample(log):
     out = {}
     for line in text.splitlines():
         m = LINE.match(line)
-        if m and m.group(1) in FIGURES:
+        if m and m.group(1) in figures:
             if m.group(1) in out:
                 raise RecordError(f"{log}: {m.group(1)} printed twice")
             try:
                 out[m.group(1)] = float(m.group(2))
             except ValueError:
                 raise RecordError(f"{log}: {m.group(1)} is not a number: {m.group(2)}") from None
-    missing = [k for k in FIGURES if k not in out]
+    missing = [k for k in figures if k not in out]
     if missing:
         raise RecordError(f"{log}: no {', '.join(missing)}")
     return out
@@ -57,12 +59,12 @@ def summary(rows):
             "within_025": sum(x <= 0.25 for x in res)}
 
 
-def table(run, corners, samples, title, note=""):
+def table(run, corners, samples, title, note="", bench="calib"):
     lines = [f"# {title}", ""] + ([note, ""] if note else [])
     sums = {}
     per = {}
     for c in corners:
-        per[c] = [read_sample(os.path.join(run, "spec", "calib", f"{c}_sample_{k}", "run.log"))
+        per[c] = [read_sample(os.path.join(run, "spec", bench, f"{c}_sample_{k}", "run.log"))
                   for k in range(1, samples + 1)]
         sums[c] = summary(per[c])
     lines += ["| corner | seeds | raw offset mean (mV) | raw offset sigma (mV) | worst residual (mV), seed | within 0.5 mV | within 0.25 mV |",
@@ -88,11 +90,12 @@ def main(argv):
     ap.add_argument("out")
     ap.add_argument("--corners", default="ff_hot,ss_hot")
     ap.add_argument("--samples", type=int, default=32)
+    ap.add_argument("--bench", default="calib")
     ap.add_argument("--title", default="Mismatch record: calib bench over many seeds")
     ap.add_argument("--note", default="")
     a = ap.parse_args(argv[1:])
     try:
-        text = table(a.run, a.corners.split(","), a.samples, a.title, a.note)
+        text = table(a.run, a.corners.split(","), a.samples, a.title, a.note, a.bench)
     except RecordError as e:
         print(f"mismatch_table: {e}", file=sys.stderr)
         return 1

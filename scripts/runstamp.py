@@ -6,7 +6,7 @@ import os
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DESIGN = ["spice", "benches", "rtl", "layout", "signoff", "crossings"]
+DESIGN = ["spice", "benches", "rtl", "layout", "signoff", "crossings", "records", "model", "scripts"]
 
 
 def commit():

@@ -53,3 +53,18 @@ def test_garbled_number_fails():
 def test_main_exit_code(tmp_path):
     assert mt.main(["x", RUN, str(tmp_path / "a.md"), "--corners", "ff_hot", "--samples", "3"]) == 0
     assert mt.main(["x", RUN, str(tmp_path / "b.md"), "--corners", "ss_hot", "--samples", "3"]) == 1
+
+
+def test_variant_bench_and_swept_folder():
+    text = mt.table(RUN, ["ss_hot_ioff_20u"], 2, "t", bench="calib_offset")
+    assert "| ss_hot_ioff_20u | 2 | +10.900 | 0.424 | 0.210, 2 | 2 | 2 |" in text
+    assert "| 1 | +11.200 | 0.080 | -38 |" in text
+    with pytest.raises(mt.RecordError):
+        mt.table(RUN, ["ss_hot_ioff_20u"], 2, "t")   # no such folder under calib
+
+
+def test_other_figures():
+    log = os.path.join(RUN, "spec", "calib_offset", "ss_hot_ioff_20u_sample_1", "run.log")
+    assert mt.read_sample(log, ("trim_code",)) == {"trim_code": -38.0}
+    with pytest.raises(mt.RecordError, match="code_here"):
+        mt.read_sample(log, ("trim_code", "code_here"))
