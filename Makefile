@@ -20,9 +20,12 @@ ROOT  := $(abspath .)
 COSIM := build/cosim
 PYTHON ?= python3
 
-COSIM_SO := $(COSIM)/gustwake_cal_cosim.so $(COSIM)/function_tb.so $(COSIM)/calib_tb.so \
-            $(COSIM)/threshold_ctrl.so
-LOGIC    := rtl/cosim/gustwake_cal_cosim.v rtl/gustwake_cal.sv
+COSIM_SO := $(COSIM)/gustwake_cal_cosim.so $(COSIM)/gustwake_cal_dual_cosim.so \
+            $(COSIM)/function_tb.so $(COSIM)/calib_tb.so $(COSIM)/threshold_ctrl.so
+# The logic: both tops, their wrappers, the sequencer and the search engine
+LOGIC    := rtl/cosim/gustwake_cal_cosim.v rtl/cosim/gustwake_cal_dual_cosim.v \
+            rtl/gustwake_cal.sv rtl/gustwake_cal_dual.sv rtl/gustwake_cal_seq.sv \
+            rtl/gustwake_cal_engine.sv
 
 .PHONY: all cosim gds logic-check flow model noisecal datasheet-plots sizing main plot plotdeps bias-plots layout-plots crossings mismatch test \
         signoff check tools pydeps clean
@@ -41,19 +44,24 @@ pydeps:
 	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk
 
 # vlnggen (shipped with ngspice) runs Verilator and builds a shared library for d_cosim in the
-# current folder, named after the first .v file; -fpic only, never -march=native.
-VLNGGEN := ngspice -b vlnggen
+# current folder, named after the first .v file; -fpic only, never -march=native. "--" passes
+# Verilator's options through ngspice.
+VLNGGEN := ngspice -b -- vlnggen
 
-# One recipe for every model: its sources are the rule's prerequisites, the logic first where it
-# is the model itself; the log is named after the model.
+# One recipe for every model: its sources are the rule's prerequisites, the model's own top
+# first; the top module and the log are named after the model (LOGIC holds both wrappers).
 define vlnggen
 @mkdir -p $(COSIM) && rm -rf $@ $(basename $@)_obj_dir
-cd $(COSIM) && $(VLNGGEN) $(addprefix $(ROOT)/,$^) > $(notdir $(basename $@)).log 2>&1 \
+cd $(COSIM) && $(VLNGGEN) --top-module $(notdir $(basename $@)) $(addprefix $(ROOT)/,$^) \
+  > $(notdir $(basename $@)).log 2>&1 \
   || { cat $(notdir $(basename $@)).log; exit 1; }
 @test -s $@ || { cat $(basename $@).log; echo "vlnggen made no $@"; exit 1; }
 endef
 
 $(COSIM)/gustwake_cal_cosim.so: $(LOGIC) | tools
+	$(vlnggen)
+
+$(COSIM)/gustwake_cal_dual_cosim.so: rtl/cosim/gustwake_cal_dual_cosim.v $(LOGIC) | tools
 	$(vlnggen)
 
 # A bench's d_cosim top joins the logic and the bench controller in one model.

@@ -7,7 +7,8 @@ export DESIGN_NAME     = gustwake_cal
 export DESIGN_NICKNAME = gustwake_cal
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES      = $(abspath $(FLOW_CFG_DIR)/../rtl/gustwake_cal.sv)
+export VERILOG_FILES      = $(abspath $(addprefix $(FLOW_CFG_DIR)/../rtl/,gustwake_cal.sv \
+                              gustwake_cal_seq.sv gustwake_cal_engine.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_CFG_DIR)/constraint.sdc
 

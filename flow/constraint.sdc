@@ -23,9 +23,9 @@ set_input_delay -clock clk -min 0.0 [get_ports dec]
 set_output_delay -clock clk -max 3.0 [get_ports {pd cal trim[*] ready}]
 set_output_delay -clock clk -min 0.0 [get_ports {pd cal trim[*] ready}]
 
-# trim_ovr, trim_ext: from the user's logic, held while used, taken on the falling edge as dec is
-set_input_delay -clock clk -max 10.0 [get_ports {trim_ovr trim_ext[*]}]
-set_input_delay -clock clk -min 0.0 [get_ports {trim_ovr trim_ext[*]}]
+# trim_ovr, trim_ext, hyst: from the user's logic, held while used, taken on the falling edge as dec is
+set_input_delay -clock clk -max 10.0 [get_ports {trim_ovr trim_ext[*] hyst[*]}]
+set_input_delay -clock clk -min 0.0 [get_ports {trim_ovr trim_ext[*] hyst[*]}]
 
 # Asynchronous inputs: rst_n (reset synchroniser), pd_req (2-flop synchroniser). No clock
 # relation: a bound on the wire and buffer delay to the first register, and no hold check.

@@ -16,7 +16,7 @@ status=0
 bench() {
     name=$1
     figure=$2
-    if ! iverilog -g2012 -I tests/logic -o "$out/$name.vvp" "tests/logic/$name.sv" rtl/gustwake_cal.sv \
+    if ! iverilog -g2012 -I tests/logic -o "$out/$name.vvp" "tests/logic/$name.sv" rtl/gustwake_cal.sv rtl/gustwake_cal_seq.sv rtl/gustwake_cal_engine.sv \
             model/gustwake_model.sv 2> "$out/$name.compile.log"; then
         cat "$out/$name.compile.log" >&2
         echo "logic_bench: $name: compile failed" >&2

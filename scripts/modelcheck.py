@@ -94,7 +94,8 @@ def main():
 
     # calibration yield: N_DRAWS offsets, noise in every vote
     icarus("tb_yield", ["benches/model/tb_yield.sv", "model/gustwake_model.sv",
-                        "rtl/gustwake_cal.sv"], "tb_yield", rundir,
+                        "rtl/gustwake_cal.sv", "rtl/gustwake_cal_seq.sv",
+                        "rtl/gustwake_cal_engine.sv"], "tb_yield", rundir,
            params=[f"tb_yield.N_DRAWS={N_DRAWS}", f"tb_yield.NOISE_UV={noise:.6g}"])
     ysum = modelfit.yield_summary(modelfit.read_yield(open(os.path.join(rundir, "yield.txt")).read()))
     if ysum["draws"] != N_DRAWS:

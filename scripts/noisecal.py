@@ -83,7 +83,8 @@ def main():
     k_first = round((tr["t_cal2_ns"] - FALL_NS) / PERIOD_NS) + 1
     rep = modelfit.parse_figures(
         icarus("tb_replay", ["benches/model/tb_replay.sv", "model/gustwake_model.sv",
-                             "rtl/gustwake_cal.sv"], "tb_replay", rundir,
+                             "rtl/gustwake_cal.sv", "rtl/gustwake_cal_seq.sv",
+                             "rtl/gustwake_cal_engine.sv"], "tb_replay", rundir,
                params=[f"tb_replay.V_OS_MV={tr['raw_offset_mv']:.6g}", f"tb_replay.K_FIRST={k_first}",
                        f"tb_replay.N_SAMPLES={N_SAMPLES}"]),
         ["model_code", "model_residual_mv", "model_votes"])

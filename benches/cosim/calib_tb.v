@@ -1,7 +1,7 @@
 // d_cosim top of the calib deck: the calibration logic (through its co-simulation wrapper,
-// rtl/cosim/gustwake_cal_cosim.v, trim_ext = 0) and the bench controller (calib_ctrl.v) in one
-// model built by Verilator, since ngspice loads every model into one process and two such models
-// share their class names. Vectors listed MSB first in the deck, under 32 bits each.
+// rtl/cosim/gustwake_cal_cosim.v, trim_ext = 0, hyst = 0) and the bench controller (calib_ctrl.v)
+// in one model built by Verilator, since ngspice loads every model into one process and two such
+// models share their class names. Vectors listed MSB first in the deck, under 32 bits each.
 //   in  [1:0]  = {clk, dec}                              dec: the macro's OUTP
 //   out [27:0] = {pd, cal, trim[6:0], ready, done1, done2, vd_uv[15:0]}
 module calib_tb (
@@ -14,7 +14,7 @@ module calib_tb (
   wire [9:0]  logic_out;  // {pd, cal, trim[6:0], ready}
 
   gustwake_cal_cosim u_logic (
-      .in ({clk, rst_n, pd_req, dec, trim_ovr, 7'd0}),
+      .in ({clk, rst_n, pd_req, dec, trim_ovr, 2'd0, 7'd0}),   // hyst = 0
       .out(logic_out)
   );
   assign ready = logic_out[0];

@@ -17,7 +17,7 @@ module function_tb (
   wire [9:0]  logic_out;  // {pd, cal, trim[6:0], ready}
 
   gustwake_cal_cosim u_logic (
-      .in ({clk, rst_n, pd_req, dec, 1'b0, 7'd0}),
+      .in ({clk, rst_n, pd_req, dec, 1'b0, 2'd0, 7'd0}),   // hyst = 0
       .out(logic_out)
   );
   assign ready = logic_out[0];

@@ -17,7 +17,7 @@ module tb_replay;
   integer fd, k, j = 0, cycles = 0, t_code, got;
 
   gustwake_cal l (.clk(clk), .rst_n(rst_n), .pd_req(pd_req), .dec(outp), .trim_ovr(1'b0),
-                  .trim_ext(7'd0), .pd(pd), .cal(cal), .trim(trim), .ready(ready));
+                  .trim_ext(7'd0), .hyst(2'd0), .pd(pd), .cal(cal), .trim(trim), .ready(ready));
   gustwake_model m (.vin(vin), .clk(clk), .pd(pd), .cal(cal), .trim(trim), .outp(outp), .outn(outn));
   `include "model_params.svh"
   defparam m.NOISE_UV = 0.0;

@@ -16,7 +16,7 @@ module tb_yield;
   integer seed = SEED, fd, i, cycles, t_code;
 
   gustwake_cal l (.clk(clk), .rst_n(rst_n), .pd_req(pd_req), .dec(outp), .trim_ovr(1'b0),
-                  .trim_ext(7'd0), .pd(pd), .cal(cal), .trim(trim), .ready(ready));
+                  .trim_ext(7'd0), .hyst(2'd0), .pd(pd), .cal(cal), .trim(trim), .ready(ready));
   gustwake_model m (.vin(vin), .clk(clk), .pd(pd), .cal(cal), .trim(trim), .outp(outp), .outn(outn));
   `include "model_params.svh"
   defparam m.NOISE_UV = NOISE_UV;

@@ -44,7 +44,7 @@ module tb_logic;
   wire  [6:0] trim;
 
   gustwake_cal dut (.clk(clk), .rst_n(rst_n), .pd_req(pd_req), .dec(outp), .trim_ovr(trim_ovr),
-                    .trim_ext(trim_ext), .pd(pd), .cal(cal), .trim(trim), .ready(ready));
+                    .trim_ext(trim_ext), .hyst(2'd0), .pd(pd), .cal(cal), .trim(trim), .ready(ready));
 
   gustwake_model #(.NOISE_UV(0.0)) dut_m (.vin(vin), .clk(clk), .pd(pd), .cal(cal), .trim(trim),
                                           .outp(outp), .outn(outn));
@@ -143,7 +143,7 @@ module tb_logic;
 
   task automatic check_edge();
     logic [2:0] s;
-    s = dut.state;
+    s = dut.u_seq.state;
     if ((^{pd, cal, trim, ready}) === 1'bx)
       flag(K_UNKNOWN, $sformatf("unknown output: pd %b, cal %b, trim %b, ready %b",
                                 pd, cal, trim, ready));
@@ -219,7 +219,7 @@ module tb_logic;
     #5 pd_req = 1'b1;
     repeat (4) @(negedge clk);
     #2;
-    if (dut.state != S_PD || pd !== 1'b1) fail("not in power-down four cycles after pd_req rose");
+    if (dut.u_seq.state != S_PD || pd !== 1'b1) fail("not in power-down four cycles after pd_req rose");
   endtask
 
   task automatic release_pd();
@@ -233,14 +233,14 @@ module tb_logic;
     v = (pos == 0) ? 0 : (pos == 1) ? VOTES - 2 : VOTES - 1;
     c = (pos == 0) ? 1 : (pos == 1) ? SETTLE - 1 : SETTLE;
     case (mode)
-      M_PD_HELD: return dut.state == S_PD && pd_req === 1'b1;
-      M_PD_REL:  return dut.state == S_PD && pd_req === 1'b0;
-      M_SETTLE:  return dut.state == S_SETTLE && dut.settle_cnt == c;
-      M_SIGN:    return dut.state == S_SIGN && dut.vote_cnt == v;
-      M_FIRST:   return dut.state == S_FIRST;
-      M_RUN:     return dut.state == S_RUN;
-      default:   return dut.state == S_MAG && dut.bit_sel == (6'b100000 >> (mode - M_MAG))
-                        && dut.vote_cnt == v;
+      M_PD_HELD: return dut.u_seq.state == S_PD && pd_req === 1'b1;
+      M_PD_REL:  return dut.u_seq.state == S_PD && pd_req === 1'b0;
+      M_SETTLE:  return dut.u_seq.state == S_SETTLE && dut.u_seq.settle_cnt == c;
+      M_SIGN:    return dut.u_seq.state == S_SIGN && dut.u_seq.vote_cnt == v;
+      M_FIRST:   return dut.u_seq.state == S_FIRST;
+      M_RUN:     return dut.u_seq.state == S_RUN;
+      default:   return dut.u_seq.state == S_MAG && dut.u_seq.bit_sel == (6'b100000 >> (mode - M_MAG))
+                        && dut.u_seq.vote_cnt == v;
     endcase
   endfunction
 
@@ -353,7 +353,7 @@ module tb_logic;
       if (pd_req) begin
         repeat (4) @(negedge clk);
         #2;
-        if (dut.state != S_PD || pd !== 1'b1) fail("not in power-down after the short release");
+        if (dut.u_seq.state != S_PD || pd !== 1'b1) fail("not in power-down after the short release");
         release_pd();
       end
       check_calibrated(ovr, ext);
@@ -442,7 +442,7 @@ module tb_logic;
       repeat (6) begin
         @(negedge clk);
         #2;
-        if (dut.state != S_PD || pd !== 1'b1 || cal !== 1'b0 || ready !== 1'b0) stayed = 1'b0;
+        if (dut.u_seq.state != S_PD || pd !== 1'b1 || cal !== 1'b0 || ready !== 1'b0) stayed = 1'b0;
       end
       if (!stayed) fail("left power-down after the release of reset with pd_req high");
       release_pd();

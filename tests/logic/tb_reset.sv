@@ -71,7 +71,7 @@ module tb_reset;
     wire  [6:0] trim;
 
     gustwake_cal dut (.clk(clk), .rst_n(rst_n), .pd_req(pd_req), .dec(dec), .trim_ovr(trim_ovr),
-                      .trim_ext(trim_ext), .pd(pd), .cal(cal), .trim(trim), .ready(ready));
+                      .trim_ext(trim_ext), .hyst(2'd0), .pd(pd), .cal(cal), .trim(trim), .ready(ready));
 
     real  t_clk, t_in, t_as, t_rel;
     logic clk_before, rst_before;
@@ -147,7 +147,7 @@ module tb_reset;
   wire  [6:0] trim;
 
   gustwake_cal dut (.clk(clk), .rst_n(rst_n), .pd_req(pd_req), .dec(outp), .trim_ovr(trim_ovr),
-                    .trim_ext(trim_ext), .pd(pd), .cal(cal), .trim(trim), .ready(ready));
+                    .trim_ext(trim_ext), .hyst(2'd0), .pd(pd), .cal(cal), .trim(trim), .ready(ready));
 
   gustwake_model #(.NOISE_UV(0.0)) dut_m (.vin(vin), .clk(clk), .pd(pd), .cal(cal), .trim(trim),
                                           .outp(outp), .outn(outn));
@@ -174,13 +174,13 @@ module tb_reset;
 
   function automatic bit at_target(input int mode);
     case (mode)
-      M_PD_HELD: return dut.state == S_PD && pd_req === 1'b1;
-      M_PD_REL:  return dut.state == S_PD && pd_req === 1'b0;
-      M_SETTLE:  return dut.state == S_SETTLE;
-      M_SIGN:    return dut.state == S_SIGN;
-      M_FIRST:   return dut.state == S_FIRST;
-      M_RUN:     return dut.state == S_RUN;
-      default:   return dut.state == S_MAG && dut.bit_sel == (6'b100000 >> (mode - M_MAG));
+      M_PD_HELD: return dut.u_seq.state == S_PD && pd_req === 1'b1;
+      M_PD_REL:  return dut.u_seq.state == S_PD && pd_req === 1'b0;
+      M_SETTLE:  return dut.u_seq.state == S_SETTLE;
+      M_SIGN:    return dut.u_seq.state == S_SIGN;
+      M_FIRST:   return dut.u_seq.state == S_FIRST;
+      M_RUN:     return dut.u_seq.state == S_RUN;
+      default:   return dut.u_seq.state == S_MAG && dut.u_seq.bit_sel == (6'b100000 >> (mode - M_MAG));
     endcase
   endfunction
 
