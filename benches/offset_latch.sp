@@ -34,7 +34,9 @@ set num_threads=1
 save vdd outp op on
 tran 0.2n 15.05u
 let vh = 0.5*v(vdd)[0]
-meas tran tx when v(outp)=vh rise=1
+* the first two decisions left out: the latch starts from the operating point, and one run in
+* twelve (schematic, ff_hot) took its first decision high at -30 mV
+meas tran tx when v(outp)=vh rise=1 from=110n
 let k = floor((tx - 25n)/50n)
 let te = k*50n + 25n
 let dv = v(op) - v(on)

@@ -1,8 +1,8 @@
 """The drift record (make drift): the calibrated threshold carried between the cold and the hot
-corner, one row a seed, from the drift benches' run logs (scripts/drift.py).
+corner, one row a seed, from the drift command benches' logs (scripts/drift.py).
 
-Reads HOT_RUN/spec/drift_hot/HOT_sample_K/run.log (the cold corner's code carried to the hot one)
-and COLD_RUN/spec/drift_cold/COLD_sample_K/run.log (the reverse) and writes a Markdown table with the worst
+Reads HOT_RUN/spec/drift_hot/HOT_sample_K/command.log (the cold corner's code carried to the hot one)
+and COLD_RUN/spec/drift_cold/COLD_sample_K/command.log (the reverse) and writes a Markdown table with the worst
 drift, its slope over the temperature step and the step after which a wake-up must calibrate
 again to stay within the residual-offset limit.
 Usage: python3 scripts/drift_table.py HOT_RUN COLD_RUN OUT.md --hot ss_hot --cold ss_cold --samples 4
@@ -34,9 +34,9 @@ def summary(hot, cold, dtemp, limit):
 
 
 def table(hot_run, cold_run, hot, cold, samples, dtemp, limit, note=""):
-    rh = [read_sample(os.path.join(hot_run, "spec", "drift_hot", f"{hot}_sample_{k}", "run.log"), FIGURES)
+    rh = [read_sample(os.path.join(hot_run, "spec", "drift_hot", f"{hot}_sample_{k}", "command.log"), FIGURES)
           for k in range(1, samples + 1)]
-    rc = [read_sample(os.path.join(cold_run, "spec", "drift_cold", f"{cold}_sample_{k}", "run.log"), FIGURES)
+    rc = [read_sample(os.path.join(cold_run, "spec", "drift_cold", f"{cold}_sample_{k}", "command.log"), FIGURES)
           for k in range(1, samples + 1)]
     s = summary(rh, rc, dtemp, limit)
     lines = ["# Drift record: the calibrated threshold carried across temperature", ""]

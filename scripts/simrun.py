@@ -29,8 +29,10 @@ def env(name):
 
 
 def run(cmd, log, cwd):
+    # ROOT for the decks' included files, which ngspice reads as an environment variable
     with open(log, "w") as f:
-        p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT)
+        p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT,
+                           env=dict(os.environ, ROOT=ROOT))
     text = open(log).read()
     if p.returncode != 0:
         sys.stdout.write(text[-3000:])

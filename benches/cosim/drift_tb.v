@@ -14,7 +14,7 @@ module drift_tb (
   wire [9:0]  logic_out;  // {pd, cal, trim[6:0], ready}
 
   gustwake_cal_cosim u_logic (
-      .in ({clk, rst_n, pd_req, dec, trim_ovr, trim_ext}),
+      .in ({clk, rst_n, pd_req, dec, trim_ovr, 2'd0, trim_ext}),   // hyst = 0
       .out(logic_out)
   );
   assign ready = logic_out[0];
