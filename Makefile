@@ -1,7 +1,7 @@
 # gustwake: build and checks. `make` builds the co-simulation models that the decks load.
 #   make cosim        Verilator models for ngspice's d_cosim (logic and bench controllers)
-#   make logic-check  Icarus benches of the logic: tb_logic around the model, the reset test
-#   make flow         the logic through the stock OpenROAD flow on sky130hd (scripts/flow.sh)
+#   make logic-check  Icarus benches of the logic: tb_logic (and tb_dual) around the model, the reset test
+#   make flow         both logic tops through the stock OpenROAD flow on sky130hd (scripts/flow.sh)
 #   make model        modelcheck at the four corners: the model fitted, its delay and yield
 #   make noisecal     one noisy transistor calibration at ff_hot replayed on the model (outside CI)
 #   make datasheet-plots  doc/plots/{trim_transfer,noise_density,delay_overdrive,yield_histogram}.png
@@ -80,12 +80,14 @@ logic-check: | tools
 	@grep -qx "failures = 0" build/logic/tb_logic.log
 	@grep -qx "unknown_outputs = 0" build/logic/tb_reset.log
 
-# The logic through the stock OpenROAD flow (sky130hd), about 2 min on 2 cores.
+# Both logic tops through the stock OpenROAD flow (sky130hd), one after the other, about 6 min on
+# 2 cores.
 flow: | tools
 	scripts/flow.sh build/flow
 
 # The model's parameters fitted from block runs at each corner, its delay at 1 mV against the
-# transistors' and the calibration yield over 1000 draws (the modelcheck bench, as CI runs it).
+# transistors' and the calibration yield over 1000 draws of each top (the modelcheck bench, as CI
+# runs it).
 model: cosim gds pydeps
 	signoff sim signoff/gustwake.toml modelcheck --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/model
 

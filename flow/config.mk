@@ -20,7 +20,7 @@ export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Hold repair margin (ns)
 export HOLD_SLACK_MARGIN  = 0.1
 
-# Floorplan: about 150 cells
+# Floorplan: about 400 cells with the taps
 export CORE_UTILIZATION = 30
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.55

@@ -3,9 +3,15 @@
 //
 // On each rising edge of clk with pd = 0 the macro decides on
 //     v_d = v_in - th + n                     (mV; v_in = 0 while cal = 1: the gates are shorted)
-//     th  = v_os + s(t) + cal * h             (threshold at the pins)
+//     th  = v_os + u                          (threshold at the pins)
+//     u  -> s(t) + cal * h                    (the trim DAC's shift, settling as below)
 //     s(t) = +sum_k b_k W_P[k]  for TS = 1,   -sum_k b_k W_N[k]  for TS = 0   (b_k = TM bit k)
 //     n  ~ N(0, NOISE_UV)                     (input-referred noise, a fresh draw every decision)
+// The trim current reaches OP - ON through the preamp's output pole: after a change of trim or cal
+// at t_c the shift follows its new value u_1 = s(t) + cal * h to first order,
+//     u(t') = u_1 + (u(t_c) - u_1) exp(-(t' - t_c) / TAU_OUT_NS),
+// so a decision half a period after a code change sees the unsettled part of the step; with a
+// static code u = s(t) + cal * h. threshold_mv() is the settled threshold of a code.
 // and OUTP = (v_d > 0) appears after the regeneration delay
 //     t_d = T0 + TAU ln(V_SWING / (GAIN |v_d|)),   t_d = T0 where GAIN |v_d| >= V_SWING,
 // with T0 and TAU of the edge that OUTP makes (rising: T0_R, TAU_R; falling: T0_F, TAU_F).
@@ -21,6 +27,7 @@ module gustwake_model #(
     // preamp
     parameter real GAIN            = 8.90,    // differential DC gain
     parameter real NOISE_UV        = 55.0,    // input-referred rms noise a decision
+    parameter real TAU_OUT_NS      = 4.953,   // output time constant, 1 / (2 pi f3dB)
     parameter real OFFSET_SIGMA_MV = 1.385,   // sigma of the offset before trim (ff_hot)
     parameter int  SEED            = 1,       // offset and noise draws
     // latch
@@ -56,6 +63,9 @@ module gustwake_model #(
 );
 
   real v_os_mv;         // offset before trim
+  real u_from_mv = 0.0; // trim shift at the last change of trim or cal
+  real u_to_mv   = 0.0; // its settled value after that change
+  real t_chg_ns  = 0.0; // time of that change
   real v_d_mv;          // overdrive of the last decision
   real t_d_ns;          // its delay
   integer seed_os = SEED;
@@ -76,6 +86,12 @@ module gustwake_model #(
     threshold_mv = v_os_mv + shift_mv(t) + (c ? H_MV : 0.0);
   endfunction
 
+  // trim shift at time t_ns, settling from u_from_mv to u_to_mv
+  function automatic real shift_now_mv(input real t_ns);
+    if (TAU_OUT_NS <= 0.0) shift_now_mv = u_to_mv;
+    else shift_now_mv = u_to_mv + (u_from_mv - u_to_mv) * $exp(-(t_ns - t_chg_ns) / TAU_OUT_NS);
+  endfunction
+
   function automatic real delay_ns(input real vd_mv);
     real a_vd, t0, tau;
     t0  = (vd_mv > 0.0) ? T0_R_NS : T0_F_NS;
@@ -91,9 +107,15 @@ module gustwake_model #(
     outn = 1'b1;
   end
 
+  always @(trim or cal) begin
+    u_from_mv = shift_now_mv($realtime);
+    u_to_mv   = shift_mv(trim) + (cal ? H_MV : 0.0);
+    t_chg_ns  = $realtime;
+  end
+
   always @(posedge clk) begin
     if (!pd) begin
-      v_d_mv = (cal ? 0.0 : vin * 1.0e3) - threshold_mv(trim, cal)
+      v_d_mv = (cal ? 0.0 : vin * 1.0e3) - (v_os_mv + shift_now_mv($realtime))
                + NOISE_UV * 1.0e-3 * $dist_normal(seed_n, 0, 1000000) / 1.0e6;
       t_d_ns = delay_ns(v_d_mv);
       decisions = decisions + 1;

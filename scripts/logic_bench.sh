@@ -1,7 +1,8 @@
 #!/bin/sh
-# Logic bench: the calibration logic's self-checking bench around the model (tb_logic) and its
-# reset test (tb_reset), in Icarus. Shows both benches' output, whose figure lines are
-# "failures = N" and "unknown_outputs = N". Exits non-zero when a compile or a run fails or a
+# Logic bench: the calibration logic's self-checking bench around the model (tb_logic, with the
+# two-channel logic's bench tb_dual inside it) and its reset test (tb_reset, both tops), in
+# Icarus. Shows both benches' output, whose figure lines are "failures = N" and
+# "unknown_outputs = N". Exits non-zero when a compile or a run fails or a
 # figure line is missing or repeated. Builds in $SIGNOFF_DIR when set, else in build/logic.
 set -u
 
@@ -16,8 +17,10 @@ status=0
 bench() {
     name=$1
     figure=$2
-    if ! iverilog -g2012 -I tests/logic -o "$out/$name.vvp" "tests/logic/$name.sv" rtl/gustwake_cal.sv rtl/gustwake_cal_seq.sv rtl/gustwake_cal_engine.sv \
-            model/gustwake_model.sv 2> "$out/$name.compile.log"; then
+    if ! iverilog -g2012 -I tests/logic -s "$name" -o "$out/$name.vvp" "tests/logic/$name.sv" \
+            tests/logic/tb_dual.sv rtl/gustwake_cal.sv rtl/gustwake_cal_dual.sv \
+            rtl/gustwake_cal_seq.sv rtl/gustwake_cal_engine.sv model/gustwake_model.sv \
+            2> "$out/$name.compile.log"; then
         cat "$out/$name.compile.log" >&2
         echo "logic_bench: $name: compile failed" >&2
         return 1

@@ -96,6 +96,43 @@ def read_yield(text):
     return res
 
 
+def read_yield_dual(text):
+    """(residual a, residual b) pairs (mV, signed) from the two-channel yield bench's lines
+    "wake-up offset_a code_a residual_a offset_b code_b residual_b"."""
+    pairs = []
+    for k, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != 7:
+            raise ValueError(f"dual yield line {k} garbled: {line!r}")
+        try:
+            int(parts[0]), float(parts[1]), int(parts[2]), float(parts[4]), int(parts[5])
+            ra, rb = float(parts[3]), float(parts[6])
+        except ValueError:
+            raise ValueError(f"dual yield line {k} garbled: {line!r}")
+        if not (math.isfinite(ra) and math.isfinite(rb)):
+            raise ValueError(f"dual yield line {k} not finite: {line!r}")
+        pairs.append((ra, rb))
+    if not pairs:
+        raise ValueError("no dual yield lines")
+    return pairs
+
+
+def worse_channel(pairs):
+    """For each wake-up the residual (signed) of the channel farther from zero."""
+    if not pairs:
+        raise ValueError("no residual pairs")
+    return [a if abs(a) >= abs(b) else b for a, b in pairs]
+
+
+def hyst_left_lsb(step_lsb, half_period_ns, tau_ns):
+    """Part of a code step still unsettled half a period later, first order (LSB)."""
+    if not tau_ns > 0.0 or not half_period_ns > 0.0 or not step_lsb >= 0.0:
+        raise ValueError("time constant and half period must be positive, the step not negative")
+    return step_lsb * math.exp(-half_period_ns / tau_ns)
+
+
 def quantile(values, q):
     """The q-quantile (0..1) by linear interpolation between order statistics."""
     if not values:

@@ -120,3 +120,46 @@ def test_yield_garbled_or_empty_fails():
         modelfit.read_yield(case("yield_garbled.txt"))
     with pytest.raises(ValueError):
         modelfit.read_yield("")
+
+
+def test_dual_yield_known_answer():
+    # worse channel of each wake-up: 0.20, 0.30, 0.45, 0.60, 0.24 (b, a, b, b, a at a tie)
+    pairs = modelfit.read_yield_dual(case("yield_dual_ok.txt"))
+    assert pairs[1] == (pytest.approx(-0.3), pytest.approx(0.05))
+    worse = modelfit.worse_channel(pairs)
+    assert worse == pytest.approx([-0.2, -0.3, 0.45, -0.6, 0.24])
+    s = modelfit.yield_summary(worse)
+    assert s["draws"] == 5
+    assert s["yield_05_pct"] == pytest.approx(80.0)
+    assert s["yield_025_pct"] == pytest.approx(40.0)
+    assert s["residual_max_mv"] == pytest.approx(0.6)
+
+
+def test_dual_worse_channel_in_both_orders():
+    assert modelfit.worse_channel([(0.1, -0.6)]) == [-0.6]
+    assert modelfit.worse_channel([(-0.6, 0.1)]) == [-0.6]
+    with pytest.raises(ValueError):
+        modelfit.worse_channel([])
+
+
+def test_dual_yield_garbled_or_empty_fails():
+    with pytest.raises(ValueError, match="garbled"):
+        modelfit.read_yield_dual(case("yield_dual_garbled.txt"))
+    # a single-channel file is not a two-channel one
+    with pytest.raises(ValueError, match="garbled"):
+        modelfit.read_yield_dual(case("yield_ok.txt"))
+    with pytest.raises(ValueError):
+        modelfit.read_yield_dual("")
+    with pytest.raises(ValueError, match="not finite"):
+        modelfit.read_yield_dual("0 1.0 -3 nan -0.5 2 -0.2\n")
+
+
+def test_hyst_left():
+    # 8 LSB, half period one time constant: 8/e; twice the time constant leaves more
+    assert modelfit.hyst_left_lsb(8, 25.0, 25.0) == pytest.approx(8 / math.e)
+    assert modelfit.hyst_left_lsb(8, 25.0, 5.0) == pytest.approx(8 * math.exp(-5.0))
+    assert modelfit.hyst_left_lsb(8, 25.0, 10.0) > modelfit.hyst_left_lsb(8, 25.0, 5.0)
+    with pytest.raises(ValueError):
+        modelfit.hyst_left_lsb(8, 25.0, 0.0)
+    with pytest.raises(ValueError):
+        modelfit.hyst_left_lsb(8, -25.0, 5.0)

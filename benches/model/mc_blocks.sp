@@ -1,6 +1,7 @@
 gustwake model fit, DC and small signal: bias + preamp + trim DAC, loaded by the latch in reset
 * Run by scripts/modelcheck.py at the run's corner (its header and netlist are prepended).
 *   gain           differential DC gain at code 0, 1 kHz
+*   tau_out_ns     1 / (2 pi f3dB) of that gain: the output time constant a code change sees
 *   noise_uv       output noise 1 kHz to 10 GHz over the full-code gain, at full code
 *                  (TS = 1, TM = 63), the preamp row's estimate from .noise
 *   null0_mv       threshold at code 0 (the systematic offset)
@@ -54,12 +55,37 @@ op
 let const.vh = v(VLOG)
 destroy all
 setplot const
-* --- gain at code 0
-ac dec 10 1k 1Meg
-let const.ga = mag(v(OP) - v(ON))[0]/mag(v(INP) - v(INN))[0]
+* --- gain at code 0, and its -3 dB frequency: the output pole, through which a trim code change
+* reaches OP - ON (log-linear between the points around gain/sqrt(2))
+let f3 = 0
+ac dec 40 1k 10G
+let gd = mag(v(OP) - v(ON))/mag(v(INP) - v(INN))
+let const.ga = gd[0]
+let g3 = gd[0]/sqrt(2)
+let nf = length(gd)
+let k = 1
+while k < nf
+  if gd[k] < g3
+    let km = k - 1
+    let fa = real(frequency[km])
+    let fb = real(frequency[k])
+    let gk = gd[km]
+    let gl = gd[k]
+    let const.f3 = fa*(fb/fa)^((gk - g3)/(gk - gl))
+    break
+  end
+  let k = k + 1
+end
 destroy all
 setplot const
 echo "gain = $&ga"
+* no crossing below 10 GHz: no figure
+if f3 > 0
+  let tauo = 1e9/(2*pi*f3)
+  let f3m = f3/1e6
+  echo "f3db_mhz = $&f3m"
+  echo "tau_out_ns = $&tauo"
+end
 * --- thresholds: index 0 code 0; 1..6 code +2^k; 7..12 code -2^k; 13 code 0 with CAL = 1
 let null = vector(14)
 let idx = 0

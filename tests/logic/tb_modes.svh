@@ -1,5 +1,5 @@
-// Shared by the logic's benches (tb_logic.sv, tb_reset.sv), included inside each module: the
-// logic's modes as the benches name them, and the code helpers.
+// Shared by the logic's benches (tb_logic.sv, tb_dual.sv, tb_reset.sv), included inside each
+// module: the logic's modes as the benches name them, and the code helpers.
 
   // the logic's state_t
   localparam logic [2:0] S_PD = 3'd0, S_SETTLE = 3'd1, S_SIGN = 3'd2, S_MAG = 3'd3,
@@ -20,6 +20,28 @@
     logic [5:0] m;
     m = (t < 0) ? -t : t;
     return {t >= 0, m};
+  endfunction
+
+  // {TS, TM} to signed t
+  function automatic int t_of(input logic [6:0] c);
+    return c[6] ? int'(c[5:0]) : -int'(c[5:0]);
+  endfunction
+
+  // hysteresis in LSB of a hyst setting
+  function automatic int h_of(input logic [1:0] hy);
+    return (hy == 2'd3) ? 4 : int'(hy);
+  endfunction
+
+  // The code driven in run after decision d, from the run code c and h (design description,
+  // hysteresis): c itself at h = 0; else t_run - h after d = 1, t_run + h after d = 0, saturated
+  // at +-63, TS = 1 only for t > 0.
+  function automatic logic [6:0] hyst_code(input logic [6:0] c, input int h, input logic d);
+    int t;
+    if (h == 0) return c;
+    t = t_of(c) + (d ? -h : h);
+    if (t > 63) t = 63;
+    if (t < -63) t = -63;
+    return (t > 0) ? {1'b1, 6'(t)} : {1'b0, 6'(-t)};
   endfunction
 
   function automatic string mode_name(input int mode);
