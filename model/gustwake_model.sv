@@ -7,14 +7,15 @@
 //     u  -> s(t) + cal * h                    (the trim DAC's shift, settling as below)
 //     s(t) = +sum_k b_k W_P[k]  for TS = 1,   -sum_k b_k W_N[k]  for TS = 0   (b_k = TM bit k)
 //     n  ~ N(0, NOISE_UV)                     (input-referred noise, a fresh draw every decision)
-// The trim current reaches OP - ON through the preamp's output pole: after a change of trim or cal
-// at t_c the shift follows its new value u_1 = s(t) + cal * h to first order,
-//     u(t') = u_1 + (u(t_c) - u_1) exp(-(t' - t_c) / TAU_OUT_NS),
-// so a decision half a period after a code change sees the unsettled part of the step; with a
-// static code u = s(t) + cal * h. threshold_mv() is the settled threshold of a code.
 // and OUTP = (v_d > 0) appears after the regeneration delay
 //     t_d = T0 + TAU ln(V_SWING / (GAIN |v_d|)),   t_d = T0 where GAIN |v_d| >= V_SWING,
 // with T0 and TAU of the edge that OUTP makes (rising: T0_R, TAU_R; falling: T0_F, TAU_F).
+// The trim current reaches OP - ON through the preamp's output pole: after a change of trim or cal
+// at t_c the shift follows its new value u_1 = s(t) + cal * h to first order,
+//     u(t') = u_1 + (u(t_c) - u_1) exp(-(t' - t_c) / TAU_OUT_NS),
+// so a decision half a period after a code change (a search trial, a hysteresis step) sees the
+// unsettled part of the step; with a static code u = s(t) + cal * h. threshold_mv() is the
+// settled threshold of a code.
 // v_os is one draw from N(0, OFFSET_SIGMA_MV) at time 0 (seed SEED); a bench may overwrite
 // v_os_mv. In power-down the latch rests and the SR latch holds OUTP. The parameters are fitted per
 // corner from block simulations (scripts/modelcheck.py writes them as defparams); the defaults
