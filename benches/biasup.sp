@@ -1,13 +1,17 @@
-gustwake biasup bench: the bias lines' wake-up from power-down, bias block with its loads
+gustwake biasup bench: the bias lines' wake-up from power-down, bias block with one and two channels' loads
 * The bias block with its real loads: the preamp (VBT, 20 tail units) and the trim DAC (VBD, 65
 * unit gates), the latch on the preamp's outputs with the clock running, inputs from the bridge,
 * IBIAS from the bench's kit PMOS mirror on the bias block's supply, logic through kit buffers on
-* their own supply. PD falls at T0 with a falling clock edge, CAL rises with it (trim code 0);
+* their own supply. Beside it a second bias block carries two channels' loads (two preamps, trim
+* DACs and latches on the same VBT and VBD, as the two-channel top wires them), on the same bridge,
+* clock and logic lines. PD falls at T0 with a falling clock edge, CAL rises with it (trim code 0);
 * TM5 rises 23 cycles later, as the logic's first magnitude trial, and the first magnitude vote is
 * the rising edge half a cycle after that: 23.5 cycles (1.175 us at 20 MHz) after PD falls
 * (rtl/gustwake_cal.sv: SETTLE = 16 falling edges, then 7 sign votes).
-* Figures:
+* Figures (one channel's loads; vbd_err, vbt_err, vbd_settle, vbt_settle, vbd_kick and tstart with
+* _dual in the name: two channels' loads):
 *   vbd_err_mv     |VBD at the first magnitude vote - VBD final| (final: 4 us after PD falls)
+*   vbt_err_mv     the same for VBT
 *   vbd_settle_us  PD pin falling to VBD staying within 0.5 mV of its final value, the first 5 ns
 *                  after the code change left out (the units' drains kick VBD there, see vbd_kick_mv)
 *   vbt_settle_us  the same for VBT
@@ -16,11 +20,11 @@ gustwake biasup bench: the bias lines' wake-up from power-down, bias block with 
 *   vbd_v, vbt_v   the final values
 *   ibias_pd_na    current into the IBIAS pin in power-down (must be none but leakage)
 *   ipd_bias_na    the bias block's VDD current in power-down, the bench mirror's output included
-*   idd_bias_ua    the bias block's VDD current when settled (the VBT branch, 20 uA nominal)
+*   idd_bias_ua    the bias block's VDD current when settled (IBIAS, the VBT branch, the follower)
 * Every figure comes from a measure; one that finds nothing leaves its vector undefined, and the
 * next line that uses it stops the run with an error.
-* It writes biasup_wave.txt (time, VBD, VBT, PD, st) in its run folder for
-* scripts/plot_bias_wakeup.py.
+* It writes biasup_wave.txt (time, VBD, VBT, PD, st, then VBD and VBT with two channels' loads) in
+* its run folder for scripts/plot_bias_wakeup.py.
 .include $ROOT/benches/include/fixtures.inc
 
 .param t0=237.5n tvote={t0 + 23.5*50n} tend={t0 + 4u}
@@ -59,8 +63,24 @@ XLN outn 0 0 vlog vlog ln sky130_fd_sc_hd__inv_1
 * the latch's SR stage from a defined state
 .ic v(xlat.q)=0 v(xlat.qb)={vdd}
 
+* --- a second bias block with two channels' loads on its VBT and VBD
+VDDB2 vddb2 0 {vdd}
+XIB2 vddb2 vbref ibias2 bench_ibias
+XBIAS2 vddb2 0 ibias2 pd vbt2 vbd2 gustwake_bias
+XPREA vdd 0 inp inn vbt2 opa ona gustwake_preamp
+XTRIMA vdd 0 vbd2 cal ts tm5 tm4 tm3 tm2 tm1 tm0 opa ona gustwake_trimdac
+XLATA vdd 0 opa ona clk pd outpa outna gustwake_latch
+XPREB vdd 0 inp inn vbt2 opb onb gustwake_preamp
+XTRIMB vdd 0 vbd2 cal ts tm5 tm4 tm3 tm2 tm1 tm0 opb onb gustwake_trimdac
+XLATB vdd 0 opb onb clk pd outpb outnb gustwake_latch
+XLPA outpa 0 0 vlog vlog lpa sky130_fd_sc_hd__inv_1
+XLNA outna 0 0 vlog vlog lna sky130_fd_sc_hd__inv_1
+XLPB outpb 0 0 vlog vlog lpb sky130_fd_sc_hd__inv_1
+XLNB outnb 0 0 vlog vlog lnb sky130_fd_sc_hd__inv_1
+.ic v(xlata.q)=0 v(xlata.qb)={vdd} v(xlatb.q)=0 v(xlatb.qb)={vdd}
+
 .control
-save vdd vbd vbt pd xbias.st i(vib) i(vddb)
+save vdd vbd vbt pd xbias.st i(vib) i(vddb) vbd2 vbt2 xbias2.st
 tran 0.5n 4.3u
 let vh = 0.5*v(vdd)[0]
 meas tran ipd_bias avg i(vddb) from=100n to=230n > /dev/null
@@ -69,6 +89,7 @@ meas tran tpdf when v(pd)=vh fall=1 > /dev/null
 let tv = tpdf + 1.175u
 let tf = tpdf + 4u
 meas tran vbd_at_vote find v(vbd) at=$&tv > /dev/null
+meas tran vbt_at_vote find v(vbt) at=$&tv > /dev/null
 meas tran vbd_fin find v(vbd) at=$&tf > /dev/null
 meas tran vbt_fin find v(vbt) at=$&tf > /dev/null
 meas tran idd_set avg i(vddb) from=$&tf to=4.25u > /dev/null
@@ -81,7 +102,20 @@ let ed = ek * ((time lt tcode) + (time gt tkick))
 let et = abs(v(vbt) - vbt_fin)
 meas tran tsd when ed=0.5m cross=last > /dev/null
 meas tran tst when et=0.5m cross=last > /dev/null
+* two channels' loads
+meas tran vbd2_at_vote find v(vbd2) at=$&tv > /dev/null
+meas tran vbt2_at_vote find v(vbt2) at=$&tv > /dev/null
+meas tran vbd2_fin find v(vbd2) at=$&tf > /dev/null
+meas tran vbt2_fin find v(vbt2) at=$&tf > /dev/null
+meas tran tstc2 when v(xbias2.st)=vh fall=1 > /dev/null
+let ek2 = abs(v(vbd2) - vbd2_fin)
+meas tran kick2 max ek2 from=$&tcode to=$&tv > /dev/null
+let ed2 = ek2 * ((time lt tcode) + (time gt tkick))
+let et2 = abs(v(vbt2) - vbt2_fin)
+meas tran tsd2 when ed2=0.5m cross=last > /dev/null
+meas tran tst2 when et2=0.5m cross=last > /dev/null
 let vbd_err_mv = 1e3*abs(vbd_at_vote - vbd_fin)
+let vbt_err_mv = 1e3*abs(vbt_at_vote - vbt_fin)
 let vbd_settle_us = 1e6*(tsd - tpdf)
 let vbt_settle_us = 1e6*(tst - tpdf)
 let vbd_kick_mv = 1e3*kick
@@ -91,7 +125,14 @@ let vbt_v = vbt_fin
 let ibias_pd_na = 1e9*abs(ibias_pd)
 let ipd_bias_na = -1e9*ipd_bias
 let idd_bias_ua = -1e6*idd_set
+let vbd_err_dual_mv = 1e3*abs(vbd2_at_vote - vbd2_fin)
+let vbt_err_dual_mv = 1e3*abs(vbt2_at_vote - vbt2_fin)
+let vbd_settle_dual_us = 1e6*(tsd2 - tpdf)
+let vbt_settle_dual_us = 1e6*(tst2 - tpdf)
+let vbd_kick_dual_mv = 1e3*kick2
+let tstart_dual_us = 1e6*(tstc2 - tpdf)
 echo "vbd_err_mv = $&vbd_err_mv"
+echo "vbt_err_mv = $&vbt_err_mv"
 echo "vbd_settle_us = $&vbd_settle_us"
 echo "vbt_settle_us = $&vbt_settle_us"
 echo "vbd_kick_mv = $&vbd_kick_mv"
@@ -101,6 +142,12 @@ echo "vbt_v = $&vbt_v"
 echo "ibias_pd_na = $&ibias_pd_na"
 echo "ipd_bias_na = $&ipd_bias_na"
 echo "idd_bias_ua = $&idd_bias_ua"
-wrdata biasup_wave.txt v(vbd) v(vbt) v(pd) v(xbias.st)
+echo "vbd_err_dual_mv = $&vbd_err_dual_mv"
+echo "vbt_err_dual_mv = $&vbt_err_dual_mv"
+echo "vbd_settle_dual_us = $&vbd_settle_dual_us"
+echo "vbt_settle_dual_us = $&vbt_settle_dual_us"
+echo "vbd_kick_dual_mv = $&vbd_kick_dual_mv"
+echo "tstart_dual_us = $&tstart_dual_us"
+wrdata biasup_wave.txt v(vbd) v(vbt) v(pd) v(xbias.st) v(vbd2) v(vbt2)
 .endc
 .end
