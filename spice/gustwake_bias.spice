@@ -7,9 +7,9 @@
 * XBY shorts the filter resistor; after that, and in power-down, that path draws no current.
 * Hazard: no current may enter IBIAS in power-down: XSW opens the diode branch, XFE the follower's
 * drain (the native conducts at VGS = 0), and clamps pull nd and the lines to VSS.
-* Hazard: follower and diode make a loop; XRZ and XCC hold its phase margin above 50 degrees with
-* either load, window open or closed. Geometry: single finger, ad = as = 0.29*W,
-* pd = ps = 2*(W + 0.29) (um, um^2).
+* Hazard: follower and units make a loop; XRZ and XCC hold its phase margin at 53 degrees or more
+* (biasloop bench) with either load, window open or closed. Geometry: single finger,
+* ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (um, um^2).
 
 .subckt gustwake_bias VDD VSS IBIAS PD VBT VBD
 
@@ -57,7 +57,7 @@ XD32 nd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1
 XD33 nd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD34 nd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD35 nd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* native 10/0.55: VGS -0.4 to +0.05 V, nd 0.48 V (diode saturated) at ff_hot to 0.91 V at ss_cold
+* native 10/0.55: VGS -0.3 to +0.05 V; nd 0.48 V at ff_hot (units saturated) to 0.91 V at ss_cold
 XF fd nd nbd VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.55 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * opens the follower in PD; 4/0.5: tens of uA of charge current with little drop
 XFE fd PD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
