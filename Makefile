@@ -149,9 +149,9 @@ datasheet-plots: model plotdeps | tools
 	$(PYTHON) scripts/datasheet_plots.py yield build/model --out doc/plots/yield_histogram.png
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
-# (doc/crossings.md).
+# (doc/crossings.md); JOBS simulations at a time (2).
 crossings: cosim gds pydeps
-	$(PYTHON) scripts/crossings.py
+	$(PYTHON) scripts/crossings.py --jobs $(or $(JOBS),2)
 
 # The mismatch record, outside CI: the calib bench over 32 seeds at ff_hot and ss_hot, the
 # corners with the largest raw offset and LSB; doc/mismatch.md names the run.

@@ -5,7 +5,7 @@
     python3 scripts/crossings.py --record-only   rewrite doc/crossings.md from build/crossings.log
 
 Runs `signoff sim crossings/gustwake_crossings.toml` (the whole macro's configuration with six
-more corners) on the benches below at those corners, two simulations at a time, into
+more corners) on the benches below at those corners, --jobs simulations at a time (2), into
 build/crossings, and writes the record: a row per bench and figure, a column per crossing, then
 the rows that signoff judged there, as it printed them. A run that printed no figure is void.
 Exits non-zero when a run is void or signoff reports a row missed.
@@ -24,9 +24,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "crossings/gustwake_crossings.toml"
 OUT = "build/crossings"
 RECORD = "doc/crossings.md"
-BENCHES = ["biasup", "switch", "preamp", "trim", "latch"]
-BLOCK = {"biasup": "bias", "switch": "input switches", "preamp": "preamp", "trim": "trim DAC",
-         "latch": "latch"}
+BENCHES = ["biasup", "biasloop", "switch", "preamp", "trim", "hystep", "latch"]
+BLOCK = {"biasup": "bias", "biasloop": "bias", "switch": "input switches", "preamp": "preamp",
+         "trim": "trim DAC", "hystep": "preamp and trim DAC", "latch": "latch"}
 CORNERS = [
     ("ss_cold_hv", "ss, -40 C, 1.98 V, res/cap high"),
     ("ff_hot_lv", "ff, 125 C, 1.62 V, res/cap low"),
@@ -105,9 +105,10 @@ def record(figs, rows, command, date):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--record-only", action="store_true")
+    ap.add_argument("--jobs", type=int, default=2)
     args = ap.parse_args(argv)
     corners = ",".join(c[0] for c in CORNERS)
-    cmd = ["signoff", "sim", CONFIG] + BENCHES + ["--corner", corners, "-j", "2", "--out", OUT]
+    cmd = ["signoff", "sim", CONFIG] + BENCHES + ["--corner", corners, "-j", str(args.jobs), "--out", OUT]
     log = os.path.join(ROOT, OUT + ".log")
     stamp = os.path.join(ROOT, OUT + ".commit")
     if args.record_only:
