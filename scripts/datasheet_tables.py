@@ -48,6 +48,30 @@ ELECTRICAL = [
     ("Preamp tail VDS above VDSAT", "mV", "preamp", "tail_margin_mv", EXT, None),
     ("Preamp output common mode", "V", "preamp", "vcm_out_v", EXT, None),
     ("Model delay at 1 mV against the transistors, worse edge", "%", "modelcheck", "delay_error_pct", MODEL, None),
+    ("Hysteresis window at a run code of 0, hyst = 1 (2 LSB)", "mV", "trim", "win1_mv", EXT, None),
+    ("Hysteresis window at a run code of 0, hyst = 2 (4 LSB)", "mV", "trim", "win2_mv", EXT, None),
+    ("Hysteresis window at a run code of 0, hyst = 3 (8 LSB)", "mV", "trim", "win4_mv", EXT, None),
+    ("Hysteresis window, hyst = 3, least over run codes -59 to +59", "mV", "trim", "win4_min_mv", EXT, None),
+    ("Hysteresis window, hyst = 3, largest over run codes -59 to +59", "mV", "trim", "win4_max_mv", EXT, None),
+    ("Hysteresis window, hyst = 3, at a run code of +63", "mV", "trim", "win4_p63_mv", EXT, None),
+    ("Hysteresis step (8 LSB) left at the next decision", "LSB", "hystep", "left_lsb", EXT, None),
+    ("Latch reset noise referred to the input (estimate, in the latch row)", "uV rms", "latchnoise", "referred_reset_uv", EXT, None),
+    ("VBD from its final value at the first magnitude vote, one channel", "mV", "biasup", "vbd_err_mv", EXT, None),
+    ("VBD from its final value at the first magnitude vote, two channels", "mV", "biasup", "vbd_err_dual_mv", EXT, None),
+    ("Bias loop phase margin, least of four cases", "deg", "biasloop", "pm_min_deg", SCH, None),
+]
+
+# The two-channel top (spice/gustwake_dual.spice), per corner as the electrical table
+DUAL = [
+    ("Wrong or missing decisions, both channels (296 checks)", "", "dual", "errors", EXT, None),
+    ("Wake-up, pd_req release to the first calibrated decision of both", "us", "dual", "twake_us", EXT, None),
+    ("Channel B's input-referred disturbance from channel A", "uV", "dual", "crosstalk_uv", EXT, None),
+    ("The same over edges with A held (the figure's resolution)", "uV", "dual", "crosstalk_floor_uv", EXT, None),
+    ("Channel B's preamp gain at code +63", "", "dual", "gain_b", EXT, None),
+    ("Supply current at 20 MHz, both channels running", "uA", "dual_power", "idd_ua", EXT, None),
+    ("Supply current in power-down, clock running", "uA", "dual_power", "ipd_ua", EXT, None),
+    ("Calibration yield within 0.5 mV, both channels, 1000 wake-ups", "%", "modelcheck", "yield_dual_05_pct", MODEL, None),
+    ("Residual offset, worse channel, largest of 1000 wake-ups", "mV", "modelcheck", "residual_dual_max_mv", MODEL, None),
 ]
 
 YIELD = [
@@ -64,9 +88,15 @@ YIELD = [
 LOGIC = [
     ("Self-checking bench around the model: failed checks", "failures", "{:.0f}", "logic"),
     ("Reset test: outputs unknown", "unknown_outputs", "{:.0f}", "logic"),
-    ("Worst setup slack, slow and fast, 5 % derate (ns)", "setup_slack_ns", "{:.3f}", "flow"),
-    ("Worst hold slack, slow and fast, 5 % derate (ns)", "hold_slack_ns", "{:.3f}", "flow"),
-    ("Router violations", "route_violations", "{:.0f}", "flow"),
+    ("Worst setup slack, both tops, slow and fast, 5 % derate (ns)", "setup_slack_ns", "{:.3f}", "flow"),
+    ("Worst hold slack, both tops, slow and fast, 5 % derate (ns)", "hold_slack_ns", "{:.3f}", "flow"),
+    ("Router violations, both tops", "route_violations", "{:.0f}", "flow"),
+    ("gustwake_cal: setup slack (ns)", "cal_setup_slack_ns", "{:.3f}", "flow"),
+    ("gustwake_cal: hold slack (ns)", "cal_hold_slack_ns", "{:.3f}", "flow"),
+    ("gustwake_cal: instances", "cal_instances", "{:.0f}", "flow"),
+    ("gustwake_cal_dual: setup slack (ns)", "dual_setup_slack_ns", "{:.3f}", "flow"),
+    ("gustwake_cal_dual: hold slack (ns)", "dual_hold_slack_ns", "{:.3f}", "flow"),
+    ("gustwake_cal_dual: instances", "dual_instances", "{:.0f}", "flow"),
 ]
 
 MARK = re.compile(r"(<!-- generated: (\w+) -->\n)(.*?)(<!-- end generated -->)", re.S)
@@ -116,6 +146,8 @@ def reduce(value, how):
 
 
 def fmt(v):
+    if v == 0:
+        return "0"
     a = abs(v)
     if a >= 100:
         return f"{v:.1f}"
@@ -124,10 +156,10 @@ def fmt(v):
     return f"{v:.3f}"
 
 
-def electrical(run):
+def electrical(run, rows=None):
     lines = ["| parameter | unit | source | tt | ss_cold | ss_hot | ff_hot | min | max |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for label, unit, bench, name, source, how in ELECTRICAL:
+    for label, unit, bench, name, source, how in (ELECTRICAL if rows is None else rows):
         cells, vals = [], []
         for c in CORNERS:
             spec = os.path.join(run, "spec", bench)
@@ -161,7 +193,11 @@ def logic_table(run):
     return "\n".join(lines) + "\n"
 
 
-TABLES = {"electrical": electrical, "yield": yield_table, "logic": logic_table}
+def dual_table(run):
+    return electrical(run, DUAL)
+
+
+TABLES = {"electrical": electrical, "dual": dual_table, "yield": yield_table, "logic": logic_table}
 
 
 def fill(text, run, name):
