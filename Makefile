@@ -161,16 +161,17 @@ mismatch: cosim gds pydeps
 	$(PYTHON) scripts/mismatch_table.py build/mismatch doc/mismatch.md --corners ff_hot,ss_hot --samples 32 \
 	  --note "From \`signoff sim signoff/gustwake.toml calib --corner ff_hot,ss_hot --samples 32\` at $$(cat build/mismatch.commit), ended on $$(date -u '+%F %H:%M UTC'); the preamp and latch extracted, the other blocks schematic, the logic in d_cosim. Seed k is the run's sample k."
 
-# The drift record, outside CI: calib at ss_cold and ss_hot over 4 seeds, then each seed wakes at
-# the other temperature with the code found there in override and its threshold is searched.
+# The drift record, outside CI: calib at ss_cold and ss_hot over 8 seeds, then each seed wakes at
+# the other temperature with the code found there in override and its threshold is searched;
+# JOBS simulations at a time (4).
 drift: cosim gds pydeps $(COSIM)/drift_tb.so
 	@mkdir -p build && $(PYTHON) scripts/runstamp.py > build/drift.commit
 	rm -rf build/drift
-	signoff sim signoff/gustwake.toml calib --corner ss_cold,ss_hot --samples 4 -j 4 --out build/drift/calib
-	signoff sim records/gustwake_records.toml drift_hot --corner ss_hot --samples 4 -j 4 --out build/drift/hot
-	signoff sim records/gustwake_records.toml drift_cold --corner ss_cold --samples 4 -j 4 --out build/drift/cold
-	$(PYTHON) scripts/drift_table.py build/drift/hot build/drift/cold doc/drift.md --samples 4 --dtemp 165 \
-	  --note "From \`make drift\` at $$(cat build/drift.commit), ended on $$(date -u '+%F %H:%M UTC'): \`signoff sim signoff/gustwake.toml calib --corner ss_cold,ss_hot --samples 4\`, then the benches drift_hot and drift_cold of records/gustwake_records.toml (scripts/drift.py); the preamp and latch extracted, the other blocks schematic, the logic in d_cosim. Seed k is each run's sample k. ss_cold and ss_hot differ in temperature only (1.62 V, slow transistors, high passives)."
+	signoff sim signoff/gustwake.toml calib --corner ss_cold,ss_hot --samples 8 -j $(or $(JOBS),4) --out build/drift/calib
+	signoff sim records/gustwake_records.toml drift_hot --corner ss_hot --samples 8 -j $(or $(JOBS),4) --out build/drift/hot
+	signoff sim records/gustwake_records.toml drift_cold --corner ss_cold --samples 8 -j $(or $(JOBS),4) --out build/drift/cold
+	$(PYTHON) scripts/drift_table.py build/drift/hot build/drift/cold doc/drift.md --samples 8 --dtemp 165 \
+	  --note "From \`make drift\` at $$(cat build/drift.commit), ended on $$(date -u '+%F %H:%M UTC'): \`signoff sim signoff/gustwake.toml calib --corner ss_cold,ss_hot --samples 8\`, then the benches drift_hot and drift_cold of records/gustwake_records.toml (scripts/drift.py); the preamp and latch extracted, the other blocks schematic, the logic in d_cosim. Seed k is each run's sample k. ss_cold and ss_hot differ in temperature only (1.62 V, slow transistors, high passives)."
 
 # Calibration of large offsets, outside CI: the calib bench with a bench current sink of 20 uA on OP
 # (about +11 mV) and 9 uA on ON (about -5 mV), 3 seeds at ss_hot and ff_hot.

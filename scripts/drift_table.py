@@ -29,8 +29,9 @@ def summary(hot, cold, dtemp, limit):
     residual = max(max(abs(r["residual_there_mv"]), r["residual_here_mv"]) for r in rows)
     slope_uv = 1e3 * drift / dtemp
     step = (limit - residual) / (drift / dtemp) if drift > 0 else float("inf")
+    code = max(abs(int(r["code_carried"])) for r in rows)
     return {"drift_mv": drift, "carried_mv": carried, "residual_mv": residual,
-            "slope_uv_per_c": slope_uv, "recal_step_c": step}
+            "slope_uv_per_c": slope_uv, "recal_step_c": step, "code_max": code}
 
 
 def table(hot_run, cold_run, hot, cold, samples, dtemp, limit, note=""):
@@ -52,9 +53,9 @@ def table(hot_run, cold_run, hot, cold, samples, dtemp, limit, note=""):
                      f"{c['residual_there_mv']:+.3f} | {c['threshold_carried_mv']:+.3f} | {c['drift_mv']:+.3f} |")
     lines += ["", f"Largest |drift| over {dtemp:g} C: {s['drift_mv']:.3f} mV ({s['slope_uv_per_c']:.2f} uV/C); "
               f"largest |threshold| with a carried code: {s['carried_mv']:.3f} mV; largest calibrated "
-              f"residual: {s['residual_mv']:.3f} mV. With that residual and that slope the threshold stays "
-              f"within {limit:g} mV for a die temperature change of up to {s['recal_step_c']:.0f} C after a "
-              "calibration."]
+              f"residual: {s['residual_mv']:.3f} mV. For codes up to {s['code_max']} in magnitude (these "
+              f"seeds), with that residual and that slope, the threshold stays within {limit:g} mV for a "
+              f"die temperature change of up to {s['recal_step_c']:.0f} C after a calibration."]
     return "\n".join(lines) + "\n"
 
 
