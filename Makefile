@@ -12,6 +12,7 @@
 #   make mismatch     doc/mismatch.md: calib over 32 seeds at ff_hot and ss_hot (outside CI)
 #   make drift        doc/drift.md: the calibrated threshold carried between ss_cold and ss_hot
 #   make bigoffset    doc/bigoffset.md: calibration of offsets of about 11 and 5 mV (outside CI)
+#   make dualcal      doc/dualcal.md: both channels of the two-channel top calibrated, 8 seeds (outside CI)
 #   make main         the whole macro waking, calibrating and deciding at tt (function bench)
 #   make plot         doc/plots/calibration_tt.png from the main job (needs matplotlib)
 #   make test         pytest and logic-check
@@ -30,7 +31,7 @@ LOGIC    := rtl/cosim/gustwake_cal_cosim.v rtl/cosim/gustwake_cal_dual_cosim.v \
             rtl/gustwake_cal.sv rtl/gustwake_cal_dual.sv rtl/gustwake_cal_seq.sv \
             rtl/gustwake_cal_engine.sv
 
-.PHONY: all cosim gds logic-check flow model noisecal datasheet-plots sizing main plot plotdeps bias-plots layout-plots crossings mismatch drift bigoffset test \
+.PHONY: all cosim gds logic-check flow model noisecal datasheet-plots sizing main plot plotdeps bias-plots layout-plots crossings mismatch drift bigoffset dualcal test \
         signoff check tools pydeps clean
 all: cosim
 
@@ -73,6 +74,10 @@ $(COSIM)/%_tb.so: benches/cosim/%_tb.v benches/cosim/%_ctrl.v $(LOGIC) | tools
 
 # The drift deck's top runs the calib controller with the override code from the deck.
 $(COSIM)/drift_tb.so: benches/cosim/drift_tb.v benches/cosim/calib_ctrl.v $(LOGIC) | tools
+	$(vlnggen)
+
+# The dual_calib deck's top runs the calib controller once a channel beside the two-channel logic.
+$(COSIM)/dual_calib_tb.so: benches/cosim/dual_calib_tb.v benches/cosim/calib_ctrl.v $(LOGIC) | tools
 	$(vlnggen)
 
 $(COSIM)/%.so: benches/cosim/%.v | tools
@@ -181,6 +186,16 @@ bigoffset: cosim gds pydeps
 	$(PYTHON) scripts/mismatch_table.py build/bigoffset doc/bigoffset.md --bench calib_offset --corners $(BIGOFF) --samples 3 \
 	  --title "Large-offset record: calibration of offsets of about 11 and 5 mV" \
 	  --note "From \`signoff sim records/gustwake_records.toml calib_offset --corner ss_hot,ff_hot --at ioff=20u,-9u --samples 3\` at $$(cat build/bigoffset.commit), ended on $$(date -u '+%F %H:%M UTC'); the calib bench with a kit NMOS mirror sinking ioff from OP (ioff > 0) or ON (ioff < 0); the preamp and latch extracted, the other blocks schematic, the logic in d_cosim. Seed k is the run's sample k; the raw offset is the bench's plus the macro's own."
+
+# The two-channel calibration record, outside CI: both channels of the two-channel top with
+# mismatch, each channel's threshold at code 0 and after calibration, 8 seeds at ss_hot and ff_hot
+# (16 runs, 4 at once); doc/dualcal.md names the run.
+dualcal: cosim gds pydeps $(COSIM)/dual_calib_tb.so
+	@mkdir -p build && $(PYTHON) scripts/runstamp.py > build/dualcal.commit
+	rm -rf build/dualcal
+	signoff sim records/gustwake_records.toml dual_calib --corner ss_hot,ff_hot --samples 8 -j 4 --out build/dualcal
+	$(PYTHON) scripts/dualcal_table.py build/dualcal doc/dualcal.md --corners ss_hot,ff_hot --samples 8 \
+	  --note "From \`make dualcal\`: \`signoff sim records/gustwake_records.toml dual_calib --corner ss_hot,ff_hot --samples 8 -j 4\` at $$(cat build/dualcal.commit), ended on $$(date -u '+%F %H:%M UTC'); the preamps and latches extracted, the other blocks schematic, the logic in d_cosim. Seed k is the run's sample k."
 
 check: test signoff
 
