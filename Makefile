@@ -11,7 +11,7 @@
 #   make bias-plots   doc/plots/bias_wakeup_*.png; make layout-plots: doc/plots/layout_*.png
 #   make mismatch     doc/mismatch.md: calib over 32 seeds at ff_hot and ss_hot (outside CI)
 #   make drift        doc/drift.md: the calibrated threshold carried between ss_cold and ss_hot
-#   make bigoffset    doc/bigoffset.md: calibration of offsets of about 11 and 5 mV (outside CI)
+#   make bigoffset    doc/bigoffset.md: calibration of offsets of about +12 and -7 mV (outside CI)
 #   make dualcal      doc/dualcal.md: both channels of the two-channel top calibrated, 8 seeds (outside CI)
 #   make main         the whole macro waking, calibrating and deciding at tt (function bench)
 #   make plot         doc/plots/calibration_tt.png from the main job (needs matplotlib)
@@ -179,13 +179,13 @@ drift: cosim gds pydeps $(COSIM)/drift_tb.so
 	  --note "From \`make drift\` at $$(cat build/drift.commit), ended on $$(date -u '+%F %H:%M UTC'): \`signoff sim signoff/gustwake.toml calib --corner ss_cold,ss_hot --samples 8\`, then the benches drift_hot and drift_cold of records/gustwake_records.toml (scripts/drift.py); the preamp and latch extracted, the other blocks schematic, the logic in d_cosim. Seed k is each run's sample k. ss_cold and ss_hot differ in temperature only (1.62 V, slow transistors, high passives)."
 
 # Calibration of large offsets, outside CI: the calib bench with a bench current sink of 20 uA on OP
-# (about +11 mV) and 9 uA on ON (about -5 mV), 3 seeds at ss_hot and ff_hot.
+# (about +12 mV) and 9 uA on ON (about -7 mV), 3 seeds at ss_hot and ff_hot.
 BIGOFF := ss_hot_ioff_20u,ss_hot_ioff_-9u,ff_hot_ioff_20u,ff_hot_ioff_-9u
 bigoffset: cosim gds pydeps
 	@mkdir -p build && $(PYTHON) scripts/runstamp.py > build/bigoffset.commit
 	signoff sim records/gustwake_records.toml calib_offset --corner ss_hot,ff_hot --at ioff=20u,-9u --samples 3 -j 4 --out build/bigoffset
 	$(PYTHON) scripts/mismatch_table.py build/bigoffset doc/bigoffset.md --bench calib_offset --corners $(BIGOFF) --samples 3 \
-	  --title "Large-offset record: calibration of offsets of about 11 and 5 mV" \
+	  --title "Large-offset record: calibration of offsets of about +12 and -7 mV" \
 	  --note "From \`signoff sim records/gustwake_records.toml calib_offset --corner ss_hot,ff_hot --at ioff=20u,-9u --samples 3\` at $$(cat build/bigoffset.commit), ended on $$(date -u '+%F %H:%M UTC'); the calib bench with a kit NMOS mirror sinking ioff from OP (ioff > 0) or ON (ioff < 0); the preamp and latch extracted, the other blocks schematic, the logic in d_cosim. Seed k is the run's sample k; the raw offset is the bench's plus the macro's own."
 
 # The two-channel calibration record, outside CI: both channels of the two-channel top with

@@ -1,8 +1,9 @@
 gustwake calib_offset bench: the calib bench with a large offset before trim, set by a bench current sink
 * The calib bench (benches/calib.sp) with one bench part more: a kit NMOS mirror sinking ioff from
 * one preamp output, OP for ioff > 0 (the threshold rises: a negative code nulls it), ON for
-* ioff < 0; the other side's mirror carries no current and loads its output alike. 20 uA is about
-* 11 mV at the input, 9 uA about 5 mV (ioff / gm of the pair), so the search keeps TM4 or TM5.
+* ioff < 0; the other side's mirror carries no current and loads its output alike. 20 uA on OP sets
+* about +12 mV at the input and 9 uA on ON about -7 mV, the macro's own offset included (ss_hot
+* and ff_hot, doc/bigoffset.md), so the search keeps TM5 or TM4.
 *   raw_offset_mv, residual_offset_mv, trim_code   as the calib bench
 .param ioff=20u
 * W/L = 4/2: long, so the current is ioff whatever the output voltage (about 1.2 V)
