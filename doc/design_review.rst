@@ -158,3 +158,98 @@ extracted.
        benches: 27 min 45 s, part of it beside other runs (whole macro 1624 s, its three faults
        134 s against two in 174 s before); one calib sample 123 to 134 s at tt and ss_cold
        (README, Commands); the step comparison in doc/design.md, Benches.
+   * - DR-18
+     - The hysteresis step was budgeted with the typical time constant: hyst = 3 (an 8 LSB step)
+       at ss_hot, about 6.7 ns extracted, leaves 0.15 to 0.22 LSB at the next decision.
+     - medium
+     - The step left at the next decision is held to at most 0.25 LSB at every corner, on the
+       extracted preamp.
+     - hystep bench at four corners (project row hyst_settle): 0.220 LSB at ss_hot, 0.163 at
+       ss_cold, 0.071 at tt, 0.026 at ff_hot (README run); the same at 0.05 ns largest step at
+       ss_hot (0.21996 against 0.2199); 0.217 LSB at most at the six crossings
+       (doc/crossings.md). The model's one-pole settling leaves 0.176 LSB at ss_hot.
+   * - DR-19
+     - The shared bias did not settle before the first magnitude vote with two channels: VBD
+       4.71 mV off at ss_hot against 0.5 mV; a longer settle cannot fix it within 4 us.
+     - high
+     - A native follower drives the trim diode's gates from its drain (a beta helper), so the
+       lines settle in a time set by its loop, not by their load, in the one bias cell that both
+       tops use; the loop's phase margin is a project row.
+     - biasup with one and with both channels' loads at four corners (rows vbd_settle,
+       vbd_settle_dual): 0.039 and 0.050 mV worst (ss_hot, README run); at the six crossings
+       (doc/crossings.md); biasloop (row bias_loop_margin, at least 45 degrees): 53.5 degrees or
+       more; wake-up 3.425 us for both tops (rows wakeup_time, wakeup_time_dual).
+   * - DR-20
+     - The two-channel supply had no limit and cannot meet the single macro's 320 uA.
+     - medium
+     - The single top keeps the 320 uA row; the two-channel top is held to 640 uA at tt and 2 uA
+       in power-down at ff_hot, project rows.
+     - dual_power bench (rows dual_supply, dual_powerdown): 486.3 uA at tt, 0.147 uA at ff_hot
+       (README run).
+   * - DR-21
+     - The new benches had no CI budget; a two-channel calib bench over 8 seeds at four corners
+       would pass the 40-minute bound.
+     - medium
+     - No threshold search and no two-channel calib bench in CI: the crosstalk read inside the
+       dual deck, the widths from the trim bench and the logic bench, the calibration of both
+       channels with mismatch on the model in CI and on transistors as a recorded make target;
+       one dual run timed at tt first.
+     - one dual run at tt: 353 s; the CI time (README, Commands); modelcheck's two-channel
+       yield at four corners (README run: every residual within 0.25 mV, largest 0.241 mV);
+       doc/dualcal.md (make dualcal at bf82fe4, 8 seeds at ss_hot and ff_hot: 32 of 32
+       channel residuals within 0.25 mV, worst 0.181 mV).
+   * - DR-22
+     - Near the end codes the hysteresis window narrows and shifts: t_run = +61 at h = 4 gives a
+       6 LSB window centred 1 LSB low; the sum t_run - h reaches -67, past 7 bits.
+     - low
+     - The window is stated as centred for abs(t_run) <= 63 - h; the sum is 8 bits signed,
+       saturated at +-63; the logic bench covers abs(t_run) from 63 - h to 63.
+     - tests/logic/tb_logic.sv (row logic_bench): run codes from 63 - h to 63 of both signs,
+       windows from input ramps (t_run = 61: 6.04 LSB centred 1 LSB low; 63: 4.02 LSB centred 2
+       LSB low); trim bench's win4_p63_mv (1.06 mV at tt); the datasheet states it.
+   * - DR-23
+     - The calibrated threshold drifts with temperature: the LSB grows 35 % from ss_cold to ss_hot
+       while the raw offsets grow 10 to 22 %; every row calibrates and measures at one
+       temperature.
+     - medium
+     - The drift is measured and the datasheet states it with the recalibration condition.
+     - doc/drift.md (make drift at b63c5b9, 8 seeds): each seed calibrated at ss_cold and
+       ss_hot, then woken at the other with the code found there in override; the threshold
+       moved by at most 0.293 mV (seed 7, code -5), 1.8 uV/C. Datasheet, Conditions of use: wake
+       again after a die temperature change of more than 50 C (estimated for codes up to 17).
+   * - DR-24
+     - Design note 37's gap between extracted and schematic offsets is mostly which draws seeds 1
+       to 8 are; the latch trace ran at VDD - 0.65 V, not where the offset is taken.
+     - low
+     - The 32-seed figures quoted; "spreads more when extracted" dropped; offset_latch run at
+       code 0's common mode (VDD - 0.477 V) at ff_hot, extracted and schematic; note 37 closed.
+     - design notes, 37: mismatch record seeds 1 to 8 against 9 to 32 (2.08 against 1.12 mV at
+       ff_hot, 1.65 against 0.61 at ss_hot); `signoff sim signoff/gustwake.toml offset_latch
+       --corner ff_hot --samples 12` with and without --schematic at 94043f1 (the latch as now): 6.22 mV
+       extracted, 15.1 mV schematic at the latch's input.
+   * - DR-25
+     - The preamp gain was held only at its highest-gain corner (10.1 at ss_cold); 7.04 at
+       ff_hot, so an 11 % slip of load or tail would pass the row.
+     - medium
+     - A project row holds the gain at 6 or more at every corner.
+     - preamp bench at four corners (project row preamp_gain_all): 7.09 at ff_hot, the least
+       (README run).
+   * - DR-26
+     - Large trim codes were never calibrated on transistors: the largest code found in 32 seeds
+       is 12, TM4 and TM5 never kept, and the model leaves out the units' mismatch.
+     - medium
+     - A calib variant with a bench offset of about 11 and 5 mV (a kit NMOS mirror sinking a
+       current from one preamp output), a few seeds at ss_hot and ff_hot, as a recorded make
+       target (CI's time kept for the two-channel benches).
+     - doc/bigoffset.md (make bigoffset at 18bb8aa, 3 seeds a case): offsets of +10.8 to +12.9 mV
+       and -6.5 to -8.1 mV, codes -35 to -44 (TM5 kept) and +21 to +28 (TM4 kept), every residual
+       within 0.131 mV.
+   * - DR-27
+     - The latch noise estimate left out the reset (precharge) noise: about 194 uV at the latch's
+       input at ff_hot, the latch term at the macro's input 40 to 49 uV.
+     - low
+     - A reset-phase .noise, referred through sensitivities measured on clocked latches, added
+       in quadrature; referred_uv includes it and modelcheck takes it.
+     - latchnoise at four corners (README run, extracted latch): reset part 202 uV at the latch's
+       input at ff_hot; the latch term at the macro's input 26.7 to 30.2 uV at tt and 39.7 to
+       48.9 uV at ff_hot; modelcheck's noise a vote 82.2 uV at ff_hot (was 77.1).

@@ -10,7 +10,8 @@ at test, from -40 to 125 C and 1.62 to 1.98 V. The macro is a resistively loaded
 with 750 fF output capacitors (its rms noise set by kT/C), a StrongARM latch with an SR output
 latch, a current trim DAC at the preamp's loads with a half unit during calibration, transmission
 gate input switches and a bias block fed from an outside 10 uA current; the logic is synthesisable
-SystemVerilog.
+SystemVerilog. In run the logic can add a hysteresis of 1, 2 or 4 trim steps each side of the
+calibrated threshold; a two-channel top (gustwake_dual) puts two channels on one bias block.
 
 Every figure below names its source: **extracted** (the drawn preamp and latch from their
 layouts, the bias, trim DAC and input switches schematic), **schematic**, or **model** (the
@@ -25,16 +26,20 @@ Electrical characteristics:
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| residual offset after calibration, 8 mismatch seeds a corner | <= 0.5 mV | 0.161 mV | ff_hot, seed 2 | extracted, logic in d_cosim |
+| residual offset after calibration, 8 mismatch seeds a corner | <= 0.5 mV | 0.167 mV | ff_hot, seeds 4 and 8 | extracted, logic in d_cosim |
 | preamp input-referred noise (estimate from .noise) | <= 100 uV | 66.0 uV | ff_hot | extracted |
-| decision delay at 1 mV, worse edge | <= 5 ns | 1.386 ns | ss_hot | extracted |
+| decision delay at 1 mV, worse edge | <= 5 ns | 1.388 ns | ss_hot | extracted |
 | wake-up to the first calibrated decision | <= 4 us | 3.425 us | every corner | extracted, logic in d_cosim |
-| supply current, 1.8 V, 27 C, 20 MHz | <= 320 uA | 255.1 uA | tt | extracted |
-| power-down current, 1.98 V, 125 C | <= 2 uA | 0.081 uA | ff_hot | extracted |
+| supply current, 1.8 V, 27 C, 20 MHz | <= 320 uA | 260.7 uA | tt | extracted |
+| power-down current, 1.98 V, 125 C | <= 2 uA | 0.084 uA | ff_hot | extracted |
 | model delay at 1 mV against the transistors | <= 15 % | 1.82 % | ff_hot, OUTP falling | model against extracted |
-| residual offset, stretch | <= 0.25 mV | 0.161 mV | ff_hot | extracted |
+| residual offset, stretch | <= 0.25 mV | 0.167 mV | ff_hot | extracted |
 | preamp noise, stretch | <= 70 uV | 66.0 uV | ff_hot | extracted |
-| calibration yield within 0.5 mV, model, 1000 draws a corner | reported | 100 % | every corner | model |
+| two-channel top: wrong or missing decisions, A at hyst = 3 | 0 | 0 | every corner | extracted, logic in d_cosim |
+| two-channel top: wake-up of both channels | <= 4 us | 3.425 us | every corner | extracted, logic in d_cosim |
+| two-channel top: supply current, 20 MHz (project row) | <= 640 uA | 486.3 uA | tt | extracted |
+| two-channel top: power-down current (project row) | <= 2 uA | 0.147 uA | ff_hot | extracted |
+| calibration yield within 0.5 mV, model, 1000 draws a corner, one and two channels | reported | 100 % | every corner | model |
 
 ## Pins
 
@@ -60,6 +65,7 @@ The calibration logic (rtl/gustwake_cal.sv), placed beside the macro in the user
 | pd_req | in | asynchronous power-down request; one 2-flop synchroniser for both edges |
 | dec | in | the macro's OUTP |
 | trim_ovr, trim_ext[6:0] | in | 1: use trim_ext instead of searching; synchronous to clk, steady around its falling edge |
+| hyst[1:0] | in | hysteresis in run: h = 0, 1, 2, 4 LSB for hyst = 0..3; sampled with trim_ovr at the end of settle and held until the next power-down; synchronous, known there |
 | pd, cal, trim[6:0] | out | to the macro's PD, CAL, {TS, TM5..TM0} |
 | ready | out | 1: OUTP is a calibrated decision on the bridge |
 
@@ -72,8 +78,67 @@ The calibration logic (rtl/gustwake_cal.sv), placed beside the macro in the user
 | settle | 0 | 1 | 0 | not valid | 16 cycles |
 | search | 0 | 1 | trial codes | read by the logic | sign, then 6 magnitude bits, 7 votes each |
 | first | 0 | 0 | found code | first decision on the bridge | one cycle |
-| run | 0 | 0 | found code | valid, ready = 1 | pd_req rises |
-| override | trim_ovr = 1 at the end of settle: trim = trim_ext, no search, ready as in run | | | | |
+| run | 0 | 0 | found code, -h after OUTP = 1, +h after OUTP = 0 | valid, ready = 1 | pd_req rises |
+| override | trim_ovr = 1 at the end of settle: trim = trim_ext (with the same hysteresis in run), no search, ready as in run | | | | |
+
+## Hysteresis
+
+In run the logic drives t = t_run - h after a decision OUTP = 1 and t = t_run + h after OUTP = 0,
+where t_run is the code found (or trim_ext) and h is set by hyst; the sum saturates at -63 and +63.
+After OUTP = 1 the input must fall h LSB below the calibrated threshold to flip, after OUTP = 0 rise
+h LSB above it: a window of 2h LSB centred on the calibrated threshold wherever |t_run| <= 63 - h.
+The code changes on the falling edge after each decision; the first decision with ready = 1 is
+taken at t_run itself. Window widths (extracted, the trim bench's DC thresholds at t_run + h and
+t_run - h, the run named under Electrical characteristics), at a run code of 0:
+
+| hyst | h | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| 0 | 0 | none | none | none | none |
+| 1 | 1 LSB | 0.524 mV | 0.498 mV | 0.663 mV | 0.582 mV |
+| 2 | 2 LSB | 1.047 mV | 0.996 mV | 1.325 mV | 1.163 mV |
+| 3 | 4 LSB | 2.094 mV | 1.992 mV | 2.650 mV | 2.324 mV |
+
+Over run codes -59 to +59 the hyst = 3 window stays within 2.090 to 2.125 mV at tt (1.990 to
+2.695 mV over all four corners). Near the end codes it narrows and shifts toward the middle: one
+side stops at +-63, so at t_run = +61 the window is 6 LSB centred 1 LSB below the calibrated
+threshold, at +62 5 LSB centred 1.5 LSB below, at +63 4 LSB (1.064 mV at tt) centred 2 LSB below;
+mirrored for negative codes, and in general 2h - (|t_run| + h - 63) LSB for |t_run| > 63 - h. The
+largest step, 8 LSB, settles for half a period before the next decision: 0.220 LSB of it is left
+at ss_hot, 0.071 LSB at tt (extracted, project row at most 0.25 LSB). Every other figure of this
+datasheet is taken at hyst = 0.
+
+## Two-channel top
+
+gustwake_dual (spice/gustwake_dual.spice) is two channels of the macro on one bias block. PD, CLK
+and IBIAS are shared; both channels wake together (the bias lines feed both tails and both trim
+DACs). Pins: VDD, VSS, IBIAS, CLK and PD as above, then for each channel x = A, B: INP_x, INN_x,
+CAL_x, TS_x, TM5_x..TM0_x, OUTP_x, OUTN_x, each as the single macro's pin. Its logic,
+gustwake_cal_dual, has the single logic's pins with dec_a, dec_b, trim_ext_a, trim_ext_b, hyst_a,
+hyst_b and trim_a, trim_b in place of dec, trim_ext, hyst and trim; one pd, cal and ready serve
+both channels, which calibrate in the same 49 votes, and trim_ovr is shared.
+
+<!-- generated: dual -->
+*From `make signoff` at commit 4230624 (2026-12-25, ended 19:22 UTC, 8 cores shared with a record's runs; preamp and latch extracted); printed by scripts/datasheet_tables.py.*
+
+| parameter | unit | source | tt | ss_cold | ss_hot | ff_hot | min | max |
+|---|---|---|---|---|---|---|---|---|
+| Wrong or missing decisions, both channels (296 checks) |  | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
+| Wake-up, pd_req release to the first calibrated decision of both | us | extracted | 3.425 | 3.425 | 3.425 | 3.425 | 3.425 | 3.425 |
+| Channel B's input-referred disturbance from channel A | uV | extracted | 0.229 | 0.618 | 0.921 | 0.161 | 0.161 | 0.921 |
+| The same over edges with A held (the figure's resolution) | uV | extracted | 0.227 | 0.486 | 0.792 | 0.171 | 0.171 | 0.792 |
+| Channel B's preamp gain at code +63 |  | extracted | 8.911 | 10.64 | 8.783 | 7.086 | 7.086 | 10.64 |
+| Supply current at 20 MHz, both channels running | uA | extracted | 486.3 | - | - | 507.9 | 486.3 | 507.9 |
+| Supply current in power-down, clock running | uA | extracted | 0.030 | - | - | 0.147 | 0.030 | 0.147 |
+| Calibration yield within 0.5 mV, both channels, 1000 wake-ups | % | model | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| Residual offset, worse channel, largest of 1000 wake-ups | mV | model | 0.192 | 0.177 | 0.241 | 0.241 | 0.177 | 0.241 |
+<!-- end generated -->
+
+Crosstalk is read with channel B at code +63 (every trim unit on its output, so VBD reaches it
+fully) and A switching every cycle (an 8 LSB hysteresis step and its latch flipping) against A
+held; the largest difference is at the bench's resolution (the same figure over edges with A
+held). The supply is the sum of two tails and two trim DACs on one bias branch: 486 uA at tt
+against twice the single macro's 320 uA. Calibration of both channels with mismatch on
+transistors: doc/dualcal.md.
 
 ## Timing
 
@@ -109,32 +174,43 @@ and latch from their layouts, the bias, trim DAC and input switches schematic. A
 the bench is not run at.
 
 <!-- generated: electrical -->
-*From `.ci/run` on a fresh clone of commit b56b790 (2026-12-25, ended 13:58 UTC, 8 cores; preamp and latch extracted); printed by scripts/datasheet_tables.py.*
+*From `make signoff` at commit 4230624 (2026-12-25, ended 19:22 UTC, 8 cores shared with a record's runs; preamp and latch extracted); printed by scripts/datasheet_tables.py.*
 
 | parameter | unit | source | tt | ss_cold | ss_hot | ff_hot | min | max |
 |---|---|---|---|---|---|---|---|---|
-| Residual offset after calibration, worst of 8 seeds | mV | extracted | 0.137 | 0.105 | 0.151 | 0.161 | 0.105 | 0.161 |
-| Offset before trim, sigma of 8 seeds | mV | extracted | 1.641 | 1.458 | 1.654 | 2.082 | 1.458 | 2.082 |
-| Decision delay at 1 mV, OUTP rising | ns | extracted | 0.806 | 1.240 | 1.386 | 0.682 | 0.682 | 1.386 |
-| Decision delay at 1 mV, OUTP falling | ns | extracted | 0.709 | 1.078 | 1.241 | 0.608 | 0.608 | 1.241 |
+| Residual offset after calibration, worst of 8 seeds | mV | extracted | 0.137 | 0.119 | 0.145 | 0.167 | 0.119 | 0.167 |
+| Offset before trim, sigma of 8 seeds | mV | extracted | 1.008 | 0.749 | 0.881 | 1.576 | 0.749 | 1.576 |
+| Decision delay at 1 mV, OUTP rising | ns | extracted | 0.806 | 1.254 | 1.388 | 0.682 | 0.682 | 1.388 |
+| Decision delay at 1 mV, OUTP falling | ns | extracted | 0.709 | 1.091 | 1.243 | 0.608 | 0.608 | 1.243 |
 | Wake-up, pd_req release to the first calibrated decision | us | extracted | 3.425 | 3.425 | 3.425 | 3.425 | 3.425 | 3.425 |
-| Supply current at 20 MHz, running | uA | extracted | 255.1 | - | - | 264.7 | 255.1 | 264.7 |
-| Supply current in power-down, clock running | uA | extracted | 0.015 | - | - | 0.081 | 0.015 | 0.081 |
-| Preamp input-referred noise, 1 kHz to 10 GHz (estimate) | uV rms | extracted | 48.09 | 37.71 | 53.40 | 65.98 | 37.71 | 65.98 |
-| Latch noise referred to the input (estimate) | uV rms | extracted | 26.74 | 20.27 | 31.18 | 39.97 | 20.27 | 39.97 |
-| Comparator noise a decision, root sum of both | uV rms | extracted | 55.03 | 42.81 | 61.83 | 77.15 | 42.81 | 77.15 |
-| Preamp gain, full trim code |  | extracted | 8.895 | 10.09 | 8.755 | 7.044 | 7.044 | 10.09 |
-| Preamp bandwidth | MHz | extracted | 32.10 | 26.62 | 23.62 | 39.01 | 23.62 | 39.01 |
-| Trim range, smaller end | mV | extracted | 16.55 | 15.49 | 20.95 | 18.33 | 15.49 | 20.95 |
-| Trim LSB, mean step | mV | extracted | 0.263 | 0.246 | 0.333 | 0.291 | 0.246 | 0.333 |
-| Trim step, largest | mV | extracted | 0.266 | 0.250 | 0.338 | 0.295 | 0.250 | 0.338 |
-| Half unit during calibration | mV | extracted | -0.124 | -0.118 | -0.154 | -0.134 | -0.154 | -0.118 |
+| Supply current at 20 MHz, running | uA | extracted | 260.7 | - | - | 271.8 | 260.7 | 271.8 |
+| Supply current in power-down, clock running | uA | extracted | 0.015 | - | - | 0.084 | 0.015 | 0.084 |
+| Preamp input-referred noise, 1 kHz to 10 GHz (estimate) | uV rms | extracted | 48.22 | 37.20 | 53.50 | 66.01 | 37.20 | 66.01 |
+| Latch noise referred to the input (estimate) | uV rms | extracted | 30.18 | 21.10 | 35.07 | 48.92 | 21.10 | 48.92 |
+| Comparator noise a decision, root sum of both | uV rms | extracted | 56.89 | 42.77 | 63.97 | 82.17 | 42.77 | 82.17 |
+| Preamp gain, full trim code |  | extracted | 8.911 | 10.64 | 8.786 | 7.087 | 7.087 | 10.64 |
+| Preamp bandwidth | MHz | extracted | 32.10 | 26.67 | 23.61 | 39.01 | 23.61 | 39.01 |
+| Trim range, smaller end | mV | extracted | 16.56 | 15.77 | 20.97 | 18.37 | 15.77 | 20.97 |
+| Trim LSB, mean step | mV | extracted | 0.263 | 0.250 | 0.333 | 0.292 | 0.250 | 0.333 |
+| Trim step, largest | mV | extracted | 0.266 | 0.254 | 0.338 | 0.295 | 0.254 | 0.338 |
+| Half unit during calibration | mV | extracted | -0.124 | -0.120 | -0.155 | -0.134 | -0.155 | -0.120 |
 | Clocked threshold at code 0 | mV | extracted | -0.012 | 0.006 | 0.012 | -0.042 | -0.042 | 0.012 |
-| Clocked steps around code 0, difference | mV | extracted | 0.008 | 0.010 | 0.014 | 0.008 | 0.008 | 0.014 |
+| Clocked steps around code 0, difference | mV | extracted | 0.008 | 0.012 | 0.014 | 0.012 | 0.008 | 0.014 |
 | Input switch on-resistance, largest | ohm | schematic | 119.9 | 126.9 | 179.6 | 128.5 | 119.9 | 179.6 |
-| Preamp tail VDS above VDSAT | mV | extracted | 143.1 | 118.0 | 149.8 | 176.2 | 118.0 | 176.2 |
-| Preamp output common mode | V | extracted | 1.223 | 1.051 | 0.922 | 1.437 | 0.922 | 1.437 |
-| Model delay at 1 mV against the transistors, worse edge | % | model | 1.519 | 0.129 | 1.397 | 1.825 | 0.129 | 1.825 |
+| Preamp tail VDS above VDSAT | mV | extracted | 143.0 | 113.9 | 149.4 | 175.5 | 113.9 | 175.5 |
+| Preamp output common mode | V | extracted | 1.221 | 1.010 | 0.918 | 1.433 | 0.918 | 1.433 |
+| Model delay at 1 mV against the transistors, worse edge | % | model | 1.508 | 0.708 | 1.467 | 1.816 | 0.708 | 1.816 |
+| Hysteresis window at a run code of 0, hyst = 1 (2 LSB) | mV | extracted | 0.524 | 0.498 | 0.663 | 0.582 | 0.498 | 0.663 |
+| Hysteresis window at a run code of 0, hyst = 2 (4 LSB) | mV | extracted | 1.047 | 0.996 | 1.325 | 1.163 | 0.996 | 1.325 |
+| Hysteresis window at a run code of 0, hyst = 3 (8 LSB) | mV | extracted | 2.094 | 1.992 | 2.650 | 2.324 | 1.992 | 2.650 |
+| Hysteresis window, hyst = 3, least over run codes -59 to +59 | mV | extracted | 2.090 | 1.990 | 2.645 | 2.319 | 1.990 | 2.645 |
+| Hysteresis window, hyst = 3, largest over run codes -59 to +59 | mV | extracted | 2.125 | 2.027 | 2.695 | 2.353 | 2.027 | 2.695 |
+| Hysteresis window, hyst = 3, at a run code of +63 | mV | extracted | 1.064 | 1.015 | 1.350 | 1.178 | 1.015 | 1.350 |
+| Hysteresis step (8 LSB) left at the next decision | LSB | extracted | 0.071 | 0.163 | 0.220 | 0.026 | 0.026 | 0.220 |
+| Latch reset noise referred to the input (estimate, in the latch row) | uV rms | extracted | 14.08 | 8.720 | 16.28 | 28.54 | 8.720 | 28.54 |
+| VBD from its final value at the first magnitude vote, one channel | mV | extracted | 0.009 | 0.008 | 0.039 | 0.010 | 0.008 | 0.039 |
+| VBD from its final value at the first magnitude vote, two channels | mV | extracted | 0.013 | 0.015 | 0.050 | 0.013 | 0.013 | 0.050 |
+| Bias loop phase margin, least of four cases | deg | schematic | 61.01 | 74.27 | 67.78 | 53.48 | 53.48 | 74.27 |
 <!-- end generated -->
 
 ## Calibration yield (model)
@@ -146,41 +222,49 @@ that corner (modelcheck bench; the record with a noisy transistor calibration be
 doc/yield.md).
 
 <!-- generated: yield -->
-*From `.ci/run` on a fresh clone of commit b56b790 (2026-12-25, ended 13:58 UTC, 8 cores; preamp and latch extracted); printed by scripts/datasheet_tables.py.*
+*From `make signoff` at commit 4230624 (2026-12-25, ended 19:22 UTC, 8 cores shared with a record's runs; preamp and latch extracted); printed by scripts/datasheet_tables.py.*
 
 | | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | draws | 1000 | 1000 | 1000 | 1000 |
 | within 0.5 mV (%) | 100.0 | 100.0 | 100.0 | 100.0 |
 | within 0.25 mV (%) | 100.0 | 100.0 | 100.0 | 100.0 |
-| median (mV) | 0.063 | 0.060 | 0.082 | 0.073 |
-| 99th percentile (mV) | 0.163 | 0.140 | 0.202 | 0.196 |
-| largest (mV) | 0.193 | 0.155 | 0.245 | 0.247 |
-| noise a vote (uV rms) | 55.0 | 42.8 | 61.8 | 77.1 |
-| trim LSB, model (mV) | 0.262 | 0.245 | 0.331 | 0.290 |
+| median (mV) | 0.064 | 0.062 | 0.083 | 0.074 |
+| 99th percentile (mV) | 0.167 | 0.149 | 0.206 | 0.197 |
+| largest (mV) | 0.193 | 0.171 | 0.242 | 0.246 |
+| noise a vote (uV rms) | 56.9 | 42.8 | 64.0 | 82.2 |
+| trim LSB, model (mV) | 0.262 | 0.249 | 0.332 | 0.291 |
 <!-- end generated -->
 
 ![calibration yield](plots/yield_histogram.png)
 
 ## Calibration logic
 
-rtl/gustwake_cal.sv through the kit's stock OpenROAD flow on sky130hd (flow/config.mk,
-flow/constraint.sdc): 20 MHz, the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
-corners, a 5 % derate early and late. The setup figure is set by the 5 ns bound on pd_req's
-wiring into its synchroniser; the worst clocked path (dec into the trim register) has 11.08 ns of
-slack at the slow corner. 368 instances on a die of 8460 um^2, 37 % of its core filled (the
-flow's final report of the same run).
+rtl/gustwake_cal.sv (a sequencer, rtl/gustwake_cal_seq.sv, with one search engine,
+rtl/gustwake_cal_engine.sv) and rtl/gustwake_cal_dual.sv (the same sequencer with two engines)
+through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, flow/config_dual.mk, their
+constraint files): 20 MHz, the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+corners, a 5 % derate early and late. The setup figure is set by the 5 ns bound on pd_req's wiring
+into its synchroniser; the worst clocked path, trim_ext into the trim register through the
+hysteresis adder, has 5.44 ns (single) and 5.11 ns (dual) of slack at the slow corner (the flow's
+timing reports of a run of scripts/flow.sh outside CI, the same logic).
 
 <!-- generated: logic -->
-*From `.ci/run` on a fresh clone of commit b56b790 (2026-12-25, ended 13:58 UTC, 8 cores; preamp and latch extracted); printed by scripts/datasheet_tables.py.*
+*From `make signoff` at commit 4230624 (2026-12-25, ended 19:22 UTC, 8 cores shared with a record's runs; preamp and latch extracted); printed by scripts/datasheet_tables.py.*
 
 | check | figure | bench |
 |---|---|---|
 | Self-checking bench around the model: failed checks | 0 | logic |
 | Reset test: outputs unknown | 0 | logic |
-| Worst setup slack, slow and fast, 5 % derate (ns) | 4.516 | flow |
-| Worst hold slack, slow and fast, 5 % derate (ns) | 0.080 | flow |
-| Router violations | 0 | flow |
+| Worst setup slack, both tops, slow and fast, 5 % derate (ns) | 4.515 | flow |
+| Worst hold slack, both tops, slow and fast, 5 % derate (ns) | 0.098 | flow |
+| Router violations, both tops | 0 | flow |
+| gustwake_cal: setup slack (ns) | 4.515 | flow |
+| gustwake_cal: hold slack (ns) | 0.124 | flow |
+| gustwake_cal: instances | 536 | flow |
+| gustwake_cal_dual: setup slack (ns) | 4.520 | flow |
+| gustwake_cal_dual: hold slack (ns) | 0.098 | flow |
+| gustwake_cal_dual: instances | 901 | flow |
 <!-- end generated -->
 
 ## Layout
@@ -199,10 +283,12 @@ input switches are not drawn yet.
 
 ## Curves
 
-From the run named under Electrical characteristics (`make datasheet-plots` makes the same
-curves from its own runs), except the calibration at tt (`make plot` at commit 444bcee; the
-circuit, the logic and the function deck are unchanged since) and the layouts (`make
-layout-plots` at 1ea3a5a, the same layout scripts).
+The noise density, delay and yield curves are drawn by scripts/datasheet_plots.py from the run
+named under Electrical characteristics; the trim transfer from `signoff sim signoff/gustwake.toml
+trim --corner tt,ss_cold,ss_hot,ff_hot` at commit bd77625 (the same circuit; `make
+datasheet-plots` makes all four from its own runs); the calibration at tt from `make plot` at
+bd77625 (the same circuit and logic); the layouts from `make layout-plots` at 1ea3a5a (the same
+layout scripts).
 
 ![trim transfer](plots/trim_transfer.png)
 
@@ -232,6 +318,15 @@ The whole macro waking, calibrating and deciding at tt, extracted, with the logi
   power-down, so no current flows there.
 - The calibration takes out the offset as it stands at each wake-up; drift and flicker noise
   within a burst are not tracked (about 110 nV/sqrt(Hz) at 1 kHz at the input).
+- Temperature: the calibrated threshold drifts with the die temperature, by up to 0.29 mV between
+  -40 and 125 C (1.8 uV/C) in the drift record (doc/drift.md, 8 seeds, codes up to 5 in
+  magnitude, extracted), more for larger codes: about 0.06 mV a code step over 165 C at worst
+  there, so about 1 mV for a code of 17 (an estimate). The macro recalibrates at every wake-up;
+  where it stays in run, or a stored code is restored in override, wake it again (pd_req, then
+  release) after the die temperature moves by more than 50 C.
+- hyst must be known at the end of settle, where it is sampled with trim_ovr; drive it, like
+  trim_ovr and trim_ext, from logic on the same clock.
+- The two-channel top's channels cannot be powered down alone: PD and the bias are shared.
 - trim_ovr and trim_ext feed the logic's registers without a synchroniser: drive them from logic
   on the same clock, steady around its falling edge (the flow constrains them so).
 - Noise figures are estimates from .noise (ngspice has no periodic noise analysis and its

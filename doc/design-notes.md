@@ -180,7 +180,8 @@ signoff/gustwake.toml BENCH --corner C`, or own sweeps where said) unless a note
     extracted: offset_preamp (preamp, bias and trim DAC at code 0, 16 seeds, tt) gives 0.597 mV
     extracted against 0.509 mV schematic, and offset_latch, the latch alone on a slow ramp at code
     0's common mode (VDD - 0.477 V) at ff_hot, 12 seeds, gives 6.22 mV extracted against 15.1 mV
-    schematic at its own input (the earlier trace, at VDD - 0.65 V at tt: 5.09 against 7.57 mV).
+    schematic at its own input (`signoff sim signoff/gustwake.toml offset_latch --corner ff_hot
+    --samples 12`, with and without --schematic, at 94043f1) (the earlier trace, at VDD - 0.65 V at tt: 5.09 against 7.57 mV).
     Why the schematic latch spreads more than the extracted one was not traced; no row reads the
     offset before trim, and every residual of both records is within 0.25 mV. The hand estimate is
     low because the latch's own offset is larger than the 3.1 mV assumed: about 0.9 mV at the

@@ -4,9 +4,10 @@ A calibrated low-noise clocked comparator macro on sky130A (1.8 V devices). It m
 per rising edge of a 20 MHz clock. After every release from power-down its calibration logic
 isolates the inputs, shorts the pair's gates and searches a signed trim code that nulls the input
 offset, so the threshold lands within 0.5 mV of zero without a trim set at test, from -40 to
-125 C and 1.62 to 1.98 V. This page says how the circuit meets the specification's rows; the
-sizes and their one-line reasons sit beside the devices in `spice/`, and each failure met on the
-way is in the design notes.
+125 C and 1.62 to 1.98 V. The logic adds a selectable hysteresis in run, out of the trim DAC's
+own steps, and a two-channel top, gustwake_dual, puts two channels on one bias block. This page
+says how the circuit meets the specification's rows; the sizes and their one-line reasons sit
+beside the devices in `spice/`, and each failure met on the way is in the design notes.
 
 ## Block diagram
 
@@ -16,13 +17,17 @@ way is in the design notes.
  350 ohm INN -R-+-> (TG      --GN-->  tail <- VBT, 750 fF MIM on OP and ON  ^           StrongARM |-> OUTN
                 |   switches)                                               |  trim     + SR latch |
                 |      ^ CAL                                                |  current  CLK gated  |
- IBIAS 10 uA -->+-> bias: trim diode on IBIAS --VBD--> trimdac: sign + 6-bit magnitude, half unit |
+ IBIAS 10 uA -->+-> bias: diode and follower  --VBD--> trimdac: sign + 6-bit magnitude, half unit |
                 |   PD opens it, clamps   --VBT--> (tail)         during CAL       by PD           |
                 +--------------^ PD -----------------^ TS, TM5..TM0, CAL ----------^ CLK ---------+
                                |                     |
            pd_req, rst_n, clk --> gustwake_cal (rtl/gustwake_cal.sv): 2-flop sync, settle,
                                   sign then 6-bit SAR, 7 votes a step, ready  <-- dec = OUTP
+                                  in run: hysteresis of h = 0, 1, 2, 4 LSB (hyst)
 ```
+
+The two-channel top, gustwake_dual, is two of the channels above (input switches, preamp, trim DAC,
+latch) on one bias block, with gustwake_cal_dual as its logic (Two channels on one bias, below).
 
 ## Blocks and ports
 
@@ -30,13 +35,15 @@ One block a file, `spice/NAME.spice`, ports in the order written.
 
 | cell | ports | what it does |
 |---|---|---|
-| gustwake_bias | VDD VSS IBIAS PD VBT VBD | IBIAS flows into a diode of 36 long-L units (VBD, the trim units' line, through a 31 kohm filter); a mirrored branch and an lvt PMOS mirror make VBT, the tail's line (wide, low overdrive). For about 0.8 us after PD falls a start-up window shorts the filter. In power-down a series switch opens the diode branch, so no current enters IBIAS, and clamps pull VBT and VBD to VSS. |
+| gustwake_bias | VDD VSS IBIAS PD VBT VBD | IBIAS flows into the drains of 36 long-L diode units whose gates a native follower drives from that drain node (a beta helper): the gates make VBD, the trim units' line, through a 31 kohm filter, and the follower, not IBIAS, charges the lines, so they settle in a time set by the loop and not by their load, one channel's or two. A mirrored branch and an lvt PMOS mirror make VBT, the tail's line (wide, low overdrive). For about 0.5 us after PD falls a start-up window shorts the filter. In power-down a series switch opens the diode branch and a PMOS the follower's drain, so no current enters IBIAS, and clamps pull the lines to VSS. |
 | gustwake_inswitch | VDD VSS INP INN CAL GP GN | three transmission gates (native NMOS and lvt PMOS) with a chain of four inverters: S1 INP-GP (always closed), S2 INN-GN (open in CAL), S3 GP-GN (closed in CAL). With CAL = 1 both gates sit at INP: the differential input is zero and no gate floats. |
 | gustwake_preamp | VDD VSS GP GN VBT OP ON | resistively loaded nfet_01v8 pair, 12 x 11/1 um a side at 100 uA (gm/ID about 18), res_high_po loads of about 5.1 kohm (three 2/9.5 um bars a side), a 750 fF MIM capacitor on each output. Continuous-time, on whenever not in power-down. Drawn (layout/preamp.py). |
 | gustwake_trimdac | VDD VSS VBD CAL TS TM5..TM0 OP ON | 63 unit sinks (0.48 uA each), bit k owning 2^k of them; each bit has its own three switches, to OP, ON or VDD, so both outputs carry the same load at every code and VBD never glitches. A half unit sinks from ON only while CAL = 1. Typed out by `spice/gen_trimdac.py`. |
 | gustwake_latch | VDD VSS OP ON CLK PD OUTP OUTN | the power-down gate is the only stage at the CLK pin, then the clock buffer; StrongARM latch with a long-L tail; NAND SR latch; output inverters. In power-down nothing after the gate toggles and the latch rests in reset. Drawn (layout/latch.py). |
 | gustwake | VDD VSS INP INN IBIAS CLK PD CAL TS TM5..TM0 OUTP OUTN | the top: wires the five blocks. |
-| gustwake_cal | clk rst_n pd_req dec trim_ovr trim_ext[6:0] -> pd cal trim[6:0] ready | the calibration logic, synthesisable SystemVerilog (trim[6] is TS, trim[5:0] TM). |
+| gustwake_dual | VDD VSS IBIAS CLK PD, then for x = A, B: INP_x INN_x CAL_x TS_x TM5_x..TM0_x OUTP_x OUTN_x | the two-channel top: one gustwake_bias feeding two channels, each an input switch, a preamp, a trim DAC and a latch; PD, CLK and the bias lines shared, estimated wire loads on the lines to the second channel. |
+| gustwake_cal | clk rst_n pd_req dec trim_ovr trim_ext[6:0] hyst[1:0] -> pd cal trim[6:0] ready | the calibration logic, synthesisable SystemVerilog (trim[6] is TS, trim[5:0] TM): the sequencer (rtl/gustwake_cal_seq.sv: reset and pd_req synchronisers, modes, override and hysteresis sampling) with one search engine (rtl/gustwake_cal_engine.sv: sign and 6-bit search, rounding, the run code with hysteresis). |
+| gustwake_cal_dual | clk rst_n pd_req dec_a dec_b trim_ovr trim_ext_a[6:0] trim_ext_b[6:0] hyst_a[1:0] hyst_b[1:0] -> pd cal trim_a[6:0] trim_b[6:0] ready | the sequencer with two engines, for gustwake_dual: both channels search in the same 49 votes, so one pd, cal and ready; trim_ovr shared, trim_ext and hyst per channel. |
 
 ## Sign convention
 
@@ -55,8 +62,10 @@ sign-magnitude to the DAC.
 | settle | 0 | 1 | 0 | not valid | SETTLE cycles (16) |
 | search | 0 | 1 | trial codes | consumed by the logic | 7 steps x 7 votes, majority each |
 | first | 0 | 0 | found code | first run decision | one cycle |
-| run | 0 | 0 | found code | valid, ready = 1 | pd_req rises |
-| override | trim_ovr = 1 at the end of settle: trim = trim_ext, cal = 0, no search; ready as in run | | | | |
+| run | 0 | 0 | found code, with hysteresis | valid, ready = 1 | pd_req rises |
+| override | trim_ovr = 1 at the end of settle: trim = trim_ext (with hysteresis in run), cal = 0, no search; ready as in run | | | | |
+
+hyst is sampled with trim_ovr at the end of settle and held until the next power-down.
 
 pd_req passes one 2-flop synchroniser for both edges; its rise, in any mode, goes to power-down at
 the next cycle and abandons a search. Every register of the logic is clocked on the falling edge
@@ -74,24 +83,132 @@ input, not the last calibration vote.
 Wake-up: 2 to 3 synchroniser cycles + 16 settle + 49 votes + 1 first decision, at most 69
 cycles (3.45 us), plus the decision delay, against 4 us.
 
+## Hysteresis
+
+The trim DAC already moves the threshold in calibrated steps, so hysteresis needs no analog block
+of its own. In run the engine drives, instead of the run code t_run (the found code, or trim_ext
+in override), t = t_run - h after a decision dec = 1 and t = t_run + h after dec = 0, summed in 8
+bits signed, saturated at -63 and +63 and sent as sign-magnitude. Since TS = 1 raises the
+threshold, after OUTP = 1 the threshold sits h LSB below the calibrated one and the input must fall
+that far to flip; after OUTP = 0 it sits h LSB above. The 2-bit input hyst, sampled with trim_ovr
+at the end of settle and held until the next power-down, sets h:
+
+| hyst | h (LSB) | window at a run code of 0, extracted (mV) |
+|---|---|---|
+| 0 | 0 | none: every figure of the specification's rows is taken here |
+| 1 | 1 | 0.50 (ss_cold) to 0.66 (ss_hot) |
+| 2 | 2 | 1.00 to 1.33 |
+| 3 | 4 | 1.99 to 2.65 |
+
+The widths are the differences of the trim bench's DC thresholds at t_run + h and t_run - h (no
+threshold search), from the README run. The window is 2 h LSB wide and centred on the calibrated
+threshold wherever |t_run| <= 63 - h: at hyst = 3 it stays within 2.09 to 2.13 mV over those run
+codes at tt (1.99 to 2.70 mV over all four corners). Nearer the ends one side saturates, so the
+window narrows and shifts toward the middle: t_run = +61 at h = 4 drives +57 and +63, a 6 LSB
+window centred 1 LSB low; t_run = +63 drives +59 and +63, 4 LSB (1.06 mV at tt) centred 2 LSB
+low; the same mirrored for negative codes. The first decision with ready = 1 is taken at t_run
+itself (review table, R2-2); the code follows dec from the falling edge on which ready rises.
+
+Settling. The code changes on the falling edge after each decision, half a period (25 ns) before
+the next. The preamp's outputs follow a step of the trim current with their own time constant,
+R_L C_out: 4.1 ns at ff_hot to 6.5 ns at ss_hot (the modelcheck bench's -3 dB frequency). The
+hystep bench switches the largest step, 8 LSB, on a falling edge with the clock running, on the
+extracted preamp and latch, and reads the part of it left at the next rising edge against the
+step's settled size: 0.071 LSB at tt, 0.163 at ss_cold, 0.220 at ss_hot and 0.026 at ff_hot
+(row hyst_settle, at most 0.25 LSB); 0.217 LSB at most at the six crossings (doc/crossings.md,
+ff_rchigh_hot). The first-order model of the same step (the model's
+TAU_OUT_NS, below) leaves 0.05 to 0.18 LSB: the transistors' settling has a slower tail than one
+pole, not traced further (the trim DAC's switched drains and the kick into VBD are candidates).
+
+## Two channels on one bias
+
+gustwake_dual (spice/gustwake_dual.spice) wires one gustwake_bias to two channels, each the four
+blocks of the single top; the single top stays and keeps every row. PD, CLK and the bias lines are
+shared, so a channel cannot wake alone: VBT feeds both tails and VBD both trim DACs. The nets that
+run to the second channel carry an estimated wire load (15 fF each) until the top is drawn. The
+logic, gustwake_cal_dual, is the sequencer with two engines: both channels calibrate in the same
+49 votes, each on its own decisions, so one pd, cal and ready serve both; trim_ext and hyst are per
+channel.
+
+Bias start-up. With both channels the trim line carries about 6.3 pF and the diode's gates about
+2 pF. In the first bias IBIAS alone charged them, with a time constant of C over the 36 units' gm
+(about 200 ns at ss_hot with two channels), and VBD was 4.7 mV from its final value at the first
+magnitude vote, 1.175 us after PD falls (design notes, 42). The diode's gates are now driven by a
+native follower from the units' drain node nd, a beta helper: nd integrates IBIAS less the units'
+current, and the follower supplies the lines' charge, so the settling is set by that loop, not by
+the load. The loop is compensated on nd (20 kohm and 0.5 pF, a zero below its 5 to 10 MHz
+crossover); the biasloop bench reads its margin from the operating point (an AC current into nd,
+the units' transadmittance gm + j omega Cdg) with the start-up window open and closed and with one
+and two channels' loads: 53.5 degrees or more at the four corners (row bias_loop_margin, at least
+45) and 54.9 or more at the crossings. biasup now carries a second bias block with both channels'
+loads beside the single one: VBD within 0.050 mV of its final value at the first magnitude vote
+with two channels (row vbd_settle_dual) and 0.039 mV with one (row vbd_settle), both at ss_hot,
+the worst corner; VBT within 0.10 mV. Both lines settle by about 0.29 us after PD falls. The
+follower's own bias (4.5 to 6 uA in a diode on the gates) adds to the supply: 260.7 uA at tt for
+the single top (255.1 uA with the bias as first drawn, which also starved IBIAS at ss_cold, design
+notes, 43).
+
+Crosstalk. Channel A's trim switching (its search, and a hysteresis step on every flip) couples
+onto VBD through the unit sinks' gate-drain capacitance, and A's latch kicks VBT through its tail.
+The dual bench reads it in an override wake-up with channel B at code +63 (every unit on OP_B, so
+VBD reaches B's outputs fully) and B's input held at -1 mV: V(OP_B) - V(ON_B) at B's rising edges,
+before either latch acts, over B's gain from two held inputs, with A switching (its input 0 and
++20 mV on alternate cycles about a threshold near +9 mV, code stepping between +28 and +36, latch
+flipping) against A held. The largest difference over the switching edges is 0.16 to 0.92 uV,
+against 0.17 to 0.79 uV over the held edges (the figure's resolution): no coupling is resolved,
+against the row's 50 uV (a fifth of an LSB).
+
+Supply. Each channel adds its tail (200 uA), trim units (about 30 uA) and latch, and no second bias
+branch: 486.3 uA at tt (row dual_supply, at most 640 uA, twice the single top's row) and 0.147 uA
+in power-down at ff_hot (row dual_powerdown, at most 2 uA).
+
+Calibration with mismatch. The model's yield for two channels runs in the modelcheck bench (two
+models with their own offsets beside gustwake_cal_dual, 1000 wake-ups a corner, the worse channel
+of each): every residual within 0.25 mV at every corner, largest 0.241 mV. On transistors the
+record doc/dualcal.md (`make dualcal` at bf82fe4) calibrates both channels over 8 seeds at ss_hot
+and ff_hot: all 32 channel residuals within 0.25 mV, the worst 0.181 mV (ss_hot, seed 6, channel
+A, whose offset of -0.522 mV sits near half a step from code +1 and +2; the calibrated threshold
+and the threshold on the bridge differ there by about 0.07 LSB, not traced further).
+
+## Temperature drift
+
+Every row calibrates and decides at one temperature. Between wake-ups the die may move: the LSB,
+I_u / gm, grows by about a third from ss_cold to ss_hot (0.250 to 0.333 mV), while the offset
+before trim, set mostly by threshold mismatch, grows by a different share, so a code found cold
+no longer nulls the offset hot. doc/drift.md (`make drift` at b63c5b9) calibrates 8 seeds at
+ss_cold and at ss_hot (the same supply and process, -40 and 125 C), then wakes each seed at the
+other temperature with the code found there in override and searches its threshold (the drift
+bench: the calib bench's transient with the override code from the other run). The calibrated
+threshold moved by at most 0.293 mV over the 165 C (1.8 uV/C), at seed 7, whose code is -5, the
+largest of the 8; seeds with codes of +-1 moved by 0.15 mV or less. The drift grows with the code
+(0.059 mV a code step at seed 7) and with the offset's own temperature coefficient; for a code of
+about 17 (three times the mismatch record's largest sigma, 1.385 mV, at the cold LSB) that rate
+gives about 1 mV over 165 C, an estimate the record does not cover. Recalibration condition
+(datasheet, Conditions of use): the macro recalibrates at every wake-up; a design that keeps it in
+run, or that restores a stored code in override, must wake it again after the die temperature
+moves by more than 50 C (the worst residual, 0.17 mV, plus 0.33 mV of drift at the estimated rate
+for a code of 17).
+
 ## Budgets
 
 Each row of the specification and how the design splits it. Figures are from the `make signoff`
-run at commit 984f400 (README, Results): the preamp and latch extracted, the other blocks
+run at commit 4230624 (README, Results): the preamp and latch extracted, the other blocks
 schematic.
 
 | row (limit) | how it is met |
 |---|---|
-| residual offset (0.5 mV) | Trim quantisation at most LSB/2 (the half unit makes the search round to nearest); calibration against operation (INN's switch against the short, kickback into different source impedances, common mode at INP) within about 0.15 mV; the rest is margin. 0.161 mV worst over 8 seeds at 4 corners (extracted preamp and latch) and over 32 seeds at ff_hot and ss_hot; offset before trim, sigma 0.95 to 1.39 mV over 32 seeds (mismatch record). |
+| residual offset (0.5 mV) | Trim quantisation at most LSB/2 (the half unit makes the search round to nearest); calibration against operation (INN's switch against the short, kickback into different source impedances, common mode at INP) within about 0.15 mV; the rest is margin. 0.167 mV worst over 8 seeds at 4 corners (extracted preamp and latch), 0.161 mV over 32 seeds at ff_hot and ss_hot (mismatch record, at 1ea3a5a, before the bias's follower); offset before trim, sigma 0.95 to 1.39 mV over those 32 seeds. |
 | preamp noise (100 uV) | The rms noise of the preamp is set by its output capacitance and gain, v^2 = kT (n A + 2) / (A^2 C_L) at the input; the pair's gm sets only the bandwidth. The kit's channel noise factor is about 1.6 in the pair's moderate inversion, so C_L is 750 fF a side: 48 uV at tt, 66 uV at ff_hot, where the loads are lowest and gm/ID falls. Band 1 kHz to 10 GHz; the pair at L = 1 um keeps 1/f noise small. |
-| noise share (30 %) | Loads add 2/(n A) of the pair's noise power; trim units long-L at about 0.3 V overdrive: 10.6 to 12.0 % in all. |
-| preamp gain (6 at ss_cold) | A = gm R_L with R_L about 5.1 kohm (0.5 V drop at tt): 8.9 at tt, 10.1 at ss_cold. |
-| trim range (12 mV) and step (0.4 mV) | 63 steps each way: the LSB may lie between 0.19 and 0.40 mV. LSB = I_u / gm with I_u = 0.48 uA: 0.25 mV cold to 0.33 mV hot; range 15.5 mV or more, step 0.34 mV or less. |
+| noise share (30 %) | Loads add 2/(n A) of the pair's noise power; trim units long-L at about 0.3 V overdrive: 11.2 to 12.5 % in all. |
+| preamp gain (6 at ss_cold) | A = gm R_L with R_L about 5.1 kohm (0.5 V drop at tt): 8.9 at tt, 10.6 at ss_cold; 7.09 at ff_hot, the least, where the project's row preamp_gain_all holds it at 6 or more too. |
+| trim range (12 mV) and step (0.4 mV) | 63 steps each way: the LSB may lie between 0.19 and 0.40 mV. LSB = I_u / gm with I_u = 0.48 uA: 0.25 mV cold to 0.33 mV hot; range 15.8 mV or more, step 0.34 mV or less. |
 | decision delay (5 ns) | Preamp already settled: PD gate and clock buffer 0.3 ns, StrongARM 1.2, SR latch and output 0.5: about 2 ns at ss_hot with minimum-L logic; 1.39 ns at ss_hot with the latch extracted. |
-| wake-up (4 us) | 2 to 3 synchroniser cycles, 16 settle, 49 votes, 1 first decision: 3.425 us at every corner; the bias lines settle within the settle and the sign votes, helped by the start-up window. |
-| supply current (320 uA at tt) | Tail 200 uA, IBIAS 10 uA (the bench's mirror hangs on the measured VDD), VBT branch 10 uA, trim units 31 uA, latch and clock a few uA at 20 MHz: 255.1 uA. |
-| power-down current (2 uA at ff_hot) | The clock keeps running at the pin; only the PD gate's input toggles. IBIAS stops. Leakage: logic PMOS at L = 0.18 um or hvt, the StrongARM tail at L = 0.5 um: 0.081 uA. |
+| wake-up (4 us) | 2 to 3 synchroniser cycles, 16 settle, 49 votes, 1 first decision: 3.425 us at every corner, for the single and the two-channel top; the bias lines settle by about 0.29 us after PD falls, with one channel's load or two (Two channels on one bias, above). |
+| supply current (320 uA at tt) | Tail 200 uA, IBIAS 10 uA (the bench's mirror hangs on the measured VDD), VBT branch 10 uA, the bias's follower about 5 uA, trim units 31 uA, latch and clock a few uA at 20 MHz: 260.7 uA. The two-channel top: 486.3 uA against its own 640 uA. |
+| power-down current (2 uA at ff_hot) | The clock keeps running at the pin; only the PD gate's input toggles. IBIAS stops, and a PMOS opens the bias follower's drain (a native conducts at zero VGS). Leakage: logic PMOS at L = 0.18 um or hvt, the StrongARM tail at L = 0.5 um: 0.084 uA; 0.147 uA for the two-channel top. |
 | model delay (15 %) | t = t0 + tau ln(V_swing / (A V_in)) for each edge of OUTP, with A, t0 and tau fitted from block runs at the same corner and 1 mV left out of the fit: within 1.82 % of the transistors at every corner (Model, below). |
+| hysteresis step (project row, 0.25 LSB) | The 8 LSB step settles for half a period through the preamp's output time constant: 0.220 LSB left at ss_hot (Hysteresis, above). |
+| crosstalk (project row, 50 uV) | Unit sinks' gate-drain capacitance onto VBD, A's latch onto VBT: below the bench's resolution, 0.92 uV or less (Two channels on one bias, above). |
 
 ## Benches
 
@@ -103,21 +220,32 @@ hangs on the measured VDD, and load OUTP and OUTN with a kit gate.
 | bench | what it runs | figures |
 |---|---|---|
 | preamp | .op, .ac, .noise of bias, preamp and trim DAC at full code, loaded by the latch; the noise share is summed by instance path in benches/noise_share.py | gain, noise_uv, loads_trim_pct, tail_margin_mv, noise_src_uv |
-| trim | DC: for each of the 127 codes, the input that nulls OP - ON | range_mv, step_mv |
+| trim | DC: for each of the 127 codes, the input that nulls OP - ON; the hysteresis windows from those thresholds | range_mv, step_mv, win1_mv, win2_mv, win4_mv, win4_min_mv, win4_max_mv |
 | delay | the macro in run mode, code 0, +-1 mV after settling | tdelay_ns |
-| latchnoise | .noise estimate of the StrongARM in its integration phase, over the preamp gain | referred_uv |
+| latchnoise | .noise estimates of the StrongARM in its integration phase and of the noise sampled in its reset phase, over the preamp gain, added in quadrature | referred_uv, referred_int_uv, referred_reset_uv |
 | function | the macro with the logic through d_cosim (Verilator): two wake-ups, calibration, decisions on +-1 mV and +-10 mV | errors, twake_us |
-| calib | as function, with mismatch: threshold at code 0 by a bench-side binary search, then wake, calibrate, search again | raw_offset_mv, residual_offset_mv |
+| calib | as function, with mismatch: threshold at code 0 by a bench-side binary search, then wake, calibrate, search again (its transient in benches/include/calib_run.inc) | raw_offset_mv, residual_offset_mv |
 | power | the macro with the logic at 20 MHz, then pd_req with the clock running | idd_ua, ipd_ua |
+| dual | the two-channel top with gustwake_cal_dual in d_cosim: three wake-ups; A at hyst = 3 on +-0.5 mV inside its window (approached from both sides) and +-2.5, +-10 mV outside, B at hyst = 0 on +-1 and +-10 mV, the second wake-up negated; the third in override for the crosstalk | errors, twake_us, crosstalk_uv, gain_b |
+| dual_power | the two-channel top deciding at 20 MHz, then in power-down with the clock running | idd_ua, ipd_ua |
+| hystep | bias, preamp, trim DAC and latch with the clock running: the 8 LSB step on a falling edge (-4 to +4 and back, 26 to 34 and back), the part left at the next rising edge | left_lsb |
+| biasloop | the bias block's follower loop: phase margin from an AC current into nd, window open and closed, one and two channels' loads | pm_min_deg |
 | switch | on-resistance of the input switches at 0.9 V, the open switch's leakage, break-before-make, charge on CAL's edges | ron_max_ohm, bbm_ns |
-| biasup | the bias block with its loads waking from power-down | vbd_err_mv, vbd_settle_us |
+| biasup | the bias block with one channel's loads, and a second with two channels', waking from power-down | vbd_err_mv, vbd_err_dual_mv, vbd_settle_us |
 | latch | the latch alone: decisions of both signs at 6 and 10 mV, supply and power-down current | tlatch_ns, errors_latch |
 | threshold | clocked threshold at codes -1, 0, +1 | step_asym_mv |
 | offset_preamp | DC offset of bias, preamp and trim DAC at code 0 with mismatch (no row; run by hand) | pre_off_mv |
-| offset_latch | the latch alone on a slow ramp of -30 to +30 mV over 300 clocks with mismatch, tt only (no row; run by hand) | lat_off_mv |
-| modelcheck | command bench (scripts/modelcheck.py): block decks at the run's corner fit the model, Icarus runs its delay and the calibration yield (Model, below) | delay_error_pct, yield_05_pct, yield_025_pct, residual_max_mv |
+| offset_latch | the latch alone on a slow ramp of -30 to +30 mV over 300 clocks with mismatch, at a set common mode (code 0's at ff_hot by default; no row; run by hand) | lat_off_mv |
+| modelcheck | command bench (scripts/modelcheck.py): block decks at the run's corner fit the model, Icarus runs its delay and the calibration yield of one and of two channels (Model, below) | delay_error_pct, yield_05_pct, yield_025_pct, residual_max_mv, yield_dual_05_pct, residual_dual_max_mv |
 | logic | command bench (scripts/logic_bench.sh): the logic's self-checking bench around the model and its reset test, in Icarus | failures, unknown_outputs |
-| flow | command bench (scripts/flow.sh): the logic through the stock OpenROAD flow on sky130hd | setup_slack_ns, hold_slack_ns, route_violations |
+| flow | command bench (scripts/flow.sh): both logic tops through the stock OpenROAD flow on sky130hd, the worse figure of the two | setup_slack_ns, hold_slack_ns, route_violations |
+
+Records outside CI use the configuration records/gustwake_records.toml (the whole macro's, with
+their benches added): calib_offset (the calib bench with a kit NMOS mirror sinking 20 uA from OP
+or 9 uA from ON, offsets of about +12 and -7 mV, so the search keeps TM5 and TM4; `make
+bigoffset`, doc/bigoffset.md), drift_hot and drift_cold (Temperature drift, below; `make drift`,
+doc/drift.md) and dual_calib (both channels of the two-channel top calibrated with mismatch; `make
+dualcal`, doc/dualcal.md).
 
 The whole-macro decks stop on their done flags (ngspice `stop when`), with a stop time that
 leaves room for a settle count of up to 28 cycles at each wake-up.
@@ -157,6 +285,18 @@ input-referred spectrum is weighted by it and summed from 1 kHz to 20 GHz (log p
 then linear at 2 MHz; above 20 GHz the weight's tail adds under 1 %). Divided by the preamp's DC
 gain it is the latch's noise at the macro's input.
 
+Reset noise. The precharge devices leave kT/C noise sampled on a, b, dp and dn as CLK rises; the
+integration estimate above holds those nodes with sources and leaves it out. A second .noise of a
+latch in reset (CLK low) gives the sampled noise of a - b and dp - dn (and of their sum, for the
+correlation), 1 kHz to 10 THz with the default solver, and the nodes' capacitances from an
+injected AC current. It is referred to OP - ON through sensitivities measured in the same deck:
+latches clocked beside the 1 mV one, with 0.1 fC drawn from a, or from dp, as their internal clock
+passes 0.8 VDD, give the input that a volt sampled on each node pair stands for, compared in a - b
+once the 1 mV latch's difference has grown to 20 mV. A charge on a counts about 7 times more than
+the integration model says, one on dp about 1.5 times (design notes, 46). Added in quadrature, the
+latch's noise at the macro's input rises from 26.7 to 30.2 uV at tt and from 39.7 to 48.9 uV at
+ff_hot (README run, extracted latch); the model's noise a vote from 77.1 to 82.2 uV at ff_hot.
+
 ## Model
 
 model/gustwake_model.sv is a real-number model of the macro for Icarus, beside the logic. On each
@@ -164,16 +304,20 @@ rising edge with pd = 0 it decides on v_d = v_in - th + n, with v_in = 0 while C
 shorted), th = v_os + s(t) + CAL h the threshold at the pins, s(t) the trim shift summed over the
 magnitude bits with a weight for each bit and sign, h the half unit, and n a fresh Gaussian
 sample of the comparator's input-referred noise; OUTP follows after
-t_d = T0 + TAU ln(V_SWING / (A |v_d|)), with T0 and TAU of the edge that OUTP makes. v_os is a draw
-from N(0, 1.385 mV), the largest sigma of the mismatch record.
+t_d = T0 + TAU ln(V_SWING / (A |v_d|)), with T0 and TAU of the edge that OUTP makes. A change
+of the code reaches the threshold through the preamp's output pole: the trim shift follows its
+new value to first order with TAU_OUT_NS, so a decision half a period after a code change (a
+search trial, a hysteresis step) sees the part of the step not yet settled. v_os is a draw from
+N(0, 1.385 mV), the largest sigma of the mismatch record.
 
 The modelcheck bench (scripts/modelcheck.py) fits it at each corner from block simulations of the
 same run, through the run's header and netlist (the preamp and latch extracted):
-- benches/model/mc_blocks.sp: bias, preamp and trim DAC loaded by the latch: the gain at code 0,
+- benches/model/mc_blocks.sp: bias, preamp and trim DAC loaded by the latch: the gain at code 0
+  and its -3 dB frequency (TAU_OUT_NS = 1 / (2 pi f3dB): 4.1 ns at ff_hot to 6.5 ns at ss_hot),
   the preamp's noise at full code (the preamp row's estimate), the threshold at code 0, at
   +-2^k and with the half unit (two secant steps on OP - ON, as the trim bench);
-- benches/latchnoise.sp: the latch's noise referred to the input; NOISE_UV is the root sum of
-  squares of the two estimates (55 uV at tt, 77 uV at ff_hot);
+- benches/latchnoise.sp: the latch's noise referred to the input, its reset noise included;
+  NOISE_UV is the root sum of squares of the two estimates (56.9 uV at tt, 82.2 uV at ff_hot);
 - benches/model/mc_delay.sp: the whole macro in run mode at code 0, as the delay bench drives it,
   with +-1, 2, 4, 8, 16 and 32 mV; T0 and TAU of each edge are a least-squares fit of the delay
   against ln V_in from 2 to 16 mV, and V_SWING is VDD/2.
@@ -186,44 +330,76 @@ overdrive, and a 16x change of overdrive moves it by 0.05 to 0.16 ns. OUTP rises
 
 Calibration yield: benches/model/tb_yield.sv wakes the logic beside the model 1000 times a corner,
 each with a new offset draw and noise in every vote, and writes each residual; the bench prints
-the shares within 0.5 and 0.25 mV and the distribution (doc/yield.md, and the datasheet).
+the shares within 0.5 and 0.25 mV and the distribution (doc/yield.md, and the datasheet). For the
+two-channel top, benches/model/tb_yield_dual.sv wakes gustwake_cal_dual beside two models, each
+with its own offset and noise draws, 1000 times a corner, and prints the same for the worse
+channel of each wake-up. All yield runs are at hyst = 0. The settling of a code change moved the
+yield little: against the same runs without it, no share moved, and the 99th percentile of the
+single channel moved by 0.003 mV at tt and 0.001 mV at ss_hot (the modelcheck bench
+run with and without it, outside CI, before the bias's follower).
 
-What the model leaves out: mismatch of the trim DAC's units, the difference between calibrating
-with the gates shorted and deciding on the bridge, the preamp's settling after a code change, and
-metastability (a decision always ends well inside the half period). `make noisecal` sets a
+What the model leaves out: mismatch of the trim DAC's units (calibrated on transistors with
+offsets of about +12 and -7 mV in doc/bigoffset.md), the difference between calibrating with the
+gates shorted and deciding on the bridge, any slower tail of the settling after a code change
+than its one pole (the transistors leave 0.220 LSB of an 8 LSB step at ss_hot, the model
+0.176), and metastability (a decision always ends well inside the half period). `make noisecal` sets a
 transistor calibration with seeded noise of the model's size (a piecewise-linear source at GN,
 applied while CAL = 1) beside the model fed the same offset and samples: at four seeds at ff_hot
 both find the same code, and the residuals differ by 0.02 to 0.04 mV (doc/yield.md).
 
 ## Logic: bench, reset test and flow
 
+The logic is one sequencer (rtl/gustwake_cal_seq.sv: the reset and pd_req synchronisers, the mode
+machine, the sampling of trim_ovr and hyst at the end of settle, pd, cal and ready) and one search
+engine a channel (rtl/gustwake_cal_engine.sv: the sign step and the 6-bit search with its votes,
+the rounding of the negative branch, and in first and run the run code with hysteresis);
+gustwake_cal has one engine, gustwake_cal_dual two. At hyst = 0 the split logic gives every output
+of the logic before it: both benches below ran unchanged on it with the same cases, checks and end
+time, and a bounded equivalence check in yosys (90 cycles from reset, free inputs, outside CI)
+found no difference.
+
 tests/logic/tb_logic.sv runs the logic beside the model without noise and checks, on every falling
 edge, that the outputs are known, the mode register is legal and agrees with the mode table, cal
 and ready are low with pd, ready is low with cal and rises one edge after cal falls and within 69
-edges of the release, and no pd pulse is shorter than a cycle. Its cases: offsets at k + 0.1 and
+edges of the release, no pd pulse is shorter than a cycle, and in run the code driven equals the
+bench's own sum of t_run and the hysteresis (52,851 run edges). Its cases: offsets at k + 0.1 and
 k + 0.9 LSB for k = -63..62, beyond both ends and near t = -1, 0, +1, each against the model's
 nearest code; pd_req pulses of 0.5, 1 and 2 cycles at four phases started in every mode and the
-override path (power-down follows if and only if the synchroniser took the pulse, and the macro
-ends calibrated); the override; and the first read with ready = 1 against an input opposite the
-last calibration vote. tests/logic/tb_reset.sv asserts reset from power-up and from every mode,
-with the clock running or stopped, and counts each output bit seen unknown. scripts/logic_bench.sh
-runs both (rows logic_bench, logic_reset).
+override path, at hyst = 0 and 3 (power-down follows if and only if the synchroniser took the
+pulse, and the macro ends calibrated); the override; the first read with ready = 1 against an input
+opposite the last calibration vote; every hyst setting on input ramps through the window (98
+windows: 2h LSB wide and centred where |t_run| <= 63 - h), decisions that flip every cycle (1,332
+flips), run codes from 63 - h to 63 of both signs (the narrowed, shifted windows of Hysteresis,
+above), override with hysteresis, and hyst changed at other times than the end of settle (no
+effect). tests/logic/tb_dual.sv, inside the same run, sets gustwake_cal_dual beside two models
+against two copies of gustwake_cal on the same offsets and settings, edge by edge (80 cases, 6,486
+edges): both channels find their codes in the same wake-up and their hysteresis is independent.
+tests/logic/tb_reset.sv asserts reset from power-up and from every mode on both tops, with the
+clock running or stopped and hyst of every value or unknown, and counts each output bit seen
+unknown (380,690 checks). scripts/logic_bench.sh runs both (rows logic_bench, logic_reset). The
+planted faults early_ready (ready one edge early) and hysteresis_sign_swap (t_run + h after
+dec = 1) are caught there with 2,185 and 2,266 failed checks (README run).
 
-trim_ovr and trim_ext reach the logic's registers without a synchroniser: they come from logic on
-the same clock and must be steady around its falling edge. A change near that edge at the end of
-settle could split the mode register from cal and trim; the flow constrains them as synchronous
-inputs, and the benches change them away from the edges.
+trim_ovr, trim_ext and hyst reach the logic's registers without a synchroniser: they come from
+logic on the same clock and must be steady around its falling edge; hyst must be known at the end
+of settle, where it is sampled (an unknown there makes the run code unknown). A change near that
+edge at the end of settle could split the mode register from cal and trim; the flow constrains
+them as synchronous inputs, and the benches change them away from the edges.
 
-scripts/flow.sh runs the kit's stock OpenROAD flow ($FLOW_HOME) on sky130hd (flow/config.mk,
-flow/constraint.sdc) to the final report, 2 cores, about 2 minutes: 20 MHz; CORNERS = slow fast
-(ss at 100 C and 1.60 V, ff at -40 C and 1.95 V) with HOLD_SLACK_MARGIN = 0.1 ns; a 5 % derate
-early and late; dec, trim_ovr and trim_ext arriving up to 10 ns after the rising edge; outputs
-settled 3 ns before it; rst_n and pd_req bound at 5 ns of wiring into their synchronisers. It
-prints the worst setup and hold slack over both corners from the flow's final report and the
-detailed router's violations (rows logic_setup_slack, logic_hold_slack, logic_route). The setup
-figure is that 5 ns bound (4.52 ns); the worst clocked path, dec into the trim register, has
-11.08 ns at the slow corner. The hold figure (0.080 ns) is a reset removal check at the fast
-corner, after the flow's hold repair.
+scripts/flow.sh runs the kit's stock OpenROAD flow ($FLOW_HOME) on sky130hd, gustwake_cal
+(flow/config.mk, flow/constraint.sdc) and then gustwake_cal_dual (flow/config_dual.mk,
+flow/constraint_dual.sdc, the same constraints), each to the final report on 2 cores, about 3
+minutes each: 20 MHz; CORNERS = slow fast (ss at 100 C and 1.60 V, ff at -40 C and 1.95 V) with
+HOLD_SLACK_MARGIN = 0.1 ns; a 5 % derate early and late; dec, trim_ovr, trim_ext and hyst arriving
+up to 10 ns after the rising edge; outputs settled 3 ns before it; rst_n and pd_req bound at 5 ns
+of wiring into their synchronisers. It prints the worse setup and hold slack of the two tops over
+both corners and the sum of the detailed router's violations (rows logic_setup_slack,
+logic_hold_slack, logic_route), and each top's own. README run: setup 4.515 ns (gustwake_cal;
+4.520 for the dual), the 5 ns bound on pd_req's wiring; the worst clocked path, now trim_ext into
+the trim register through the hysteresis adder, has 5.44 ns (single) and 5.11 ns (dual) at the slow
+corner (the flow's timing reports of a run of scripts/flow.sh outside CI, the same logic); hold 0.098 ns (the dual) and 0.124 ns (single), reset
+removal checks at the fast corner after the hold repair; 536 and 901 instances, no router
+violation.
 
 ## Sizing
 

@@ -12,24 +12,31 @@ estimate and the latch's referred estimate, root sum of squares. Fixed seeds (of
 7920). The residual is the threshold at the pins after calibration, at the code found.
 
 <!-- generated: yield -->
-*From `.ci/run` on a fresh clone of commit b56b790 (2026-12-25, ended 13:58 UTC, 8 cores; preamp and latch extracted); printed by scripts/datasheet_tables.py.*
+*From `make signoff` at commit 4230624 (2026-12-25, ended 19:22 UTC, 8 cores shared with a record's runs; preamp and latch extracted); printed by scripts/datasheet_tables.py.*
 
 | | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | draws | 1000 | 1000 | 1000 | 1000 |
 | within 0.5 mV (%) | 100.0 | 100.0 | 100.0 | 100.0 |
 | within 0.25 mV (%) | 100.0 | 100.0 | 100.0 | 100.0 |
-| median (mV) | 0.063 | 0.060 | 0.082 | 0.073 |
-| 99th percentile (mV) | 0.163 | 0.140 | 0.202 | 0.196 |
-| largest (mV) | 0.193 | 0.155 | 0.245 | 0.247 |
-| noise a vote (uV rms) | 55.0 | 42.8 | 61.8 | 77.1 |
-| trim LSB, model (mV) | 0.262 | 0.245 | 0.331 | 0.290 |
+| median (mV) | 0.064 | 0.062 | 0.083 | 0.074 |
+| 99th percentile (mV) | 0.167 | 0.149 | 0.206 | 0.197 |
+| largest (mV) | 0.193 | 0.171 | 0.242 | 0.246 |
+| noise a vote (uV rms) | 56.9 | 42.8 | 64.0 | 82.2 |
+| trim LSB, model (mV) | 0.262 | 0.249 | 0.332 | 0.291 |
 <!-- end generated -->
 
 What the model leaves out: mismatch of the trim DAC's units (its bit weights are the corner's
 nominal ones), the difference between calibrating with shorted gates and deciding on the bridge
-(switch charge, kickback into different source impedances), and the preamp's settling after a
-code change. The first two are in the transistor runs below and in the calib bench.
+(switch charge, kickback into different source impedances), and any part of the settling after a
+code change slower than the preamp's output pole (the model follows that pole, TAU_OUT_NS from
+the same run). The first two are in the transistor runs below and in the calib bench; the units'
+mismatch with large codes is in doc/bigoffset.md.
+
+For the two-channel top the same bench runs gustwake_cal_dual beside two models, each with its own
+offset and noise draws (benches/model/tb_yield_dual.sv), 1000 wake-ups a corner: the worse
+channel of every wake-up within 0.25 mV at every corner, largest 0.192, 0.177, 0.241 and 0.241 mV
+at tt, ss_cold, ss_hot and ff_hot (same run; the datasheet, Two-channel top).
 
 ## One noisy calibration on transistors, replayed on the model (ff_hot)
 
