@@ -29,15 +29,13 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import modelfit  # noqa: E402
-from simrun import env, icarus, spice, write_spiceinit  # noqa: E402
+from simrun import LOGIC, env, icarus, spice, write_spiceinit  # noqa: E402
 
 LEVELS_MV = [1, 2, 4, 8, 16, 32]
 FIT_LEVELS_MV = [2, 4, 8, 16]
 N_DRAWS = 1000
 HALF_PERIOD_NS = 25.0   # 20 MHz: a code change to the next decision
 HYST_STEP_LSB = 8       # the largest hysteresis step, 2 h at hyst = 3
-LOGIC = ["rtl/gustwake_cal.sv", "rtl/gustwake_cal_dual.sv", "rtl/gustwake_cal_seq.sv",
-         "rtl/gustwake_cal_engine.sv"]
 
 
 def main():

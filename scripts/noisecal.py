@@ -19,7 +19,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import datasheet_plots  # noqa: E402
 import modelfit  # noqa: E402
-from simrun import env, icarus, spice, write_spiceinit  # noqa: E402
+from simrun import LOGIC, env, icarus, spice, write_spiceinit  # noqa: E402
 
 N_SAMPLES = 400          # clock cycles covered (the deck stops by 8.5 us: 170 cycles)
 PERIOD_NS = 50.0
@@ -82,9 +82,8 @@ def main():
         ["raw_offset_mv", "residual_offset_mv", "trim_code", "t_cal2_ns"])
     k_first = round((tr["t_cal2_ns"] - FALL_NS) / PERIOD_NS) + 1
     rep = modelfit.parse_figures(
-        icarus("tb_replay", ["benches/model/tb_replay.sv", "model/gustwake_model.sv",
-                             "rtl/gustwake_cal.sv", "rtl/gustwake_cal_seq.sv",
-                             "rtl/gustwake_cal_engine.sv"], "tb_replay", rundir,
+        icarus("tb_replay", ["benches/model/tb_replay.sv", "model/gustwake_model.sv"] + LOGIC,
+               "tb_replay", rundir,
                params=[f"tb_replay.V_OS_MV={tr['raw_offset_mv']:.6g}", f"tb_replay.K_FIRST={k_first}",
                        f"tb_replay.N_SAMPLES={N_SAMPLES}"]),
         ["model_code", "model_residual_mv", "model_votes"])

@@ -7,6 +7,9 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+# The calibration logic's sources, both tops, for the Icarus benches of the command benches
+LOGIC = ["rtl/gustwake_cal.sv", "rtl/gustwake_cal_dual.sv", "rtl/gustwake_cal_seq.sv",
+         "rtl/gustwake_cal_engine.sv"]
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
