@@ -194,7 +194,8 @@ extracted.
        dual deck, the widths from the trim bench and the logic bench, the calibration of both
        channels with mismatch on the model in CI and on transistors as a recorded make target;
        one dual run timed at tt first.
-     - one dual run at tt: 353 s; the CI time (README, Commands); modelcheck's two-channel
+     - one dual run at tt: 353 s; ``.ci/run`` on a fresh clone at c2b9821: 32 min 13 s
+       (README, Commands); modelcheck's two-channel
        yield at four corners (README run: every residual within 0.25 mV, largest 0.241 mV);
        doc/dualcal.md (make dualcal at bf82fe4, 8 seeds at ss_hot and ff_hot: 32 of 32
        channel residuals within 0.25 mV, worst 0.181 mV).

@@ -68,10 +68,13 @@ Every row of the locked limits at every corner it is held at, from one run: `mak
 run` on the three configurations side by side) at commit 4230624, 2026-12-25, ended 19:22 UTC, 8
 cores (beside a record's runs). `signoff/gustwake.toml` ended SIGNOFF PASS: 33 of 33 binding rows
 met (21 of the locked limits, 12 of the project's own), both stretch rows met, the four planted
-faults caught. Each figure is **extracted**
-for the preamp and the latch and **schematic** for the bias, input switches and trim DAC; the
-model's rows compare the **model** with those. Corners: tt (1.8 V, 27 C); ss_cold (1.62 V,
--40 C); ss_hot (1.62 V, 125 C); ff_hot (1.98 V, 125 C). A dash is a corner the row is not held at.
+faults caught. `.ci/run` on a fresh clone of c2b9821 (the same circuits; the commits between add
+records and their benches, split the two-channel harness into two files and change documents and
+scripts) gave the same figures, every one equal but the crosstalk, which moved by 1e-6 uV
+(values.csv compared). Each figure is **extracted** for the preamp and the latch and **schematic**
+for the bias, input switches and trim DAC; the model's rows compare the **model** with those.
+Corners: tt (1.8 V, 27 C); ss_cold (1.62 V, -40 C); ss_hot (1.62 V, 125 C); ff_hot (1.98 V, 125 C).
+A dash is a corner the row is not held at.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -211,10 +214,14 @@ bigoffset`, `make drift` (the records above), `make datasheet-plots`, `make bias
 layout-plots`, `make plot` (the calibration plot), `make sizing` (the sizing tables). The
 datasheet's tables are printed into it from a run by `scripts/datasheet_tables.py`.
 
-Time of that `make signoff` run: 31 min 46 s on 8 cores shared with four simulations of a record
-(whole macro 1905 s, its four faults 123 s of it; latch 99 s; preamp 31 s, side by side). The
-two-channel bench takes about 340 s a corner, dual_power about 150 s, hystep about 85 s, one calib
-sample about 200 s at ss_hot.
+CI time: 32 min 13 s for `.ci/run` on a fresh clone of commit c2b9821 with an empty HOME,
+2026-12-25, ended 21:00 UTC, 8 idle cores (make check 1929 s). Inside it, run side by side:
+`signoff/gustwake.toml` 1861 s (its benches 1731 s, the four faults 130 s),
+`signoff/gustwake_latch.toml` 97 s, `signoff/gustwake_preamp.toml` 25 s. That is within the
+40-minute bound and over the 30-minute aim; the two-channel benches, hystep, biasloop and the second
+logic top's flow added about 8 minutes. The dual bench takes about 340 s a corner, dual_power
+about 150 s, hystep about 85 s, one calib sample about 200 s at ss_hot; the large-offset, drift
+and two-channel calibration runs stay make targets for that reason.
 
 ## Sign-off
 
