@@ -14,7 +14,7 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from mismatch_table import RecordError, read_sample  # noqa: E402
+from mismatch_table import read_sample, write_record  # noqa: E402
 
 FIGURES = ("code_carried", "residual_there_mv", "threshold_carried_mv", "drift_mv", "code_here",
            "residual_here_mv")
@@ -72,15 +72,9 @@ def main(argv):
     ap.add_argument("--limit", type=float, default=0.5)
     ap.add_argument("--note", default="")
     a = ap.parse_args(argv[1:])
-    try:
-        text = table(a.hot_run, a.cold_run, a.hot, a.cold, a.samples, a.dtemp, a.limit, a.note)
-    except RecordError as e:
-        print(f"drift_table: {e}", file=sys.stderr)
-        return 1
-    with open(a.out, "w") as f:
-        f.write(text)
-    print(a.out)
-    return 0
+    return write_record("drift_table", a.out,
+                        lambda: table(a.hot_run, a.cold_run, a.hot, a.cold, a.samples, a.dtemp,
+                                      a.limit, a.note))
 
 
 if __name__ == "__main__":

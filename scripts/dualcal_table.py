@@ -16,7 +16,7 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from mismatch_table import RecordError, read_sample  # noqa: E402
+from mismatch_table import RecordError, read_sample, sigma, write_record  # noqa: E402
 
 BENCH = "dual_calib"
 FIGURES = ("raw_offset_a_mv", "raw_offset_b_mv", "residual_a_mv", "residual_b_mv",
@@ -48,15 +48,6 @@ def read_run(run, corner, samples):
         log = os.path.join(run, "spec", BENCH, f"{corner}_sample_{k}", "run.log")
         rows.append(check_sample(log, read_sample(log, FIGURES)))
     return rows
-
-
-def sigma(xs):
-    """Standard deviation with n - 1 in the denominator."""
-    n = len(xs)
-    if n < 2:
-        raise RecordError("a sigma needs two seeds or more")
-    m = sum(xs) / n
-    return math.sqrt(sum((x - m) ** 2 for x in xs) / (n - 1))
 
 
 def summary(rows):
@@ -113,15 +104,8 @@ def main(argv):
     ap.add_argument("--samples", type=int, default=8)
     ap.add_argument("--note", default="")
     a = ap.parse_args(argv[1:])
-    try:
-        text = table(a.run, a.corners.split(","), a.samples, a.note)
-    except RecordError as e:
-        print(f"dualcal_table: {e}", file=sys.stderr)
-        return 1
-    with open(a.out, "w") as f:
-        f.write(text)
-    print(a.out)
-    return 0
+    return write_record("dualcal_table", a.out,
+                        lambda: table(a.run, a.corners.split(","), a.samples, a.note))
 
 
 if __name__ == "__main__":

@@ -45,17 +45,39 @@ def read_sample(log, figures=FIGURES):
     return out
 
 
+def sigma(xs):
+    """Standard deviation with n - 1 in the denominator."""
+    n = len(xs)
+    if n < 2:
+        raise RecordError("a sigma needs two seeds or more")
+    m = sum(xs) / n
+    return math.sqrt(sum((x - m) ** 2 for x in xs) / (n - 1))
+
+
+def write_record(tool, out, build):
+    """Writes the record that build() returns to out; a RecordError is printed under tool's name
+    and gives exit status 1, with nothing written."""
+    try:
+        text = build()
+    except RecordError as e:
+        print(f"{tool}: {e}", file=sys.stderr)
+        return 1
+    with open(out, "w") as f:
+        f.write(text)
+    print(out)
+    return 0
+
+
 def summary(rows):
     """Mean and sigma (n - 1) of the raw offset, the worst residual and its seed, and the
     counts within 0.5 and 0.25 mV."""
     raw = [r["raw_offset_mv"] for r in rows]
     n = len(raw)
     mean = sum(raw) / n
-    sigma = math.sqrt(sum((x - mean) ** 2 for x in raw) / (n - 1)) if n > 1 else float("nan")
     worst = max(range(n), key=lambda i: rows[i]["residual_offset_mv"])
     res = [r["residual_offset_mv"] for r in rows]
-    return {"n": n, "raw_mean": mean, "raw_sigma": sigma, "worst_res": res[worst],
-            "worst_seed": worst + 1, "within_05": sum(x <= 0.5 for x in res),
+    return {"n": n, "raw_mean": mean, "raw_sigma": sigma(raw) if n > 1 else float("nan"),
+            "worst_res": res[worst], "worst_seed": worst + 1, "within_05": sum(x <= 0.5 for x in res),
             "within_025": sum(x <= 0.25 for x in res)}
 
 
@@ -95,15 +117,8 @@ def main(argv):
     ap.add_argument("--title", default="Mismatch record: calib bench over many seeds")
     ap.add_argument("--note", default="")
     a = ap.parse_args(argv[1:])
-    try:
-        text = table(a.run, a.corners.split(","), a.samples, a.title, a.note, a.bench)
-    except RecordError as e:
-        print(f"mismatch_table: {e}", file=sys.stderr)
-        return 1
-    with open(a.out, "w") as f:
-        f.write(text)
-    print(a.out)
-    return 0
+    return write_record("mismatch_table", a.out,
+                        lambda: table(a.run, a.corners.split(","), a.samples, a.title, a.note, a.bench))
 
 
 if __name__ == "__main__":
