@@ -21,7 +21,14 @@
 SHELL := /bin/bash
 ROOT  := $(abspath .)
 COSIM := build/cosim
-PYTHON ?= python3
+# Every Python step runs in a virtual environment under build/ (a system python3 may refuse pip);
+# its bin leads PATH, so the benches' post scripts and command benches that signoff starts as
+# "python3 ..." run in it too. The kit's default place is the one .ci/run takes.
+VENV   := build/venv
+PYTHON := $(ROOT)/$(VENV)/bin/python3
+export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
 
 COSIM_SO := $(COSIM)/gustwake_cal_cosim.so $(COSIM)/gustwake_cal_dual_cosim.so \
             $(COSIM)/function_tb.so $(COSIM)/calib_tb.so $(COSIM)/threshold_ctrl.so \
@@ -42,10 +49,15 @@ tools:
 
 cosim: $(COSIM_SO)
 
-# Python packages the project imports (pytest for the tests, numpy for the scripts), from PyPI
-# where missing.
-pydeps:
-	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk
+# Python packages the project imports (pytest for the tests, numpy for the scripts, gdstk for the
+# layouts), from PyPI into the virtual environment.
+pydeps: $(VENV)/.deps
+
+$(VENV)/.deps:
+	@test -x $(PYTHON) || python3 -m venv $(VENV) \
+	  || { echo "python3 -m venv failed: install python3-venv (Debian)"; exit 1; }
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk
+	@touch $@
 
 # vlnggen (shipped with ngspice) runs Verilator and builds a shared library for d_cosim in the
 # current folder, named after the first .v file; -fpic only, never -march=native. "--" passes
@@ -110,7 +122,7 @@ noisecal: cosim gds pydeps
 	signoff sim signoff/gustwake.toml modelcheck --corner ff_hot --out build/noisecal/fit
 	signoff sim noisecal/gustwake_noisecal.toml noisecal --corner ff_hot --samples 4 -j 4 --out build/noisecal/run
 
-sizing: | tools
+sizing: pydeps | tools
 	$(PYTHON) sizing/sweep.py
 
 main: cosim gds pydeps

@@ -79,12 +79,6 @@ def main():
     p(nfet("SVDH", "VDD", "calb", "dh", "VSS", SW, SL))
     p(nfet("SOPH", "OP", "VSS", "dh", "VSS", SW, SL))
     p("")
-    p("* estimated wire load, dropped when the block is drawn")
-    p("CWOP OP VSS 5f")
-    p("* estimated wire load, dropped when the block is drawn")
-    p("CWON ON VSS 5f")
-    p("* estimated wire load, dropped when the block is drawn")
-    p("CWVBD VBD VSS 30f")
     p(".ends gustwake_trimdac")
     print("\n".join(out))
 

@@ -144,9 +144,5 @@ XSTP1 stx PD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.18 ad=0.1218 as=0.12
 XSTP2 st tcs stx VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire load, dropped when the block is drawn
-CWT VBT VSS 20f
-* estimated wire load, dropped when the block is drawn
-CWD VBD VSS 20f
-* estimated wire load, dropped when the block is drawn
 CWN nbd VSS 10f
 .ends gustwake_bias

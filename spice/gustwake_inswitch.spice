@@ -40,14 +40,6 @@ XI4N CALF CALE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 p
 XI4P CALF CALE VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * --- estimated wire loads, dropped when the block is drawn ---------------------------------------
-* estimated wire load, dropped when the block is drawn: pin INP to S1, about 30 um of metal 2
-CWINP INP VSS 5f
-* estimated wire load, dropped when the block is drawn: pin INN to S2, about 30 um of metal 2
-CWINN INN VSS 5f
-* estimated wire load, dropped when the block is drawn: S1/S3 to the pair's gate, about 20 um
-CWGP GP VSS 3f
-* estimated wire load, dropped when the block is drawn: S2/S3 to the pair's gate, about 20 um
-CWGN GN VSS 3f
 * estimated wire load, dropped when the block is drawn: CALB to the gate of S2N
 CWCALB CALB VSS 2f
 * estimated wire load, dropped when the block is drawn: CALD to the gate of S2P
