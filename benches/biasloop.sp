@@ -1,10 +1,13 @@
 gustwake biasloop bench: phase margin of the bias block's follower loop, one and two channels' loads
 * The bias block's native follower drives the trim diode's gates from its drain: a loop (nd
 * integrates IBIAS less the 36 units' current). An AC current i into nd gives Z = v(nbd) / i; with
-* y = gm + j w cdg, the 36 units' transadmittance from the operating point (cdg, about -0.35 pF at
-* tt, adds the lag that gm alone leaves out), the loop gain is T = y Z / (1 - y Z). Read with the
-* start-up window open (a bench resistor holds the timer node tc low, so XBY shorts the filter)
-* and closed, with one channel's loads (a preamp and a trim DAC at full code) and with two
+* y the 36 units' transadmittance (their drain current over their gate voltage), the loop gain is
+* T = y Z / (1 - y Z). y comes from a bench replica of one unit, its gate and drain held at the
+* operating point's nbd and nd and an AC volt on its gate: y = 36 i_d, with the lag of the units'
+* gate-drain charge that gm alone leaves out. The bench reads only the block's labelled nets (nd,
+* nbd, tc, st), never a device of its own, so a drawn and renumbered block runs alike. Read with
+* the start-up window open (a bench resistor holds the timer node tc low, so XBY shorts the
+* filter) and closed, with one channel's loads (a preamp and a trim DAC at full code) and with two
 * channels' on one bias block.
 *   pm_open_deg, pm_closed_deg            phase margin, one channel's loads, window open, closed
 *   pm_open_dual_deg, pm_closed_dual_deg  the same with two channels' loads
@@ -42,24 +45,31 @@ XT2B vdd 0 vbd2 cal ts tm tm tm tm tm tm op2b on2b gustwake_trimdac
 * the window: tc held low opens it; 1 Tohm for the closed case
 RTC1 xb1.tc 0 1
 RTC2 xb2.tc 0 1
+* replicas of one trim-diode unit (bench parts), gate and drain set from each operating point
+VRG1 rg1 0 DC 0 AC 1
+VRD1 rd1 0 DC 0
+XRU1 rd1 rg1 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+VRG2 rg2 0 DC 0 AC 1
+VRD2 rd2 0 DC 0
+XRU2 rd2 rg2 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .control
 set num_threads=1
 * --- window open
 op
-let go1 = 36*@m.xb1.xd0.msky130_fd_pr__nfet_01v8[gm]
-let co1 = 36*@m.xb1.xd0.msky130_fd_pr__nfet_01v8[cdg]
-let go2 = 36*@m.xb2.xd0.msky130_fd_pr__nfet_01v8[gm]
-let co2 = 36*@m.xb2.xd0.msky130_fd_pr__nfet_01v8[cdg]
-set go1v = "$&go1"
-set co1v = "$&co1"
-set go2v = "$&go2"
-set co2v = "$&co2"
+let vr = v(xb1.nbd)
+alter vrg1 dc = $&vr
+let vr = v(xb1.nd)
+alter vrd1 dc = $&vr
+let vr = v(xb2.nbd)
+alter vrg2 dc = $&vr
+let vr = v(xb2.nd)
+alter vrd2 dc = $&vr
 let sto = 0.5*(v(xb1.st) + v(xb2.st)) / v(vdd)
 set stov = "$&sto"
 alter IAC1 acmag = 1
 ac dec 40 10k 1G
-let yo1 = $go1v + 2*pi*frequency*j(1)*$co1v
+let yo1 = -36*i(vrd1)
 let to1 = yo1*v(xb1.nbd) / (1 - yo1*v(xb1.nbd))
 let mo1 = db(to1)
 let po1 = 180/pi*cph(to1)
@@ -70,7 +80,7 @@ set fco1v = "$&fco1"
 alter IAC1 acmag = 0
 alter IAC2 acmag = 1
 ac dec 40 10k 1G
-let yo2 = $go2v + 2*pi*frequency*j(1)*$co2v
+let yo2 = -36*i(vrd2)
 let to2 = yo2*v(xb2.nbd) / (1 - yo2*v(xb2.nbd))
 let mo2 = db(to2)
 let po2 = 180/pi*cph(to2)
@@ -83,19 +93,19 @@ alter IAC2 acmag = 0
 alter RTC1 = 1e12
 alter RTC2 = 1e12
 op
-let gc1 = 36*@m.xb1.xd0.msky130_fd_pr__nfet_01v8[gm]
-let cc1 = 36*@m.xb1.xd0.msky130_fd_pr__nfet_01v8[cdg]
-let gc2 = 36*@m.xb2.xd0.msky130_fd_pr__nfet_01v8[gm]
-let cc2 = 36*@m.xb2.xd0.msky130_fd_pr__nfet_01v8[cdg]
-set gc1v = "$&gc1"
-set cc1v = "$&cc1"
-set gc2v = "$&gc2"
-set cc2v = "$&cc2"
+let vr = v(xb1.nbd)
+alter vrg1 dc = $&vr
+let vr = v(xb1.nd)
+alter vrd1 dc = $&vr
+let vr = v(xb2.nbd)
+alter vrg2 dc = $&vr
+let vr = v(xb2.nd)
+alter vrd2 dc = $&vr
 let stc = 0.5*(v(xb1.st) + v(xb2.st)) / v(vdd)
 set stcv = "$&stc"
 alter IAC1 acmag = 1
 ac dec 40 10k 1G
-let yc1 = $gc1v + 2*pi*frequency*j(1)*$cc1v
+let yc1 = -36*i(vrd1)
 let tc1 = yc1*v(xb1.nbd) / (1 - yc1*v(xb1.nbd))
 let mc1 = db(tc1)
 let pc1 = 180/pi*cph(tc1)
@@ -105,7 +115,7 @@ set phc1v = "$&phc1"
 alter IAC1 acmag = 0
 alter IAC2 acmag = 1
 ac dec 40 10k 1G
-let yc2 = $gc2v + 2*pi*frequency*j(1)*$cc2v
+let yc2 = -36*i(vrd2)
 let tc2 = yc2*v(xb2.nbd) / (1 - yc2*v(xb2.nbd))
 let mc2 = db(tc2)
 let pc2 = 180/pi*cph(tc2)
