@@ -149,10 +149,12 @@ bias-plots: plotdeps | tools
 	for c in ss_cold ff_hot; do $(PYTHON) scripts/plot_bias_wakeup.py build/biasup/spec/biasup/$$c/biasup_wave.txt \
 	  --corner $$c --out doc/plots/bias_wakeup_$$c.png || exit 1; done
 
-# Both drawn blocks as small PNGs (doc/plots/layout_*.png).
+# The drawn blocks as small PNGs (doc/plots/layout_*.png), with KLayout's Python module (the
+# Python that carries it, $$PYTHON_EXE, not the virtual environment).
+DRAWN := preamp latch
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-plots: gds
-	$(PYTHON) layout/plot.py build/gds/gustwake_preamp.gds doc/plots/layout_preamp.png
-	$(PYTHON) layout/plot.py build/gds/gustwake_latch.gds doc/plots/layout_latch.png
+	for b in $(DRAWN); do $(KLAYOUT_PYTHON) layout/plot.py build/gds/gustwake_$$b.gds doc/plots/layout_$$b.png || exit 1; done
 
 # The datasheet's curves at the four corners, from trim and preamp runs and make model's run
 # (about 4 min, 4 cores).
