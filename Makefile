@@ -5,7 +5,7 @@
 #   make model        modelcheck at the four corners: the model fitted, its delay and yield
 #   make noisecal     one noisy transistor calibration at ff_hot replayed on the model (outside CI)
 #   make datasheet-plots  doc/plots/{trim_transfer,noise_density,delay_overdrive,yield_histogram}.png
-#   make gds          build/gds/gustwake_preamp.gds and gustwake_latch.gds (layout/gds.py)
+#   make gds          build/gds/CELL.gds for each drawn block (layout/gds.py)
 #   make sizing       regenerate the sizing tables (ngspice sweeps of the kit's devices)
 #   make crossings    doc/crossings.md: the blocks' shortest benches at the crossings (outside CI)
 #   make bias-plots   doc/plots/bias_wakeup_*.png; make layout-plots: doc/plots/layout_*.png
@@ -151,7 +151,7 @@ bias-plots: plotdeps | tools
 
 # The drawn blocks as small PNGs (doc/plots/layout_*.png), with KLayout's Python module (the
 # Python that carries it, $$PYTHON_EXE, not the virtual environment).
-DRAWN := preamp latch
+DRAWN := preamp latch inswitch
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-plots: gds
 	for b in $(DRAWN); do $(KLAYOUT_PYTHON) layout/plot.py build/gds/gustwake_$$b.gds doc/plots/layout_$$b.png || exit 1; done

@@ -39,14 +39,4 @@ XI3P CALE CALD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 p
 XI4N CALF CALE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI4P CALF CALE VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* --- estimated wire loads, dropped when the block is drawn ---------------------------------------
-* estimated wire load, dropped when the block is drawn: CALB to the gate of S2N
-CWCALB CALB VSS 2f
-* estimated wire load, dropped when the block is drawn: CALD to the gate of S2P
-CWCALD CALD VSS 2f
-* estimated wire load, dropped when the block is drawn: CALE to the gate of S3P
-CWCALE CALE VSS 2f
-* estimated wire load, dropped when the block is drawn: CALF to the gate of S3N
-CWCALF CALF VSS 2f
-
 .ends gustwake_inswitch

@@ -43,7 +43,7 @@ logic.
 | block | file | what it does |
 |---|---|---|
 | gustwake_bias | spice/gustwake_bias.spice | a diode of 36 units on IBIAS whose gates a native follower drives from its drain (a beta helper), so the lines settle by about 0.3 us after PD falls with one channel's load or two; VBD (trim units) through a noise filter that a start-up window shorts for about 0.5 us; a mirrored branch makes VBT (tail); in PD a series switch opens the diode branch, a PMOS the follower's drain, and clamps pull the lines to VSS |
-| gustwake_inswitch | spice/gustwake_inswitch.spice | three transmission gates (native nfet_03v3_nvt and pfet_01v8_lvt): INP-GP, INN-GN (open in CAL), GP-GN (closed in CAL), break before make |
+| gustwake_inswitch | spice/gustwake_inswitch.spice, drawn by layout/inswitch.py | three transmission gates (native nfet_03v3_nvt and pfet_01v8_lvt): INP-GP, INN-GN (open in CAL), GP-GN (closed in CAL), break before make; S1 and S2 mirrored about the axis, S3 on it |
 | gustwake_preamp | spice/gustwake_preamp.spice, drawn by layout/preamp.py | resistively loaded nfet_01v8 pair, gain about 9 at tt, 750 fF MIM on each output; the pair a two-dimensional common centroid |
 | gustwake_trimdac | spice/gustwake_trimdac.spice (typed out by spice/gen_trimdac.py) | 63 unit sinks, binary-weighted, each bit switched to OP, ON or VDD; half unit during CAL |
 | gustwake_latch | spice/gustwake_latch.spice, drawn by layout/latch.py | PD gate at the CLK pin, StrongARM latch, NAND SR latch, output inverters; mirrored about its axis, the input pair interleaved |

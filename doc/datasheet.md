@@ -269,17 +269,18 @@ timing reports of a run of scripts/flow.sh outside CI, the same logic).
 
 ## Layout
 
-The preamp and the latch are drawn by one gdstk script on the kit's Magic device generators
-(layout/gds.py), clean in KLayout's and Magic's DRC and matched by netgen LVS in their own
-configurations (signoff/gustwake_preamp.toml, signoff/gustwake_latch.toml); the bias, trim DAC and
-input switches are not drawn yet.
+The preamp, the latch and the input switches are drawn by one gdstk script on the kit's Magic
+device generators (layout/gds.py), clean in KLayout's and Magic's DRC and matched by netgen LVS in
+their own configurations (signoff/gustwake_preamp.toml, signoff/gustwake_latch.toml,
+signoff/gustwake_inswitch.toml); the bias and trim DAC are not drawn yet.
 
 | block | area | drawn |
 |---|---|---|
 | gustwake_preamp | 4030 um^2 | input pair as a two-dimensional common centroid, res_high_po loads, 750 fF MIM a side |
 | gustwake_latch | 341 um^2 | mirrored about its axis, the input pair interleaved |
+| gustwake_inswitch | 684 um^2 | S1 and S2 mirrored about the axis, S3 on it; INP, GP, GN, INN leave on m2 of one length |
 
-![preamp layout](plots/layout_preamp.png) ![latch layout](plots/layout_latch.png)
+![preamp layout](plots/layout_preamp.png) ![latch layout](plots/layout_latch.png) ![input switch layout](plots/layout_inswitch.png)
 
 ## Curves
 
