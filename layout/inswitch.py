@@ -16,8 +16,6 @@ from kit import END, TW, Dev, cut, hwire, implant_fill, rect, stack, strip_to, t
 
 NAME = "gustwake_inswitch"
 
-_LOGIC = {"nfet_01v8": "n", "pfet_01v8": "p", "pfet_01v8_hvt": "h"}
-
 
 def _logic(gen, w):
     return ("sky130_fd_pr__" + gen, {"w": w, "l": 0.18, "nf": 1, "guard": 0, "topc": 1, "botc": 0,
@@ -43,7 +41,9 @@ RING = (4.4, 4.9)                 # n-tap ring sides (x inner, outer)
 X_CALE, X_VDDHOP, X_VSSHOP = -2.8, -2.8, -3.4
 X_CALF, X_CALD, X_CALB = 2.8, 3.4, 4.0
 YN0 = 0.9                         # native diffusion bottom (VSS rail 0 to 0.5)
-XI = {"I3": -1.65, "I4": -0.55, "I2": 0.55, "I1": 1.65}   # inverter columns
+# inverter columns at 1.1 um (diff.3 at L = 0.18), ordered so that no two m2 jogs to the gate lines
+# cross: CALE's (left) first, then those of CALF, CALD, CALB, each going further right
+XI = {"I3": -1.65, "I4": -0.55, "I2": 0.55, "I1": 1.65}
 
 
 def cell_box(cell, lay):
@@ -55,13 +55,13 @@ def cell_box(cell, lay):
     return out
 
 
-def marker_fill(top, devs, layers):
-    """One box a marker layer over a row of devices (their own boxes leave gaps under the
-    markers' spacing)."""
+def marker_fill(top, cell, xs, y, layers):
+    """One box a marker layer over a row of `cell` placed at (x, y) for x in xs (the devices' own
+    boxes leave gaps under the markers' spacing)."""
     for lay in layers:
-        boxes = [(d.x + a, d._y + b, d.x + c, d._y + e) for d in devs for (a, b, c, e) in cell_box(d._cell, lay)]
-        x0, y0 = min(b[0] for b in boxes), min(b[1] for b in boxes)
-        x1, y1 = max(b[2] for b in boxes), max(b[3] for b in boxes)
+        boxes = cell_box(cell, lay)
+        x0, x1 = min(xs) + min(b[0] for b in boxes), max(xs) + max(b[2] for b in boxes)
+        y0, y1 = y + min(b[1] for b in boxes), y + max(b[3] for b in boxes)
         top.add(gdstk.rectangle((kit.snap(x0), kit.snap(y0)), (kit.snap(x1), kit.snap(y1)),
                                 layer=lay[0], datatype=lay[1]))
 
@@ -75,7 +75,7 @@ def build(workdir):
     (_, d0, _, d1), = kit.shapes(dc["sn"], "diff")
     yo = YN0 - d0
     nat = {x: Dev(top, dc["sn"], x, yo) for x in (-XS, 0.0, XS)}
-    marker_fill(top, nat.values(), NATIVE_MARKERS)
+    marker_fill(top, dc["sn"], list(nat), yo, NATIVE_MARKERS)
     yn1 = YN0 + (d1 - d0)                          # diffusion top
     y_npad = Dev.cy(nat[0.0].g)
 
@@ -88,12 +88,13 @@ def build(workdir):
     sp_pad = min(Dev.cy(b) for b in kit.shapes(dc["sp"], "li"))
     yp = y_p1 + 0.45 - sp_pad                      # PMOS origin: pads 0.45 above P1
     pm = {x: Dev(top, dc["sp"], x, yp) for x in (-XS, 0.0, XS)}
-    marker_fill(top, pm.values(), PMOS_MARKERS)
+    marker_fill(top, dc["sp"], list(pm), yp, PMOS_MARKERS)
     yp0, yp1 = yp + e0, yp + e1                    # PMOS diffusion
     y_ppad = Dev.cy(pm[0.0].g)
     tap_rail(top, -XE, y_pt[0], XE, y_pt[1], "p")
 
-    # n-tap ring round the PMOS: channel rail, sides, top rail (VDD)
+    # n-tap ring round the PMOS (VDD): the 30 um devices need taps on their sides to be within
+    # 15 um of one (LU.3)
     y_top = (yp1 + 0.45, yp1 + 0.95)
     kit.tap_ring(top, -RING[1], y_nt[0], RING[1], y_top[1], width=RING[1] - RING[0], kind="n")
     y_vdd = (y_top[0] + y_top[1]) / 2
