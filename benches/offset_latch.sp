@@ -32,7 +32,10 @@ XLN outn 0 0 vbuf vbuf ln sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save vdd outp op on
-tran 0.2n 15.05u
+* Hazard: the decision regenerates within a few hundred ps; at ngspice's default step (0.2 ns here)
+* the schematic latch, which has no wiring capacitance, took isolated decisions 20 mV from its
+* threshold. A 20 ps step holds every sample's figure within one ramp step of a 10 ps run.
+tran 0.2n 15.05u 0 20p
 let vh = 0.5*v(vdd)[0]
 * the first two decisions left out: the latch starts from the operating point, and one run in
 * twelve (schematic, ff_hot) took its first decision high at -30 mV
