@@ -227,7 +227,8 @@ extracted.
      - design notes, 37: mismatch record seeds 1 to 8 against 9 to 32 (2.08 against 1.12 mV at
        ff_hot, 1.65 against 0.61 at ss_hot); `signoff sim signoff/gustwake.toml offset_latch
        --corner ff_hot --samples 12` with and without --schematic at 94043f1 (the latch as now): 6.22 mV
-       extracted, 15.1 mV schematic at the latch's input.
+       extracted, 15.1 mV schematic at the latch's input; the gap traced to the bench's time step
+       (design notes, 53): at 14d509f, 24 seeds, 7.76 mV extracted, 8.69 mV schematic.
    * - DR-25
      - The preamp gain was held only at its highest-gain corner (10.1 at ss_cold); 7.04 at
        ff_hot, so an 11 % slip of load or tail would pass the row.

@@ -182,8 +182,8 @@ signoff/gustwake.toml BENCH --corner C`, or own sweeps where said) unless a note
     0's common mode (VDD - 0.477 V) at ff_hot, 12 seeds, gives 6.22 mV extracted against 15.1 mV
     schematic at its own input (`signoff sim signoff/gustwake.toml offset_latch --corner ff_hot
     --samples 12`, with and without --schematic, at 94043f1) (the earlier trace, at VDD - 0.65 V at tt: 5.09 against 7.57 mV).
-    Why the schematic latch spreads more than the extracted one was not traced; no row reads the
-    offset before trim, and every residual of both records is within 0.25 mV. The hand estimate is
+    Why the schematic latch spread more than the extracted one was traced later (note 53: the
+    bench's time step, not the draws); no row reads the offset before trim, and every residual of both records is within 0.25 mV. The hand estimate is
     low because the latch's own offset is larger than the 3.1 mV assumed: about 0.9 mV at the
     preamp's input at ff_hot (6.2 mV over a gain of 7.0).
 
@@ -265,3 +265,29 @@ other blocks schematic, unless a note says otherwise.
     the command benches' runner replaced $ROOT in the deck but not in a file the deck includes,
     which ngspice reads as an environment variable. Fix: the runner sets ROOT for ngspice. A check
     of the bench at one corner (the code found at tt carried to tt) gave a drift of 1 to 3 uV.
+
+## The whole macro drawn
+
+53. **The latch's offset spread 15.1 mV on the schematic against 6.22 mV extracted** (offset_latch,
+    ff_hot, 12 seeds, note 37). Traced in two steps. The draws: every device of both netlists
+    draws its own threshold shift, uncorrelated with the others, at the kit's sigma (the delvto
+    of all 37 devices read at an operating point over seeds 1 to 40 in each netlist: the 4/0.15
+    um input devices 7.16 and 6.76 mV against the kit's 6.89 mV, the 1/0.15 um NMOS 19.8 and
+    20.8 mV against 20.4 mV), so neither netlist draws mismatch otherwise than the kit intends.
+    The cause is the bench's time step: at ngspice's default largest step (0.2 ns there) the
+    schematic latch, with no wiring capacitance, regenerates within one step and took isolated
+    wrong decisions far from its threshold (seed 1: OUTP high at -20.3 and -17.3 mV, then steady
+    from -1.8 mV), and the figure read the first of them. Fix: the deck's largest step is 20 ps
+    (seed 1 of either netlist moves by at most one ramp step, 0.2 mV, from 20 to 10 ps). At
+    14d509f, 24 seeds: 8.69 mV schematic, 7.76 mV extracted, a variance ratio of 1.25, inside the
+    draw's own spread (95 % bounds of about 0.43 to 2.3 for 24 seeds a side). No row reads the
+    bench; the calib decks already take 0.1 ns steps (doc/design.md, Benches). The latch's offset
+    at the preamp's input at ff_hot is then about 1.1 mV (7.76 mV over a gain of 7.0).
+54. **The drawn switches inject other charges than the schematic's.** On CAL falling at tt, INP
+    and INN drew -0.79 and 1.20 fC extracted against 1.37 and -1.84 fC on the schematic; at
+    ff_hot on CAL rising, -3.05 against 2.50 fC (switch bench, signoff/gustwake_inswitch.toml).
+    Cause: not traced; the likely paths are the gate lines beside the PMOS halves (INP to CALE
+    1.98 fF, INN to CALF 2.12 fF and to CALD 1.12 fF extracted) and the m2 columns across each
+    switch (8.4 fF between its two sides). No row reads these charges; the calibration's
+    residual, which they could move, is held on the macro with the switches extracted.
+
