@@ -255,3 +255,64 @@ extracted.
      - latchnoise at four corners (README run, extracted latch): reset part 202 uV at the latch's
        input at ff_hot; the latch term at the macro's input 26.7 to 30.2 uV at tt and 39.7 to
        48.9 uV at ff_hot; modelcheck's noise a vote 82.2 uV at ff_hot (was 77.1).
+   * - DR-28
+     - The bias loop's stability bench read the units' gm and cdg by device name; once the bias
+       is drawn its devices are renumbered, the vectors are missing and bias_loop_stability
+       fails with the circuit unchanged.
+     - medium
+     - biasloop reads only nets labelled in the layout (nd, nbd, tc, st): the units'
+       transadmittance from a replica unit in the bench held at the operating point's nd and
+       nbd.
+     - biasloop at four corners on the schematic, both methods (at d7ff44a): 60.83, 74.18, 67.59
+       and 53.32 degrees against 60.90, 74.23, 67.67 and 53.37 by device name at tt, ss_cold,
+       ss_hot, ff_hot; on the drawn bias, row bias_loop_stability (README run).
+   * - DR-29
+     - The model check keeps a schematic top of its own (its delay deck includes the top's
+       schematic and starts the SR latch from an inner node).
+     - medium
+     - Belongs to the drawn tops: modelcheck lists the top in its cells and drops its own
+       include, its latch starts from the cycles before the measured edge. Not built yet: the
+       tops are not drawn (signoff/pending, gustwake_top).
+     - modelcheck at four corners on the extracted top, once drawn.
+   * - DR-30
+     - Drawing three leaves adds three configurations with DRC, LVS, extraction and a bench at
+       four corners, and fault builds that redraw every GDS, against the 40-minute CI bound.
+     - medium
+     - The bias's own row runs a short deck (benches/biasup_dual.sp: the two-channel copy alone,
+       stopped after the first magnitude vote); a fault's build redraws only the layout it
+       patches (make gds GDS_CELLS=...); each configuration's time in the README. The crosstalk
+       deck of its own belongs to the tops.
+     - the fresh-clone CI time, per configuration (README, Commands).
+   * - DR-31
+     - A leaf's own row cannot see its wiring: trim.step_mv and switch.ron_max_ohm come from
+       operating points on a C-only extraction.
+     - low
+     - Kept as each block's defining figure on its drawn devices; the README says that the
+       whole-macro rows judge the wiring.
+     - the whole-macro rows with all five leaves extracted (README run); on the extracted tops
+       once drawn.
+   * - DR-32
+     - The model-moving bias fault typed the tail mirror's PMOS 0.8 um wide; drawn, that is no
+       legal device, and the fault would be caught by a void run with no figure moved.
+     - medium
+     - The bias fault types the tail's unit XMD ten times wide, in the schematic and the layout
+       script alike (LVS matches, the preamp's gain falls); the trim fault's unit length is read
+       by the layout script from the netlist's generator, so both follow one patch. Each fault's
+       build redraws only its layout.
+     - the faults check (README run), with the moved figure printed.
+   * - DR-33
+     - Wire loads between blocks sat in the leaves; each drawn leaf's extraction holds only its
+       own wiring, so the nets between blocks would be signed unloaded.
+     - medium
+     - The estimates of wires that leave a leaf (GP/GN, OP/ON, VBD, VBT) moved into both tops'
+       schematics, marked "dropped when the top is drawn"; each drawn leaf keeps none.
+     - every whole-macro row with all five leaves extracted (README run); hystep and biasup at
+       ss_hot before and after the tops are drawn.
+   * - DR-34
+     - Crosstalk is read before either latch acts: the dual deck samples B's preamp outputs at
+       the start of its edges, and never sees A's latch kicking VBT while B regenerates.
+     - medium
+     - Belongs to the drawn two-channel top: B's threshold shift found by B's own decisions with
+       A flipping on the same edges, against A held, in a short deck of its own. Not built yet
+       (signoff/pending, gustwake_dual).
+     - the crosstalk row at four corners on the extracted two-channel top, once drawn.
