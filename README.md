@@ -230,9 +230,17 @@ of `signoff/gustwake.toml` at the locked corners (tt; ss at 1.62 V and -40 C; ss
 125 C; ff at 1.98 V and 125 C), with eight fixed mismatch seeds for the calibration, and holds each
 figure to the locked limits (`signoff/gustwake.limits.toml`, an equal copy of the locked file);
 the drawn blocks' configurations add DRC, LVS and extraction. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`, which also lists every part of the specification not built yet; CI prints that
-list, which is empty now.
+SIGNOFF PASS is signed off.
+
+A drawn block's own configuration holds one row on that block alone, read from an operating point
+or a short transient on a C-only extraction (the kit's guidance): that row sees the drawing
+through its devices alone, and where it is read from an operating point any drawing that passes
+LVS repeats the schematic's figure. The wiring is judged by the whole-macro rows of
+`signoff/gustwake.toml`, which simulate every drawn block's extraction.
+
+SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every
+part of the specification not built yet; CI prints that list, which holds the two tops, not drawn
+yet.
 
 ## Documents
 
