@@ -190,8 +190,10 @@ Records made outside CI, each naming its run:
 Set-up on a fresh machine (Debian 13 with the tools of this workplace: ngspice 45, Verilator,
 Icarus, Magic, netgen, KLayout, OpenROAD and Yosys with the OpenROAD flow scripts at
 `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`) is done by the commands
-themselves; `.ci/run` installs jq from Debian, and Python packages the project imports (numpy,
-pytest, gdstk, and matplotlib for the plots) come from PyPI where missing.
+themselves; `.ci/run` installs jq and python3-venv from Debian, and the Python packages the
+project imports (numpy, pytest, gdstk, and matplotlib for the plots) come from PyPI into a virtual
+environment under build/ (`make pydeps`), from which every Python step, the benches' scripts and
+the command benches run. `PDK_ROOT` defaults to /opt/pdk.
 
 The main job, the whole macro waking, calibrating and deciding at tt, printing its progress while
 ngspice runs, then the trim code it found and every decision read with ready = 1:
@@ -203,7 +205,7 @@ calls it):
 
     make check
 
-It builds the Verilator models for d_cosim and the two layouts (`make gds`), runs the calibration
+It builds the Verilator models for d_cosim and the drawn blocks' layouts (`make gds`), runs the calibration
 logic's benches in Icarus (`make logic-check`: the bench around the model, with the two-channel
 logic's, and the reset test), pytest, and `signoff run` on every configuration in `signoff/` (the
 drawn blocks' beside the whole macro's, which also runs the modelcheck, logic and flow command
