@@ -63,13 +63,14 @@ XF fd nd nbd VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.55 ad=2.9 as=2.9 pd=20.58 
 XFE fd PD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the follower's load, a diode on nbd: 4.5 to 6 uA, its gm against the lines' capacitance
 XFL nbd nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* 20 kohm and 0.5 pF: nd's integrator, a zero below the loop's 5 to 10 MHz crossover
-XRZ nd nz VSS sky130_fd_pr__res_high_po W=0.35 L=19
+* 22 kohm and 0.5 pF: nd's integrator, a zero below the loop's 5 to 10 MHz crossover; the
+* kit's 0.35 um bar model, as a drawn 0.35 um bar extracts
+XRZ nd nz VSS sky130_fd_pr__res_high_po_0p35 L=19
 XCC nz VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 * clamp in PD: minimum width, L = 0.5 for leakage
 XCND nd PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 31 kohm (0.35/30 um), units 3 pF (6 with two channels): a pole at or under 1.7 MHz, below the preamp's band
-XRF nbd VBD VSS sky130_fd_pr__res_high_po W=0.35 L=30
+* 34 kohm (0.35/30 um), units 3 pF (6 with two channels): a pole at or under 1.7 MHz, below the preamp's band
+XRF nbd VBD VSS sky130_fd_pr__res_high_po_0p35 L=30
 * clamps in PD: minimum width, L = 0.5 for leakage
 XCD VBD PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCN nbd PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -112,9 +113,12 @@ XB32 pb nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1
 XB33 pb nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB34 pb nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB35 pb nbd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt 8/2: VSG 0.94 V at ss_cold leaves the branch 0.68 V at 1.62 V; L = 2 for a close 1:1 copy
-XMP1 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP2 VBT pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* lvt 8/2 a side: VSG 0.94 V at ss_cold leaves the branch 0.68 V at 1.62 V; L = 2 for a close 1:1
+* copy; each side two 4/2 fingers, drawn A B B A (XMP1A XMP2A XMP2B XMP1B)
+XMP1A pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1B pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2A VBT pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2B VBT pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pulls the mirror off in PD: minimum width
 XPU pb pdb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 20/1 at 10 uA: gm/ID about 20, VDSAT 0.06 V at ss_cold; the tail's unit (L = 1 against its drain)
@@ -143,6 +147,4 @@ XSTN2 st tcs VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 p
 XSTP1 stx PD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSTP2 st tcs stx VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire load, dropped when the block is drawn
-CWN nbd VSS 10f
 .ends gustwake_bias
