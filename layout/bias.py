@@ -20,7 +20,6 @@ NAME = "gustwake_bias"
 MARK = {"hvi": (75, 20), "hvntm": (125, 20), "lvtn": (125, 44), "hvtp": (78, 44)}
 
 # --- unit array: 6 columns (a dummy column each side) of 20 rows (a dummy row top and bottom)
-XMD_W = 20                        # the tail unit XMD's width: single 20/1 fingers, as the preamp tail's
 UY = 1.25                         # row pitch: poly ends 0.26 apart (poly.2)
 NROW = 20
 COLS = (0.0, 13.09, 27.38, 40.47, 54.76, 67.85)   # source gaps 0.8 um, drain gaps 2.0 um between strips
@@ -41,6 +40,7 @@ Y_RZ = BAR["nbd"] + 0.25 + 0.6 + 1.78
 Y_RF = Y_RZ + 3.56 + 0.5
 
 # device row
+XMD_W = 20                       # the tail's unit XMD: W / 20 fingers of 20/1 um, as the preamp tail's
 Y_RAIL = Y_RF + 1.78 + 1.3       # bottom of the VDD and VSS rails
 Y_DB = Y_RAIL + 0.5 + 0.3        # diffusion bottoms
 X_P0 = 4.9                       # first PMOS's left edge
