@@ -11,7 +11,8 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 OUT = "build/gds"
-CELLS = {"gustwake_preamp": "preamp", "gustwake_latch": "latch", "gustwake_inswitch": "inswitch"}
+CELLS = {"gustwake_preamp": "preamp", "gustwake_latch": "latch", "gustwake_inswitch": "inswitch",
+         "gustwake_bias": "bias"}
 
 
 def main(args):
