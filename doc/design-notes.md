@@ -290,4 +290,22 @@ other blocks schematic, unless a note says otherwise.
     1.98 fF, INN to CALF 2.12 fF and to CALD 1.12 fF extracted) and the m2 columns across each
     switch (8.4 fF between its two sides). No row reads these charges; the calibration's
     residual, which they could move, is held on the macro with the switches extracted.
+55. **The bias's resistors were simulated 11 % low on the schematic.** Cause: Magic extracts a
+    drawn 0.35 um res_high_po bar as the kit's 0.35 um bar model (sky130_fd_pr__res_high_po_0p35)
+    at its drawn length, which reads 11 % above the generic device at the same size: 21.6 against
+    19.4 kohm at 0.35/19 um and 33.8 against 30.1 kohm at 0.35/30 um, at tt. LVS compares no
+    resistor bodies, so it matched either way. Fix: XRZ and XRF name the 0.35 um bar model. The
+    loop's least margin on the schematic moved from 60.83 to 60.89 degrees at tt and from 53.32 to
+    53.38 at ff_hot.
+56. **The bias's short wake-up deck gave a figure that signoff would not judge.** Cause: a figure
+    about forty times under its limit (0.0133 against 0.5 mV) reads to signoff like one printed
+    without its unit's prefix; the whole-macro biasup figures (a few uV at ss_hot, extracted) met
+    the same. Fix: both benches list their millivolt figures in as_printed.
+57. **The start-up window closes later on the drawn bias.** tc carries 24 fF of wiring (its track
+    across the device row and its riser to XCTM) beside the 0.2 pF capacitor: st falls 0.647 us
+    after PD at tt (0.540 us on the schematic) and 0.702 us at ss_hot (0.591 us), and VBD comes
+    within 0.5 mV of its final value at 0.76 and 1.15 us (0.17 and 0.26 us on the schematic). At
+    the first magnitude vote VBD is still within 0.13 mV at every corner with two channels'
+    loads (row bias_settle_drawn). Not mended: XTP placed beside XTR and XT1N would shorten the
+    track.
 

@@ -35,7 +35,7 @@ One block a file, `spice/NAME.spice`, ports in the order written.
 
 | cell | ports | what it does |
 |---|---|---|
-| gustwake_bias | VDD VSS IBIAS PD VBT VBD | IBIAS flows into the drains of 36 long-L diode units whose gates a native follower drives from that drain node (a beta helper): the gates make VBD, the trim units' line, through a 31 kohm filter, and the follower, not IBIAS, charges the lines, so they settle in a time set by the loop and not by their load, one channel's or two. A mirrored branch and an lvt PMOS mirror make VBT, the tail's line (wide, low overdrive). For about 0.5 us after PD falls a start-up window shorts the filter. In power-down a series switch opens the diode branch and a PMOS the follower's drain, so no current enters IBIAS, and clamps pull the lines to VSS. |
+| gustwake_bias | VDD VSS IBIAS PD VBT VBD | IBIAS flows into the drains of 36 long-L diode units whose gates a native follower drives from that drain node (a beta helper): the gates make VBD, the trim units' line, through a 34 kohm filter (the kit's 0.35 um bar model), and the follower, not IBIAS, charges the lines, so they settle in a time set by the loop and not by their load, one channel's or two. A mirrored branch and an lvt PMOS mirror make VBT, the tail's line (wide, low overdrive). For about 0.5 us after PD falls a start-up window shorts the filter. In power-down a series switch opens the diode branch and a PMOS the follower's drain, so no current enters IBIAS, and clamps pull the lines to VSS. |
 | gustwake_inswitch | VDD VSS INP INN CAL GP GN | three transmission gates (native NMOS and lvt PMOS) with a chain of four inverters: S1 INP-GP (always closed), S2 INN-GN (open in CAL), S3 GP-GN (closed in CAL). With CAL = 1 both gates sit at INP: the differential input is zero and no gate floats. Drawn (layout/inswitch.py). |
 | gustwake_preamp | VDD VSS GP GN VBT OP ON | resistively loaded nfet_01v8 pair, 12 x 11/1 um a side at 100 uA (gm/ID about 18), res_high_po loads of about 5.1 kohm (three 2/9.5 um bars a side), a 750 fF MIM capacitor on each output. Continuous-time, on whenever not in power-down. Drawn (layout/preamp.py). |
 | gustwake_trimdac | VDD VSS VBD CAL TS TM5..TM0 OP ON | 63 unit sinks (0.48 uA each), bit k owning 2^k of them; each bit has its own three switches, to OP, ON or VDD, so both outputs carry the same load at every code and VBD never glitches. A half unit sinks from ON only while CAL = 1. Typed out by `spice/gen_trimdac.py`. |
@@ -136,7 +136,7 @@ Bias start-up. With both channels the trim line carries about 6.3 pF and the dio
 magnitude vote, 1.175 us after PD falls (design notes, 42). The diode's gates are now driven by a
 native follower from the units' drain node nd, a beta helper: nd integrates IBIAS less the units'
 current, and the follower supplies the lines' charge, so the settling is set by that loop, not by
-the load. The loop is compensated on nd (20 kohm and 0.5 pF, a zero below its 5 to 10 MHz
+the load. The loop is compensated on nd (22 kohm and 0.5 pF, a zero below its 5 to 10 MHz
 crossover); the biasloop bench reads its margin from the operating point (an AC current into nd,
 the units' transadmittance gm + j omega Cdg) with the start-up window open and closed and with one
 and two channels' loads: 53.5 degrees or more at the four corners (row bias_loop_margin, at least
