@@ -151,7 +151,7 @@ bias-plots: plotdeps | tools
 
 # The drawn blocks as small PNGs (doc/plots/layout_*.png), with KLayout's Python module (the
 # Python that carries it, $$PYTHON_EXE, not the virtual environment).
-DRAWN := preamp latch
+DRAWN := preamp latch trimdac
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-plots: gds
 	for b in $(DRAWN); do $(KLAYOUT_PYTHON) layout/plot.py build/gds/gustwake_$$b.gds doc/plots/layout_$$b.png || exit 1; done

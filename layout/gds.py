@@ -11,7 +11,7 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 OUT = "build/gds"
-CELLS = {"gustwake_preamp": "preamp", "gustwake_latch": "latch"}
+CELLS = {"gustwake_preamp": "preamp", "gustwake_latch": "latch", "gustwake_trimdac": "trimdac"}
 
 
 def main(args):

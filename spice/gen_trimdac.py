@@ -68,8 +68,6 @@ def main():
         p(nfet(f"SOP{k}", "OP", f"gop{k}", d, "VSS", SW, SL))
         p(nfet(f"SON{k}", "ON", f"gon{k}", d, "VSS", SW, SL))
         p(nfet(f"SVD{k}", "VDD", f"tmb{k}", d, "VSS", SW, SL))
-        p("* estimated wire load, dropped when the block is drawn")
-        p(f"CW{k} {d} VSS {0.5 + n * 0.1:.3g}f")
     p("")
     p("* --- half unit: two units stacked, half the current; on ON while CAL = 1, else to VDD")
     p("* SOPH: dummy switch (gate at VSS), equal switch load on OP and ON")
