@@ -1,6 +1,6 @@
-"""Writes build/gds/gustwake_preamp.gds and build/gds/gustwake_latch.gds (make gds).
+"""Writes build/gds/CELL.gds for each drawn block in CELLS (make gds).
 
-Usage: python3 layout/gds.py [--out DIR] [CELL ...]   (default: build/gds, both cells)
+Usage: python3 layout/gds.py [--out DIR] [CELL ...]   (default: build/gds, every cell)
 """
 import importlib
 import os

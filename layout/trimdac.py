@@ -37,7 +37,9 @@ NC, NR = 7, 15                        # with the dummy ring
 XR = 47.7                             # block half width: the ring's outer edge
 XV = 46.6                             # VBD straps, between the dummy columns and the ring
 NETS = ["d0", "d1", "d2", "d3", "d4", "d5", "dh"]
-OFF = {n: -5.0 + 0.8 * i for i, n in enumerate(NETS)}   # m2 column of a net over a unit column
+# m2 column of a net over a unit column; d0 and d1 (centre column only) nearest UH_A's source,
+# whose via pads the others then clear at any unit length down to 1.2 um
+OFF = {n: -5.0 + 0.8 * i for i, n in enumerate(["d2", "d3", "d4", "d5", "d1", "d0", "dh"])}
 
 # --- strip: a slice a bit (5 logic columns, 3 switches), the half unit's slice with the
 # shared logic (3 columns at 1.6 um); drops of the bit nets clear of the array's m2 columns
@@ -188,6 +190,8 @@ def array(top, dc, y, lines):
     # m2 columns down to the bit lines
     for (c, net), yt in tops.items():
         x = xc(c) + OFF[net]
+        for xh in hm:
+            assert abs(x - xh) >= 0.2 + 0.13 + 0.14, f"{net} column at {x} meets hm's via at {xh}"
         vwire(top, "m2", x, y["line"][NETS.index(net)] - 0.2, yt + END)
         lines.setdefault(net, []).append(x)
     # VBD straps up to the line over the ring
