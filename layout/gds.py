@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 OUT = "build/gds"
 CELLS = {"gustwake_preamp": "preamp", "gustwake_latch": "latch", "gustwake_inswitch": "inswitch",
-         "gustwake_bias": "bias"}
+         "gustwake_bias": "bias", "gustwake_trimdac": "trimdac"}
 
 
 def main(args):
