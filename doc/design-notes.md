@@ -308,4 +308,12 @@ other blocks schematic, unless a note says otherwise.
     the first magnitude vote VBD is still within 0.13 mV at every corner with two channels'
     loads (row bias_settle_drawn). Not mended: XTP placed beside XTR and XT1N would shorten the
     track.
+58. **DRC difftap.3 between the trim DAC's logic columns** (48 in KLayout, 144 in Magic). Cause:
+    the columns took the latch's 1 um pitch, but the 0.42/0.18 um devices' diffusions are 0.76 um
+    long, which left them 0.24 um apart. Fix: a 1.05 um column pitch.
+59. **LVS shorted the half unit's middle node hm to d5 in the unit-length fault's copy.** Cause:
+    with 1.2 um units the via pads at UH_A's source moved in with the unit's end and landed on
+    d5's m2 column over the same unit column; the 12 um drawing was clean. Fix: d0 and d1, which
+    have units in the centre column only, take the two column slots nearest that source, and the
+    script stops the build if any bit column comes within spacing of hm's pads.
 
