@@ -10,7 +10,7 @@ import klayout.lay as lay
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 
-def main(gds, png, width=450):
+def main(gds, png, width=450, height_max=900):
     view = lay.LayoutView()
     view.load_layout(gds)
     view.load_layer_props(LYP)
@@ -20,6 +20,8 @@ def main(gds, png, width=450):
     view.set_config("text-visible", "true")
     box = view.cellview(0).layout().top_cell().dbbox()
     height = int(width * box.height() / box.width())
+    if height > height_max:                          # a tall block: its height sets the scale
+        width, height = int(height_max * box.width() / box.height()), height_max
     view.save_image_with_options(png, width, height, 0, 0, 0, box.enlarged(box.width() / 50), False)
     print(png)
 

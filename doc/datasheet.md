@@ -13,8 +13,9 @@ gate input switches and a bias block fed from an outside 10 uA current; the logi
 SystemVerilog. In run the logic can add a hysteresis of 1, 2 or 4 trim steps each side of the
 calibrated threshold; a two-channel top (gustwake_dual) puts two channels on one bias block.
 
-Every figure below names its source: **extracted** (the drawn preamp and latch from their
-layouts, the bias, trim DAC and input switches schematic), **schematic**, or **model** (the
+Every figure below names its source: **extracted** (all five drawn blocks from their layouts,
+wired by the top's schematic with estimated wire loads between them; the tops are not drawn yet),
+**schematic**, or **model** (the
 real-number model, model/gustwake_model.sv, with parameters fitted from block simulations of the
 same run and corner), and the run that made it.
 
@@ -169,9 +170,9 @@ vote. OUTP is valid from the decision delay after a rising edge until the next o
 ## Electrical characteristics
 
 IBIAS 10 uA; inputs at 0.9 V common mode through 350 ohm a side; CLK 20 MHz; OUTP and OUTN each
-loading a kit inverter; the trim code 0 in run mode unless stated. Source "extracted": the preamp
-and latch from their layouts, the bias, trim DAC and input switches schematic. A dash is a corner
-the bench is not run at.
+loading a kit inverter; the trim code 0 in run mode unless stated. Source "extracted": all five
+blocks from their layouts, wired by the top's schematic. A dash is a corner the bench is not run
+at.
 
 <!-- generated: electrical -->
 *From `make signoff` at commit 4230624 (2026-12-25, ended 19:22 UTC, 8 cores shared with a record's runs; preamp and latch extracted); printed by scripts/datasheet_tables.py.*
@@ -269,18 +270,24 @@ timing reports of a run of scripts/flow.sh outside CI, the same logic).
 
 ## Layout
 
-The preamp, the latch and the input switches are drawn by one gdstk script on the kit's Magic
-device generators (layout/gds.py), clean in KLayout's and Magic's DRC and matched by netgen LVS in
-their own configurations (signoff/gustwake_preamp.toml, signoff/gustwake_latch.toml,
-signoff/gustwake_inswitch.toml); the bias and trim DAC are not drawn yet.
+All five blocks are drawn, each by a short gdstk script in layout/ on the kit's Magic device
+generators (layout/gds.py writes them), clean in KLayout's and in Magic's full DRC rules and
+matched by netgen LVS in their own configurations (signoff/gustwake_NAME.toml); each row of such a
+configuration is read on that block's C-only extraction. The two tops are not drawn yet: their
+schematics wire the drawn blocks, with estimated wire loads on the nets between them. Areas are the
+GDS bounding boxes.
 
-| block | area | drawn |
-|---|---|---|
-| gustwake_preamp | 4030 um^2 | input pair as a two-dimensional common centroid, res_high_po loads, 750 fF MIM a side |
-| gustwake_latch | 341 um^2 | mirrored about its axis, the input pair interleaved |
-| gustwake_inswitch | 684 um^2 | S1 and S2 mirrored about the axis, S3 on it; INP, GP, GN, INN leave on m2 of one length |
+| block | size | area | drawn |
+|---|---|---|---|
+| gustwake_preamp | 43.66 x 92.30 um | 4030 um^2 | input pair as a two-dimensional common centroid, res_high_po loads, 750 fF MIM a side |
+| gustwake_latch | 12.00 x 28.39 um | 341 um^2 | mirrored about its axis, the input pair interleaved |
+| gustwake_inswitch | 11.85 x 57.69 um | 684 um^2 | S1 and S2 mirrored about the axis, S3 on it; natives in one thick-oxide region, PMOS halves in one n-well on VDD; INP, GP, GN, INN leave on m2 of one length |
+| gustwake_bias | 83.50 x 71.56 um | 5976 um^2 | 36 diode and 36 branch units interleaved in one array (common centroid) in a ring of 48 dummies; the PMOS mirror's halves as four fingers A B B A; each resistor a straight 0.35 um bar between dummy bars; both MIM capacitors |
+| gustwake_trimdac | 95.65 x 50.77 um | 4856 um^2 | 65 units in one array in a ring of 40 dummies, each bit's units symmetric about the centre, bit 0 and the half unit at it, one orientation; VBD along every row from both ends; switches and logic in a strip beside the array; OP and ON leave on m3 of one length |
 
-![preamp layout](plots/layout_preamp.png) ![latch layout](plots/layout_latch.png) ![input switch layout](plots/layout_inswitch.png)
+![preamp layout](plots/layout_preamp.png) ![latch layout](plots/layout_latch.png)
+![input switch layout](plots/layout_inswitch.png) ![bias layout](plots/layout_bias.png)
+![trim DAC layout](plots/layout_trimdac.png)
 
 ## Curves
 
