@@ -35,10 +35,10 @@ One block a file, `spice/NAME.spice`, ports in the order written.
 
 | cell | ports | what it does |
 |---|---|---|
-| gustwake_bias | VDD VSS IBIAS PD VBT VBD | IBIAS flows into the drains of 36 long-L diode units whose gates a native follower drives from that drain node (a beta helper): the gates make VBD, the trim units' line, through a 34 kohm filter (the kit's 0.35 um bar model), and the follower, not IBIAS, charges the lines, so they settle in a time set by the loop and not by their load, one channel's or two. A mirrored branch and an lvt PMOS mirror make VBT, the tail's line (wide, low overdrive). For about 0.5 us after PD falls a start-up window shorts the filter. In power-down a series switch opens the diode branch and a PMOS the follower's drain, so no current enters IBIAS, and clamps pull the lines to VSS. |
+| gustwake_bias | VDD VSS IBIAS PD VBT VBD | IBIAS flows into the drains of 36 long-L diode units whose gates a native follower drives from that drain node (a beta helper): the gates make VBD, the trim units' line, through a 34 kohm filter (the kit's 0.35 um bar model), and the follower, not IBIAS, charges the lines, so they settle in a time set by the loop and not by their load, one channel's or two. A mirrored branch and an lvt PMOS mirror make VBT, the tail's line (wide, low overdrive). For about 0.5 us after PD falls a start-up window shorts the filter. In power-down a series switch opens the diode branch and a PMOS the follower's drain, so no current enters IBIAS, and clamps pull the lines to VSS. Drawn (layout/bias.py); the PMOS mirror as four 4/2 um fingers, A B B A. |
 | gustwake_inswitch | VDD VSS INP INN CAL GP GN | three transmission gates (native NMOS and lvt PMOS) with a chain of four inverters: S1 INP-GP (always closed), S2 INN-GN (open in CAL), S3 GP-GN (closed in CAL). With CAL = 1 both gates sit at INP: the differential input is zero and no gate floats. Drawn (layout/inswitch.py). |
 | gustwake_preamp | VDD VSS GP GN VBT OP ON | resistively loaded nfet_01v8 pair, 12 x 11/1 um a side at 100 uA (gm/ID about 18), res_high_po loads of about 5.1 kohm (three 2/9.5 um bars a side), a 750 fF MIM capacitor on each output. Continuous-time, on whenever not in power-down. Drawn (layout/preamp.py). |
-| gustwake_trimdac | VDD VSS VBD CAL TS TM5..TM0 OP ON | 63 unit sinks (0.48 uA each), bit k owning 2^k of them; each bit has its own three switches, to OP, ON or VDD, so both outputs carry the same load at every code and VBD never glitches. A half unit sinks from ON only while CAL = 1. Typed out by `spice/gen_trimdac.py`. |
+| gustwake_trimdac | VDD VSS VBD CAL TS TM5..TM0 OP ON | 63 unit sinks (0.48 uA each), bit k owning 2^k of them; each bit has its own three switches, to OP, ON or VDD, so both outputs carry the same load at every code and VBD never glitches. A half unit sinks from ON only while CAL = 1. Typed out by `spice/gen_trimdac.py`; drawn (layout/trimdac.py), the units' size read from that script. |
 | gustwake_latch | VDD VSS OP ON CLK PD OUTP OUTN | the power-down gate is the only stage at the CLK pin, then the clock buffer; StrongARM latch with a long-L tail; NAND SR latch; output inverters. In power-down nothing after the gate toggles and the latch rests in reset. Drawn (layout/latch.py). |
 | gustwake | VDD VSS INP INN IBIAS CLK PD CAL TS TM5..TM0 OUTP OUTN | the top: wires the five blocks. |
 | gustwake_dual | VDD VSS IBIAS CLK PD, then for x = A, B: INP_x INN_x CAL_x TS_x TM5_x..TM0_x OUTP_x OUTN_x | the two-channel top: one gustwake_bias feeding two channels, each an input switch, a preamp, a trim DAC and a latch; PD, CLK and the bias lines shared, estimated wire loads on the lines to the second channel. |
