@@ -11,10 +11,10 @@ channels on one bias block.
 
 The analog blocks are hand-written SPICE subcircuits on the kit's devices, sized from gm/ID
 tables that `sizing/sweep.py` builds from ngspice sweeps; the calibration logic is synthesisable
-SystemVerilog, co-simulated with the transistors in ngspice through d_cosim and Verilator. The
-preamp and the latch are drawn (one gdstk script on the kit's Magic device generators), clean in
-DRC and LVS, and every whole-macro bench simulates their extracted netlists with the other blocks
-as schematic. A real-number SystemVerilog model of offset, noise, trim steps, settling and delay
+SystemVerilog, co-simulated with the transistors in ngspice through d_cosim and Verilator. All
+five blocks are drawn (a short gdstk script each on the kit's Magic device generators), clean in
+DRC and LVS, and every whole-macro bench simulates their extracted netlists, wired by the tops'
+schematics with estimated wire loads between the blocks; the tops are not drawn yet. A real-number SystemVerilog model of offset, noise, trim steps, settling and delay
 takes its parameters from block simulations at each corner and runs the calibration yield of one
 and of two channels; the logic has a self-checking bench around the model, a reset test, and both
 logic tops go through the kit's stock OpenROAD flow. The design description is doc/design.md; the
@@ -42,13 +42,13 @@ logic.
 
 | block | file | what it does |
 |---|---|---|
-| gustwake_bias | spice/gustwake_bias.spice | a diode of 36 units on IBIAS whose gates a native follower drives from its drain (a beta helper), so the lines settle by about 0.3 us after PD falls with one channel's load or two; VBD (trim units) through a noise filter that a start-up window shorts for about 0.5 us; a mirrored branch makes VBT (tail); in PD a series switch opens the diode branch, a PMOS the follower's drain, and clamps pull the lines to VSS |
+| gustwake_bias | spice/gustwake_bias.spice, drawn by layout/bias.py | a diode of 36 units on IBIAS whose gates a native follower drives from its drain (a beta helper), so the lines settle in a time set by that loop, with one channel's load or two; VBD (trim units) through a noise filter that a start-up window shorts for about 0.5 us; a mirrored branch makes VBT (tail); in PD a series switch opens the diode branch, a PMOS the follower's drain, and clamps pull the lines to VSS; diode and branch units interleaved in one array in a ring of dummies |
 | gustwake_inswitch | spice/gustwake_inswitch.spice, drawn by layout/inswitch.py | three transmission gates (native nfet_03v3_nvt and pfet_01v8_lvt): INP-GP, INN-GN (open in CAL), GP-GN (closed in CAL), break before make; S1 and S2 mirrored about the axis, S3 on it |
 | gustwake_preamp | spice/gustwake_preamp.spice, drawn by layout/preamp.py | resistively loaded nfet_01v8 pair, gain about 9 at tt, 750 fF MIM on each output; the pair a two-dimensional common centroid |
-| gustwake_trimdac | spice/gustwake_trimdac.spice (typed out by spice/gen_trimdac.py) | 63 unit sinks, binary-weighted, each bit switched to OP, ON or VDD; half unit during CAL |
+| gustwake_trimdac | spice/gustwake_trimdac.spice (typed out by spice/gen_trimdac.py), drawn by layout/trimdac.py | 63 unit sinks, binary-weighted, each bit switched to OP, ON or VDD; half unit during CAL; each bit's units symmetric about the array's centre, in a ring of dummies |
 | gustwake_latch | spice/gustwake_latch.spice, drawn by layout/latch.py | PD gate at the CLK pin, StrongARM latch, NAND SR latch, output inverters; mirrored about its axis, the input pair interleaved |
-| gustwake | spice/gustwake.spice | the top: wires the five blocks |
-| gustwake_dual | spice/gustwake_dual.spice | the two-channel top: one bias, two channels, estimated wire loads on the lines to the second |
+| gustwake | spice/gustwake.spice | the top: wires the five blocks, estimated wire loads on the nets between them (not drawn yet) |
+| gustwake_dual | spice/gustwake_dual.spice | the two-channel top: one bias, two channels, estimated wire loads on the nets between the blocks (not drawn yet) |
 | gustwake_cal | rtl/gustwake_cal.sv (rtl/gustwake_cal_seq.sv, rtl/gustwake_cal_engine.sv), rtl/cosim/gustwake_cal_cosim.v | the calibration logic: the sequencer with one search engine, and its co-simulation wrapper |
 | gustwake_cal_dual | rtl/gustwake_cal_dual.sv, rtl/cosim/gustwake_cal_dual_cosim.v | the sequencer with two engines, for the two-channel top |
 | gustwake_model | model/gustwake_model.sv | the real-number model of the macro for Icarus: offset, noise in every decision, the 127 trim steps settling through the preamp's output pole, delay t0 + tau ln(V_swing / (A V_in)) |
