@@ -37,9 +37,10 @@ NC, NR = 7, 15                        # with the dummy ring
 XR = 47.7                             # block half width: the ring's outer edge
 XV = 46.6                             # VBD straps, between the dummy columns and the ring
 NETS = ["d0", "d1", "d2", "d3", "d4", "d5", "dh"]
-# m2 column of a net over a unit column; d0 and d1 (centre column only) nearest UH_A's source,
-# whose via pads the others then clear at any unit length down to 1.2 um
-OFF = {n: -5.0 + 0.8 * i for i, n in enumerate(["d2", "d3", "d4", "d5", "d1", "d0", "dh"])}
+# m2 column of a net over a unit column, beside the drains (at +6.145 um): the bit nets' m1 jogs
+# short, d5 (most units) nearest; every column clears hm's via pads (drain and source ends, at
+# +-6.145 um and, with 1.2 um units, +-0.745 um)
+OFF = {n: 5.5 - 0.7 * i for i, n in enumerate(["d5", "d4", "d3", "d2", "dh", "d0", "d1"])}
 
 # --- strip: a slice a bit (5 logic columns, 3 switches), the half unit's slice with the
 # shared logic (3 columns at 1.6 um); drops of the bit nets clear of the array's m2 columns
@@ -124,7 +125,7 @@ def levels(dc):
     y["sbody"] = y["s"] - (sd0 + sd1) / 2
     y["swvdd"] = y["s"] - sd0 + 0.55                    # m1 VDD track over the switches
     y["OP"] = y["swvdd"] + 0.6                          # m3 tracks
-    y["ON"] = y["OP"] + 0.8
+    y["ON"] = y["OP"] + 1.6                             # 1.2 um apart: OP-ON coupling slows the step
     y["line"] = [y["ON"] + 0.8 * (i + 1) for i in range(len(NETS))]
     y["ring"] = y["line"][-1] + 0.7                     # the ring's bottom side (row 0's rail)
     y["row"] = [y["ring"] + 1.35 + PY * r for r in range(NR)]
