@@ -134,8 +134,11 @@ run (extracted; DRC clean in KLayout and in Magic's full rules, LVS matched):
 
 | configuration | row | tt | ss_cold | ss_hot | ff_hot | area | verdict, time |
 |---|---|---|---|---|---|---|---|
-| signoff/gustwake_preamp.toml | preamp_noise_drawn (uV, <= 100) | 48.3 | 37.3 | 53.6 | 66.2 | 4030 um^2 | SIGNOFF PASS, 31 s; layout fault caught by LVS |
-| signoff/gustwake_latch.toml | latch_delay_drawn (ns, <= 5) | 0.940 | 2.116 | 1.830 | 0.724 | 341 um^2 | SIGNOFF PASS, 99 s |
+| signoff/gustwake_preamp.toml | preamp_noise_drawn (uV, <= 100) | 48.5 | 37.3 | 53.8 | 66.3 | 4030 um^2 | SIGNOFF PASS, 54 s; layout fault caught by LVS |
+| signoff/gustwake_latch.toml | latch_delay_drawn (ns, <= 5) | 0.940 | 2.116 | 1.830 | 0.724 | 341 um^2 | SIGNOFF PASS, 113 s |
+| signoff/gustwake_trimdac.toml | trim_step_drawn (mV, <= 0.4) | 0.266 | 0.254 | 0.338 | 0.295 | 4856 um^2 | SIGNOFF PASS, 263 s |
+| signoff/gustwake_inswitch.toml | switch_ron_drawn (ohm, <= 350) | 119.9 | 126.9 | 179.6 | 128.5 | 684 um^2 | SIGNOFF PASS, 14 s; layout fault caught by LVS |
+| signoff/gustwake_bias.toml | bias_settle_drawn (mV, <= 0.5) | 0.018 | 0.125 | 0.088 | 0.022 | 5976 um^2 | SIGNOFF PASS, 170 s |
 
 Offset before trim: the sigma over 8 seeds is 0.75 to 1.58 mV in this run. Over the 32 seeds of
 the mismatch record (doc/mismatch.md, at commit 1ea3a5a, before the bias's follower) it is
