@@ -1,11 +1,11 @@
 """gustwake_bias layout (gdstk; devices from the kit's Magic generators).
 
-Bottom to top: the 72 trim units in one array with a ring of dummies (a substrate tap ring round
-it), their three lines nd, pb, nbd on m3 bars; the two resistor banks, each bar between dummy bars
-in the generator's tap ring; one device row (PMOS left in an n-well on the VDD rail, NMOS right on
-the VSS rail, XMD standing at the right end) with its gates and drains taken up into a channel of
-m1 tracks, one a net; the two MIM capacitors. A bus of m2 risers at the left edge joins the array's
-bars and the resistors' heads to the channel. Units are um.
+Bottom to top: the 72 trim units in one array with a ring of eight dummy devices (a substrate tap
+ring round it), their three lines nd, pb, nbd on m3 bars; the two resistor banks, each bar between
+dummy bars in the generator's tap ring; one device row (PMOS left in an n-well on the VDD rail,
+NMOS right on the VSS rail, XMD standing at the right end) with its gates and drains taken up into
+a channel of m1 tracks, one a net; the two MIM capacitors. A bus of m2 risers at the left edge
+joins the array's bars and the resistors' heads to the channel. Units are um.
 """
 import os
 
@@ -26,6 +26,10 @@ COLS = (0.0, 13.09, 27.38, 40.47, 54.76, 67.85)   # source gaps 0.8 um, drain ga
 X_A = 8.015                       # the left dummy column's centre
 SX = 6.145                        # unit strip centre from the unit's centre
 GY, DY = 0.33, -0.155             # unit gate contact and diffusion centres from the unit's origin
+DCOL_W = round((NROW - 1) * UY + 0.42, 3)    # dummy column: one device over all 20 rows
+# dummy row: three gates end to end over columns 1 to 4 (53.09 um), each under the models'
+# 20 um bin edge at W = 0.42
+DROW_L = (17.7, 17.69, 17.7)
 RING = (X_A - 7.515, -1.595, X_A + COLS[-1] + 7.515, (NROW - 1) * UY + 1.615)
 
 # m3 bars above the ring, bottom to top
@@ -59,6 +63,7 @@ N, NL, NN = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd
 P, PL, PH = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt"
 SPECS = {
     "unit": _mos(N, 0.42, 12),
+    "dcol": _mos(N, DCOL_W, 12), "drow0": _mos(N, 0.42, DROW_L[0]), "drow1": _mos(N, 0.42, DROW_L[1]),
     "n05": _mos(N, 0.42, 0.5), "n1": _mos(N, 0.42, 1), "n018": _mos(N, 0.42, 0.18),
     "nfl": _mos(N, 0.84, 1), "nby": _mos(NN, 0.42, 0.5), "xf": _mos(NN, 5, 0.55, 2),
     "sw": _mos(NL, 5, 0.5, 4), "md": _mos(N, 20, 1, XMD_W // 20),
@@ -207,26 +212,36 @@ def build(workdir):
 def array(top, dev):
     """Diode (D) and branch (B) units: column pairs (1, 2) and (3, 4) share their drain gaps; in
     pair (1, 2) rows alternate D B D B from the bottom, in pair (3, 4) B D B D, so both halves
-    share one centroid. Dummies: all strips and the gate on one li piece, on VSS."""
+    share one centroid. Dummies, eight devices on VSS: columns 0 and 5 each one device over all 20
+    rows, rows 0 and 19 each three gates end to end across columns 1 to 4 (one diffusion), so each
+    edge unit sees diffusion and poly at the gaps it sees between units."""
     cell = dev["unit"]
     xs = [X_A + c for c in COLS]
     kit.tap_ring(top, *RING)
-    for j, xc in enumerate(xs):
-        for r in range(NROW):
-            y = r * UY
-            kit.place(top, cell, xc, y)
-            if j in (0, 5) or r in (0, NROW - 1):
-                # dummy: strips joined to the gate line on li
-                rect(top, "li", xc - SX - 0.085, y + DY - 0.23, xc - SX + 0.085, y + GY + 0.085)
-                rect(top, "li", xc + SX - 0.085, y + DY - 0.23, xc + SX + 0.085, y + GY + 0.085)
-                rect(top, "li", xc - SX - 0.085, y + GY - 0.085, xc + SX + 0.085, y + GY + 0.085)
+    for j in (1, 2, 3, 4):
+        for r in range(1, NROW - 1):
+            kit.place(top, cell, xs[j], r * UY)
+    ytop = (NROW - 1) * UY
+    y_col = DY - 0.21 - kit.shapes(dev["dcol"], "diff")[0][1]   # its diffusion bottom on row 0's
+    for xc in (xs[0], xs[5]):
+        kit.place(top, dev["dcol"], xc, y_col)
+        tie(top, (xc - SX, xc + SX), ytop)
+    for y in (0.0, ytop):
+        x = xs[1] - SX                                           # column 1's left strip
+        strips = [x]
+        for k, l in enumerate(DROW_L):
+            kit.place(top, dev["drow1" if k == 1 else "drow0"], x + 0.145 + l / 2, y)
+            x += l + 0.29                                        # strips shared end to end
+            strips.append(x)
+        tie(top, strips, y)
     rows = [(r, r * UY) for r in range(1, NROW - 1)]
     kit.rect(top, "nsdm", xs[0] - 6.415, -0.49, xs[-1] + 6.415, (NROW - 1) * UY + 0.18)
-    # VSS: m1 bars on the source gaps (columns 0|1, 2|3, 4|5), into the ring
+    # VSS: m1 bars on the source gaps (columns 0|1, 2|3, 4|5), into the ring; none cut down
+    # through the dummy rows' gate (gap 2|3, rows 0 and 19)
     for a in (0, 2, 4):
         g = (xs[a] + xs[a + 1]) / 2
         rect(top, "m1", g - 0.53, RING[1] + 0.1, g + 0.53, RING[3] - 0.1)
-        for r in range(NROW):
+        for r in range(NROW) if a != 2 else range(1, NROW - 1):
             y = r * UY + DY
             cut(top, "li", g - 0.4, y)
             cut(top, "li", g + 0.4, y)
@@ -255,6 +270,13 @@ def array(top, dev):
     for net, y in BAR.items():
         rect(top, "m3", BUS[net] - 0.25, y - 0.25, xs[4] + 0.6, y + 0.25)
         kit.via(top, "m2", "m3", BUS[net] - 0.2, y - 0.25, BUS[net] + 0.2, y + 0.25)
+
+
+def tie(top, strips, y):
+    """A dummy's strips (x centres) joined to its gate line on li, the row at y."""
+    for x in strips:
+        rect(top, "li", x - 0.085, y + DY - 0.23, x + 0.085, y + GY + 0.085)
+    rect(top, "li", strips[0] - 0.085, y + GY - 0.085, strips[-1] + 0.085, y + GY + 0.085)
 
 
 # ------------------------------------------------------------------------------------------------
