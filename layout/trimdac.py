@@ -1,10 +1,13 @@
 """gustwake_trimdac layout (gdstk; devices from the kit's Magic generators).
 
-Top to bottom: the VBD line; the unit array, 65 units and a ring of dummies in 7 columns by
-15 rows, all in one orientation, each row over a substrate tap rail with VBD along its gates, fed
-from both ends; m2 columns from the units' drains down to one m3 line a bit; the switch row with
-the VDD, OP and ON tracks above it; the bit logic (NMOS row, gate tracks, PMOS row); the VDD rail
-along the bottom edge. x = 0 is the array's centre; um.
+Top to bottom: the VBD line; the unit array, 65 units in 5 columns by 13 rows, all in one
+orientation, each row over a substrate tap rail with VBD along its gates, fed from both ends; the
+dummies round it at the units' pitch and gaps, gates, drains and sources on VSS: each side column
+one device the 15 rows wide (the rails' taps stop short of it, their li and m1 cross it to the
+ring), the top and bottom rows 5 units each (a row as one device: L past the models' 20 um); m2
+columns from the units' drains down to one m3 line a bit; the switch row with the VDD, OP and ON
+tracks above it; the bit logic (NMOS row, gate tracks, PMOS row); the VDD rail along the bottom
+edge. x = 0 is the array's centre; um.
 """
 import os
 import sys
@@ -25,17 +28,19 @@ def _spec(gen, w, l):
                                      "viasrc": 0, "viadrn": 0, "viagate": 0, "full_metal": 0})
 
 
+PX, PY = 13.2, 2.2                    # unit pitch: 12.83 um device, implants 0.37 apart; row pitch
+NC, NR = 7, 15                        # with the dummies
 SPECS = {"unit": _spec("nfet_01v8", UW, UL), "sw": _spec("nfet_01v8", SW, SL),
-         "n": _spec("nfet_01v8", LW, LL), "p": _spec("pfet_01v8", LW, LL)}
+         "n": _spec("nfet_01v8", LW, LL), "p": _spec("pfet_01v8", LW, LL),
+         "dcol": _spec("nfet_01v8", round((NR - 1) * PY + UW, 3), UL)}    # dummy column: 15 rows
 
 # --- array: the bit on each unit, rows from dy = +6 down to the centre row (dx = -2..2); the
 # rows below are these turned about the centre (dx, dy -> -dx, -dy), so every bit's centroid is
 # the array's centre. A, B: the half unit's two units (UH_A, UH_B); bit 0 between them.
 UPPER = ["55455", "54545", "53435", "54545", "45354", "52125", "3A0B3"]
-PX, PY = 13.2, 2.2                    # unit pitch: 12.83 um device, implants 0.37 apart; row pitch
-NC, NR = 7, 15                        # with the dummy ring
 XR = 47.7                             # block half width: the ring's outer edge
 XV = 46.6                             # VBD straps, between the dummy columns and the ring
+TG = 0.4                              # rails' taps to the dummy columns' diffusion
 NETS = ["d0", "d1", "d2", "d3", "d4", "d5", "dh"]
 # m2 column of a net over a unit column, beside the drains (at +6.145 um): the bit nets' m1 jogs
 # short, d5 (most units) nearest; every column clears hm's via pads (drain and source ends, at
@@ -135,27 +140,39 @@ def levels(dc):
 
 def array(top, dc, y, lines):
     unit = dc["unit"]
-    (ux0, _, ux1, _), = kit.shapes(unit, "diff")
+    (ux0, uy0, ux1, uy1), = kit.shapes(unit, "diff")
     assert PX - (ux1 - ux0) >= 0.27, "units too long for the pitch"
     ring0, ring1 = y["ring"], y["row"][-1] + 1.35
     kit.tap_ring(top, -XR, ring0, XR, ring1)
+    # dummy columns: diffusion from row 0's bottom to row 14's top, gate pad on top
+    (_, cy0, _, cy1), = kit.shapes(dc["dcol"], "diff")
+    yc = y["row"][0] + uy0 - cy0
+    assert abs(yc + cy1 - (y["row"][-1] + uy1)) < 0.003
+    cols = [Dev(top, dc["dcol"], xc(c), yc) for c in (0, NC - 1)]
+    for u in cols:
+        rect(top, "li", u.l[0], u.l[3] - 0.1, u.g[0] + 0.17, u.g[3])
+    inset = cols[0].d[2] + TG - (-XR + 0.5)              # taps stop short of the dummy columns
     for r in range(1, NR):
-        tap_rail(top, -XR + 0.5, y["row"][r] - 1.35, XR - 0.5, y["row"][r] - 0.85, "p")
+        tap_rail(top, -XR + 0.5, y["row"][r] - 1.35, XR - 0.5, y["row"][r] - 0.85, "p", inset=inset)
+    nx0 = min(b[0] for b in cols[0].shapes("nsdm"))
+    nx1 = max(b[2] for b in cols[1].shapes("nsdm"))
     tops = {}                                          # (column, net): highest drain on its m2 column
     hm = []
     for r in range(NR):
         yr = y["row"][r]
         rail = yr - 1.1
-        devs = [Dev(top, unit, xc(c), yr) for c in range(NC)]
-        implant_fill(top, devs, "nsdm")
-        ybody = Dev.cy(devs[0].d)
-        for c, u in enumerate(devs):
-            what = cell_at(c, r)
-            if what is None:                           # dummy: gate, drain and source on VSS
+        devs = [Dev(top, unit, xc(c), yr) for c in range(1, NC - 1)]
+        ns = [b for d in devs for b in d.shapes("nsdm")]
+        rect(top, "nsdm", nx0, min(b[1] for b in ns), nx1, max(b[3] for b in ns))
+        if r in (0, NR - 1):                           # dummy row: gates, drains and sources on VSS
+            for u in devs:
                 strip_to(top, u.l, rail)
                 strip_to(top, u.r, rail)
                 rect(top, "li", u.l[0], u.l[3] - 0.1, u.g[0] + 0.17, u.g[3])
-                continue
+            continue
+        ybody = Dev.cy(devs[0].d)
+        for c, u in enumerate(devs, 1):
+            what = cell_at(c, r)
             g = u.g
             kit.cuts(top, "mcon", 0.17, 0.19, g[0] + 0.1, g[1], g[2] - 0.1, g[3])
             xl, xr = Dev.cx(u.l), Dev.cx(u.r)
@@ -175,16 +192,15 @@ def array(top, dc, y, lines):
                 net = "d" + what
             xb = xc(c) + OFF[net]
             cut(top, "li", xr, ybody)
-            hwire(top, "m1", xb - END, xr + END, ybody)
+            hwire(top, "m1", min(xb, xr) - END, max(xb, xr) + END, ybody)   # xb past xr for short units
             cut(top, "m1", xb, ybody)
             tops[(c, net)] = max(tops.get((c, net), ybody), ybody)
-        if 0 < r < NR - 1:                             # VBD along the row, to both straps
-            yg = Dev.cy(devs[0].g)
-            hwire(top, "m1", -XV - END, XV + END, yg)
-            for s in (-1, 1):
-                cut(top, "m1", s * XV, yg)
-            if r == 1:
-                y_vbd0 = yg
+        yg = Dev.cy(devs[0].g)                         # VBD along the row, to both straps
+        hwire(top, "m1", -XV - END, XV + END, yg)
+        for s in (-1, 1):
+            cut(top, "m1", s * XV, yg)
+        if r == 1:
+            y_vbd0 = yg
     yh = y["row"][7] + Dev.cy(kit.shapes(unit, "diff")[0])     # hm: UH_A's source to UH_B's drain
     hwire(top, "m3", min(hm) - 0.2, max(hm) + 0.2, yh, w=0.4)
     text(top, "hm", "m3", 0.0, yh)
