@@ -282,8 +282,8 @@ GDS bounding boxes.
 | gustwake_preamp | 43.66 x 92.30 um | 4030 um^2 | input pair as a two-dimensional common centroid, res_high_po loads, 750 fF MIM a side |
 | gustwake_latch | 12.00 x 28.39 um | 341 um^2 | mirrored about its axis, the input pair interleaved |
 | gustwake_inswitch | 11.85 x 57.69 um | 684 um^2 | S1 and S2 mirrored about the axis, S3 on it; natives in one thick-oxide region, PMOS halves in one n-well on VDD; INP, GP, GN, INN leave on m2 of one length |
-| gustwake_bias | 83.50 x 71.56 um | 5976 um^2 | 36 diode and 36 branch units interleaved in one array (common centroid) in a ring of 48 dummies; the PMOS mirror's halves as four fingers A B B A; each resistor a straight 0.35 um bar between dummy bars; both MIM capacitors |
-| gustwake_trimdac | 95.65 x 50.77 um | 4856 um^2 | 65 units in one array in a ring of 40 dummies, each bit's units symmetric about the centre, bit 0 and the half unit at it, one orientation; VBD along every row from both ends; switches and logic in a strip beside the array; OP and ON leave on m3 of one length |
+| gustwake_bias | 83.50 x 71.56 um | 5976 um^2 | 36 diode and 36 branch units interleaved in one array (common centroid) in a ring of dummies (each side column one device, the top and bottom rows three gates on one diffusion); the PMOS mirror's halves as four fingers A B B A; each resistor a straight 0.35 um bar between dummy bars; both MIM capacitors |
+| gustwake_trimdac | 95.65 x 51.57 um | 4933 um^2 | 65 units in one array in a ring of dummies (each side column one device, the top and bottom rows five units), each bit's units symmetric about the centre, bit 0 and the half unit at it, one orientation; VBD along every row from both ends; switches and logic in a strip beside the array; OP and ON leave on m3 of one length |
 
 ![preamp layout](plots/layout_preamp.png) ![latch layout](plots/layout_latch.png)
 ![input switch layout](plots/layout_inswitch.png) ![bias layout](plots/layout_bias.png)

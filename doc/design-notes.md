@@ -316,4 +316,27 @@ other blocks schematic, unless a note says otherwise.
     d5's m2 column over the same unit column; the 12 um drawing was clean. Fix: d0 and d1, which
     have units in the centre column only, take the two column slots nearest that source, and the
     script stops the build if any bit column comes within spacing of hm's pads.
+60. **The drawn trim DAC left 0.258 LSB of the hysteresis step at ss_hot** (row hyst_settle, at
+    most 0.25; 0.216 with the trim DAC's schematic, the other blocks extracted). Cause: its
+    wiring on OP and ON and the bit nets: OP and ON ran 0.4 um apart for 66 um (6.3 fF between
+    them, twice that for a differential step), and each unit's drain reached its bit's m2 column
+    on an m1 jog of up to 11 um beside the row's VBD line (d5 90 fF, 38 fF of it to VBD). Fix:
+    the columns beside the drains (d5 46 fF, 10 fF to VBD) and OP, ON 1.2 um apart (3.2 fF):
+    0.247 LSB (`signoff sim signoff/gustwake.toml hystep --corner ss_hot`). The margin is thin; the
+    rest of the trim DAC's share was not traced.
+61. **The unit-length fault's layout broke after that move.** Cause: each drain's m1 jog was drawn
+    from its column's x to the drain's, assuming the column lay left of the drain; with 1.2 um
+    units the drain (+0.745 um) lies left of the columns, and the jog missed both cuts (256 m1
+    and via1 enclosure errors, an LVS mismatch). Fix: the jog runs from the smaller x to the
+    larger; at 12 um units the drawing is the same polygon for polygon.
+62. **Dummies cost a fifth of every whole-macro simulation.** The first drawings had 40 dummy
+    units in the trim DAC's ring and 48 in the bias's, each a transistor in the extraction: one
+    calib sample at tt took 206 s extracted, 166 s with the dummies cut from a copy of the
+    netlist and 143 s on the schematic (one run each, side by side). Fix: each ring side one
+    device where the kit's models allow it: the side columns are single devices spanning every
+    row (trim DAC 0.72 x 15 rows, W 31.52 um; bias W 24.17 um, L 12 um), the bias's top and
+    bottom rows three gates end to end on one diffusion (17.7 um each). A single device for a
+    whole row (L 53.7 and 91.2 um) drew, passed DRC and LVS, and stopped ngspice: the kit's models
+    end at L = 20.2 um for these widths. The trim DAC's top and bottom rows stay five units each.
+    Dummies: 12 and 8 devices, was 40 and 48.
 
