@@ -334,7 +334,7 @@ other blocks schematic, unless a note says otherwise.
     calib sample at tt took 206 s extracted, 166 s with the dummies cut from a copy of the
     netlist and 143 s on the schematic (one run each, side by side). Fix: each ring side one
     device where the kit's models allow it: the side columns are single devices spanning every
-    row (trim DAC 0.72 x 15 rows, W 31.52 um; bias W 24.17 um, L 12 um), the bias's top and
+    row (W 31.52 um in the trim DAC, 24.17 um in the bias, L 12 um), the bias's top and
     bottom rows three gates end to end on one diffusion (17.7 um each). A single device for a
     whole row (L 53.7 and 91.2 um) drew, passed DRC and LVS, and stopped ngspice: the kit's models
     end at L = 20.2 um for these widths. The trim DAC's top and bottom rows stay five units each.
