@@ -265,7 +265,8 @@ extracted.
        nbd.
      - biasloop at four corners on the schematic, both methods (at d7ff44a): 60.83, 74.18, 67.59
        and 53.32 degrees against 60.90, 74.23, 67.67 and 53.37 by device name at tt, ss_cold,
-       ss_hot, ff_hot; on the drawn bias, row bias_loop_stability (README run).
+       ss_hot, ff_hot; on the drawn bias, row bias_loop_stability (README run): 61.16, 82.04,
+       67.98 and 54.47 degrees.
    * - DR-29
      - The model check keeps a schematic top of its own (its delay deck includes the top's
        schematic and starts the SR latch from an inner node).
@@ -280,9 +281,11 @@ extracted.
      - medium
      - The bias's own row runs a short deck (benches/biasup_dual.sp: the two-channel copy alone,
        stopped after the first magnitude vote); a fault's build redraws only the layout it
-       patches (make gds GDS_CELLS=...); each configuration's time in the README. The crosstalk
+       patches; the dummy rings of the trim DAC and the bias drawn as few devices as the kit's
+       models allow (design notes, 62); each configuration's time in the README. The crosstalk
        deck of its own belongs to the tops.
-     - the fresh-clone CI time, per configuration (README, Commands).
+     - the fresh-clone CI time, per configuration (README, Commands): 32 min 22 s at 9e63576,
+       the whole macro's configuration 1878 s, the five drawn blocks' 11 to 195 s.
    * - DR-31
      - A leaf's own row cannot see its wiring: trim.step_mv and switch.ron_max_ohm come from
        operating points on a C-only extraction.
@@ -299,15 +302,17 @@ extracted.
        script alike (LVS matches, the preamp's gain falls); the trim fault's unit length is read
        by the layout script from the netlist's generator, so both follow one patch. Each fault's
        build redraws only its layout.
-     - the faults check (README run), with the moved figure printed.
+     - the faults check (README run): tail_unit_width_slip caught by preamp_gain, the gain (the
+       model's GAIN) 1.48 at ss_cold against 10.64; trim_unit_length_slip by trim_step, 20.8 mV.
    * - DR-33
      - Wire loads between blocks sat in the leaves; each drawn leaf's extraction holds only its
        own wiring, so the nets between blocks would be signed unloaded.
      - medium
      - The estimates of wires that leave a leaf (GP/GN, OP/ON, VBD, VBT) moved into both tops'
        schematics, marked "dropped when the top is drawn"; each drawn leaf keeps none.
-     - every whole-macro row with all five leaves extracted (README run); hystep and biasup at
-       ss_hot before and after the tops are drawn.
+     - every whole-macro row with all five leaves extracted (README run; hyst_settle 0.247 LSB
+       at ss_hot, design notes, 60); hystep and biasup at ss_hot before and after the tops are
+       drawn.
    * - DR-34
      - Crosstalk is read before either latch acts: the dual deck samples B's preamp outputs at
        the start of its edges, and never sees A's latch kicking VBT while B regenerates.

@@ -21,7 +21,6 @@ import modelfit  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 EXT = "extracted"
-SCH = "schematic"
 MODEL = "model"
 
 # (parameter, unit, bench, figure, source, how over samples) for the per-corner table
@@ -44,7 +43,7 @@ ELECTRICAL = [
     ("Half unit during calibration", "mV", "trim", "half_mv", EXT, None),
     ("Clocked threshold at code 0", "mV", "threshold", "th_0_mv", EXT, None),
     ("Clocked steps around code 0, difference", "mV", "threshold", "step_asym_mv", EXT, None),
-    ("Input switch on-resistance, largest", "ohm", "switch", "ron_max_ohm", SCH, None),
+    ("Input switch on-resistance, largest", "ohm", "switch", "ron_max_ohm", EXT, None),
     ("Preamp tail VDS above VDSAT", "mV", "preamp", "tail_margin_mv", EXT, None),
     ("Preamp output common mode", "V", "preamp", "vcm_out_v", EXT, None),
     ("Model delay at 1 mV against the transistors, worse edge", "%", "modelcheck", "delay_error_pct", MODEL, None),
@@ -58,7 +57,7 @@ ELECTRICAL = [
     ("Latch reset noise referred to the input (estimate, in the latch row)", "uV rms", "latchnoise", "referred_reset_uv", EXT, None),
     ("VBD from its final value at the first magnitude vote, one channel", "mV", "biasup", "vbd_err_mv", EXT, None),
     ("VBD from its final value at the first magnitude vote, two channels", "mV", "biasup", "vbd_err_dual_mv", EXT, None),
-    ("Bias loop phase margin, least of four cases", "deg", "biasloop", "pm_min_deg", SCH, None),
+    ("Bias loop phase margin, least of four cases", "deg", "biasloop", "pm_min_deg", EXT, None),
 ]
 
 # The two-channel top (spice/gustwake_dual.spice), per corner as the electrical table

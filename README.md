@@ -64,40 +64,41 @@ t_run + h after OUTP = 0, a window of 2h LSB about the calibrated threshold (at 
 
 ## Results
 
-Every row of the locked limits at every corner it is held at, from one run: `make signoff` (`signoff
-run` on the three configurations side by side) at commit 4230624, 2026-12-25, ended 19:22 UTC, 8
-cores (beside a record's runs). `signoff/gustwake.toml` ended SIGNOFF PASS: 33 of 33 binding rows
-met (21 of the locked limits, 12 of the project's own), both stretch rows met, the four planted
-faults caught. `.ci/run` on a fresh clone of c2b9821 (the same circuits; the commits between add
-records and their benches, split the two-channel harness into two files and change documents and
-scripts) gave the same figures, every one equal but the crosstalk, which moved by 1e-6 uV
-(values.csv compared). Each figure is **extracted** for the preamp and the latch and **schematic**
-for the bias, input switches and trim DAC; the model's rows compare the **model** with those.
+Every row of the locked limits at every corner it is held at, from one run: `.ci/run` on a fresh
+clone of commit 9e63576 with an empty HOME, 2026-12-26, ended 02:47 UTC, 8 idle cores (`make
+check`: `signoff run` on the six configurations side by side). `signoff/gustwake.toml` ended
+SIGNOFF PASS: 33 of 33 binding rows met (22 of the locked limits, 11 of the project's own), both
+stretch rows met, the four planted faults caught; the five drawn blocks' configurations each ended
+SIGNOFF PASS. Each figure is **extracted**: all five blocks from their layouts (C only), wired by
+the top's schematic with estimated wire loads between them (the tops are not drawn yet); the kit's
+buffers and inverters around the macro in the benches stay schematic, which is why signoff prints
+"met on the schematic" under these rows. The model's rows compare the **model** with those.
 Corners: tt (1.8 V, 27 C); ss_cold (1.62 V, -40 C); ss_hot (1.62 V, 125 C); ff_hot (1.98 V, 125 C).
 A dash is a corner the row is not held at.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| residual_offset: \|threshold\| after calibration, worst of 8 mismatch seeds (mV) | <= 0.5 | 0.137 | 0.119 | 0.145 | 0.167 | met |
-| preamp_noise: input-referred rms noise of the preamp (uV) | <= 100 | 48.2 | 37.2 | 53.5 | 66.0 | met |
+| residual_offset: \|threshold\| after calibration, worst of 8 mismatch seeds (mV) | <= 0.5 | 0.113 | 0.113 | 0.145 | 0.161 | met |
+| preamp_noise: input-referred rms noise of the preamp (uV) | <= 100 | 48.0 | 37.0 | 52.9 | 65.6 | met |
 | decision_delay: clock edge to decision at 1 mV (ns) | <= 5 | 0.806 | 1.254 | 1.388 | 0.682 | met |
 | wakeup_time: power-down release to first calibrated decision (us) | <= 4 | 3.425 | 3.425 | 3.425 | 3.425 | met |
-| supply_current: average VDD current at 20 MHz (uA) | <= 320 | 260.7 | - | - | - | met |
-| powerdown_current: VDD current in power-down, clock running (uA) | <= 2 | - | - | - | 0.084 | met |
-| model_delay_agreement: model against transistors, delay at 1 mV, worse edge (%) | <= 15 | 1.51 | 0.71 | 1.47 | 1.82 | met (model) |
-| residual_offset_stretch (mV) | <= 0.25 | 0.137 | 0.119 | 0.145 | 0.167 | met |
-| preamp_noise_stretch (uV) | <= 70 | 48.2 | 37.2 | 53.5 | 66.0 | met |
-| offset_before_trim: sigma of the offset at code 0, 8 seeds (mV) | reported | 1.008 | 0.749 | 0.881 | 1.576 | reported |
+| supply_current: average VDD current at 20 MHz (uA) | <= 320 | 260.6 | - | - | - | met |
+| powerdown_current: VDD current in power-down, clock running (uA) | <= 2 | - | - | - | 0.093 | met |
+| model_delay_agreement: model against transistors, delay at 1 mV, worse edge (%) | <= 15 | 1.51 | 0.71 | 1.46 | 1.81 | met (model) |
+| residual_offset_stretch (mV) | <= 0.25 | 0.113 | 0.113 | 0.145 | 0.161 | met |
+| preamp_noise_stretch (uV) | <= 70 | 48.0 | 37.0 | 52.9 | 65.6 | met |
+| offset_before_trim: sigma of the offset at code 0, 8 seeds (mV) | reported | 1.129 | 0.908 | 1.104 | 1.530 | reported |
 | latch_noise_referred: latch noise over preamp gain, reset noise included (uV) | reported | 30.2 | 21.1 | 35.1 | 48.9 | reported |
 | preamp_gain: differential DC gain, loaded | >= 6 | - | 10.64 | - | - | met |
-| noise_share: share of preamp output noise from loads and trim (%) | <= 30 | 11.54 | 11.21 | 11.37 | 12.50 | met |
-| trim_range: smaller of the shifts at the end codes (mV) | >= 12 | 16.56 | 15.77 | 20.97 | 18.37 | met |
+| noise_share: share of preamp output noise from loads and trim (%) | <= 30 | 11.52 | 10.96 | 11.33 | 12.51 | met |
+| trim_range: smaller of the shifts at the end codes (mV) | >= 12 | 16.56 | 15.76 | 20.97 | 18.34 | met |
 | trim_step: largest shift between adjacent codes (mV) | <= 0.4 | 0.266 | 0.254 | 0.338 | 0.295 | met |
 | function_typical: wrong or missing decisions (count) | <= 0 | 0 | - | - | - | met |
 | function_corners: wrong or missing decisions (count) | <= 0 | 0 | 0 | 0 | 0 | met |
 | function_dual_typical: both channels, A at hyst = 3 (count) | <= 0 | 0 | - | - | - | met |
 | function_dual_corners: both channels, A at hyst = 3 (count) | <= 0 | 0 | 0 | 0 | 0 | met |
 | wakeup_time_dual: release to the first calibrated decision of both channels (us) | <= 4 | 3.425 | 3.425 | 3.425 | 3.425 | met |
+| bias_loop_stability: phase margin of the bias's follower loop, least of four cases (deg) | >= 45 | 61.2 | 82.0 | 68.0 | 54.5 | met |
 | logic_bench: failed checks around the model (Icarus) | <= 0 | 0 | - | - | - | met |
 | logic_reset: outputs unknown after reset (Icarus) | <= 0 | 0 | - | - | - | met |
 | logic_setup_slack: both logic tops, slow and fast Liberty, 5 % derate (ns) | >= 0 | 4.515 | - | - | - | met |
@@ -110,37 +111,36 @@ from the same run:
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | switch_ron: largest on-resistance of the input switches (ohm) | <= 350 | 119.9 | 126.9 | 179.6 | 128.5 |
-| tail_margin: the tail's VDS above VDSAT at full code (mV) | >= 0 | 143.0 | 113.9 | 149.4 | 175.5 |
+| tail_margin: the tail's VDS above VDSAT at full code (mV) | >= 0 | 143.0 | 113.9 | 149.4 | 175.4 |
 | latch_errors: wrong decisions of the latch alone, both common modes | <= 0 | 0 | 0 | 0 | 0 |
-| vbd_settle: VBD's distance from its final value at the first magnitude vote (mV) | <= 0.5 | 0.009 | 0.008 | 0.039 | 0.010 |
-| vbd_settle_dual: the same with two channels' loads on one bias (mV) | <= 0.5 | 0.013 | 0.015 | 0.050 | 0.013 |
-| bias_loop_margin: phase margin of the bias's follower loop, least of four cases (deg) | >= 45 | 61.0 | 74.3 | 67.8 | 53.5 |
+| vbd_settle: VBD's distance from its final value at the first magnitude vote (mV) | <= 0.5 | 0.017 | 0.043 | 0.056 | 0.036 |
+| vbd_settle_dual: the same with two channels' loads on one bias (mV) | <= 0.5 | 0.048 | 0.157 | 0.146 | 0.007 |
 | preamp_gain_all: the preamp's gain at every corner | >= 6 | 8.91 | 10.64 | 8.79 | 7.09 |
-| hyst_settle: part of an 8 LSB hysteresis step left at the next decision (LSB) | <= 0.25 | 0.071 | 0.163 | 0.220 | 0.026 |
+| hyst_settle: part of an 8 LSB hysteresis step left at the next decision (LSB) | <= 0.25 | 0.078 | 0.198 | 0.247 | 0.028 |
 | step_asymmetry: difference of the clocked steps around code 0 (mV) | <= 0.05 | 0.008 | 0.012 | 0.014 | 0.012 |
-| crosstalk: channel B's input-referred disturbance from channel A (uV) | <= 50 | 0.23 | 0.62 | 0.92 | 0.16 |
-| dual_supply: two-channel top's VDD current at 20 MHz (uA) | <= 640 | 486.3 | - | - | - |
-| dual_powerdown: two-channel top in power-down, clock running (uA) | <= 2 | - | - | - | 0.147 |
+| crosstalk: channel B's input-referred disturbance from channel A (uV) | <= 50 | 0.29 | 0.57 | 1.79 | 0.30 |
+| dual_supply: two-channel top's VDD current at 20 MHz (uA) | <= 640 | 486.2 | - | - | - |
+| dual_powerdown: two-channel top in power-down, clock running (uA) | <= 2 | - | - | - | 0.158 |
 
-The bias block's follower makes a feedback loop. The locked limits say that a feedback loop added
-to the design needs a stability row there, and hold none for this one, so the project's row
-bias_loop_margin shows its stability (the biasloop bench: the loop gain from an AC
-current into the follower's drain node, window open and closed, one and two channels' loads). The
-crosstalk figure is at the bench's resolution: over the edges with channel A held the same
-figure reads 0.17 to 0.79 uV.
+The bias block's follower makes a feedback loop; the locked row bias_loop_stability holds its
+phase margin (the biasloop bench: the loop gain from an AC current into the follower's drain node
+nd, window open and closed, one and two channels' loads, read from nets labelled in the layout
+only). The crosstalk figure is at the bench's resolution: over the edges with channel A held the
+same figure reads 0.38 to 1.21 uV. The thinnest margin is the hysteresis step left at ss_hot,
+0.247 against 0.25 LSB (design notes, 60).
 
 The drawn blocks, each in a configuration of kind analog with its one locked row, from the same
 run (extracted; DRC clean in KLayout and in Magic's full rules, LVS matched):
 
 | configuration | row | tt | ss_cold | ss_hot | ff_hot | area | verdict, time |
 |---|---|---|---|---|---|---|---|
-| signoff/gustwake_preamp.toml | preamp_noise_drawn (uV, <= 100) | 48.5 | 37.3 | 53.8 | 66.3 | 4030 um^2 | SIGNOFF PASS, 54 s; layout fault caught by LVS |
-| signoff/gustwake_latch.toml | latch_delay_drawn (ns, <= 5) | 0.940 | 2.116 | 1.830 | 0.724 | 341 um^2 | SIGNOFF PASS, 113 s |
-| signoff/gustwake_trimdac.toml | trim_step_drawn (mV, <= 0.4) | 0.266 | 0.254 | 0.338 | 0.295 | 4856 um^2 | SIGNOFF PASS, 263 s |
-| signoff/gustwake_inswitch.toml | switch_ron_drawn (ohm, <= 350) | 119.9 | 126.9 | 179.6 | 128.5 | 684 um^2 | SIGNOFF PASS, 14 s; layout fault caught by LVS |
-| signoff/gustwake_bias.toml | bias_settle_drawn (mV, <= 0.5) | 0.018 | 0.125 | 0.088 | 0.022 | 5976 um^2 | SIGNOFF PASS, 170 s |
+| signoff/gustwake_preamp.toml | preamp_noise_drawn (uV, <= 100) | 48.5 | 37.3 | 53.8 | 66.3 | 4030 um^2 | SIGNOFF PASS, 34 s; layout fault caught by LVS |
+| signoff/gustwake_latch.toml | latch_delay_drawn (ns, <= 5) | 0.940 | 2.116 | 1.830 | 0.724 | 341 um^2 | SIGNOFF PASS, 93 s |
+| signoff/gustwake_trimdac.toml | trim_step_drawn (mV, <= 0.4) | 0.266 | 0.254 | 0.338 | 0.295 | 4933 um^2 | SIGNOFF PASS, 195 s |
+| signoff/gustwake_inswitch.toml | switch_ron_drawn (ohm, <= 350) | 119.9 | 126.9 | 179.6 | 128.5 | 684 um^2 | SIGNOFF PASS, 11 s; layout fault caught by LVS |
+| signoff/gustwake_bias.toml | bias_settle_drawn (mV, <= 0.5) | 0.018 | 0.125 | 0.088 | 0.022 | 5976 um^2 | SIGNOFF PASS, 107 s |
 
-Offset before trim: the sigma over 8 seeds is 0.75 to 1.58 mV in this run. Over the 32 seeds of
+Offset before trim: the sigma over 8 seeds is 0.91 to 1.53 mV in this run. Over the 32 seeds of
 the mismatch record (doc/mismatch.md, at commit 1ea3a5a, before the bias's follower) it is
 0.950 mV at ss_hot and 1.385 mV at ff_hot; the 8-seed figures of earlier runs that read higher
 (up to 2.08 mV) came from which draws the first eight seeds are (design notes, 37).
@@ -149,19 +149,23 @@ own and the bias's later changes; doc/design-notes.md gives the comparisons made
 
 The latch's row is taken at the lowest and highest common mode the preamp gives (VDD - 0.80 V
 and VDD - 0.47 V); the worse is the lower one. Trim LSB (mean step, trim bench, same run): 0.263,
-0.250, 0.333 and 0.292 mV at tt, ss_cold, ss_hot and ff_hot. Hysteresis windows at a run code of
+0.250, 0.333 and 0.291 mV at tt, ss_cold, ss_hot and ff_hot. Hysteresis windows at a run code of
 0 (trim bench, same run): 0.524, 1.047 and 2.094 mV at hyst = 1, 2, 3 at tt; 0.663, 1.325 and
 2.650 mV at ss_hot, the widest.
 
 The model (modelcheck bench, same run), fitted at each corner from block simulations of that
 run: decision delay at 1 mV within 1.82 % of the transistors' on either edge of OUTP; over 1000
-calibrations a corner with noise in every vote (56.9 to 82.2 uV, the latch's reset noise now
-included), every residual within 0.25 mV (largest 0.246 mV, ff_hot), and for two channels (1000
-wake-ups, the worse channel) every residual within 0.25 mV (largest 0.241 mV). The four planted
-faults, each caught (faults check, same run): trim_unit_length_slip (trim DAC) by trim_step,
-20.8 mV; tail_mirror_width_slip (bias; the model's gain falls to 1.7) by preamp_gain, 1.68;
+calibrations a corner with noise in every vote (56.7 to 81.8 uV, the latch's reset noise
+included), every residual within 0.25 mV (largest 0.247 mV, ff_hot), and for two channels (1000
+wake-ups, the worse channel) every residual within 0.25 mV (largest 0.239 mV). The four planted
+faults of `signoff/gustwake.toml`, each caught (faults check, same run): trim_unit_length_slip
+(the trim unit 1.2 um long, in the netlist's generator, which the layout script reads too; the
+build redraws the trim DAC) by trim_step, 20.8 mV; tail_unit_width_slip (the bias's tail unit XMD
+typed ten times wide in its schematic and its layout script; the build redraws the bias) by
+preamp_gain: the preamp's gain, the model's GAIN, falls from 10.64 to 1.48 at ss_cold;
 early_ready (logic) by logic_bench, 2185 failed checks; hysteresis_sign_swap (logic) by
-logic_bench, 2266. The logic through the stock flow: 536 instances (gustwake_cal) and 901
+logic_bench, 2266. The layout faults of the drawn preamp (a via missing on OP) and input switches
+(S1P's gate via missing) are caught by LVS in their own configurations. The logic through the stock flow: 536 instances (gustwake_cal) and 901
 (gustwake_cal_dual), no router violation, setup slack 4.515 ns (the bound on pd_req's wiring),
 hold slack 0.098 ns.
 
@@ -219,14 +223,17 @@ bigoffset`, `make drift` (the records above), `make datasheet-plots`, `make bias
 layout-plots`, `make plot` (the calibration plot), `make sizing` (the sizing tables). The
 datasheet's tables are printed into it from a run by `scripts/datasheet_tables.py`.
 
-CI time: 32 min 13 s for `.ci/run` on a fresh clone of commit c2b9821 with an empty HOME,
-2026-12-25, ended 21:00 UTC, 8 idle cores (make check 1929 s). Inside it, run side by side:
-`signoff/gustwake.toml` 1861 s (its benches 1731 s, the four faults 130 s),
-`signoff/gustwake_latch.toml` 97 s, `signoff/gustwake_preamp.toml` 25 s. That is within the
-40-minute bound and over the 30-minute aim; the two-channel benches, hystep, biasloop and the second
-logic top's flow added about 8 minutes. The dual bench takes about 340 s a corner, dual_power
-about 150 s, hystep about 85 s, one calib sample about 200 s at ss_hot; the large-offset, drift
-and two-channel calibration runs stay make targets for that reason.
+CI time: 32 min 22 s for `.ci/run` on a fresh clone of commit 9e63576 with an empty HOME,
+2026-12-26, ended 02:47 UTC, 8 idle cores (make check 1938 s). Inside it, run side by side, each
+configuration's time: `signoff/gustwake.toml` 1878 s (its benches 1792 s, the four faults 86 s),
+`signoff/gustwake_trimdac.toml` 195 s, `signoff/gustwake_bias.toml` 107 s,
+`signoff/gustwake_latch.toml` 93 s, `signoff/gustwake_preamp.toml` 34 s,
+`signoff/gustwake_inswitch.toml` 11 s. That is within the 40-minute bound. With all five blocks
+extracted one calib sample takes about 230 s (283 s at most), the dual bench about 580 s a corner,
+dual_power about 170 s, biasup about 195 s, hystep about 80 s; the dummy rings of the trim DAC and
+the bias are drawn as few devices as the kit's models allow, since every dummy is a transistor in
+every whole-macro simulation (design notes, 62). The large-offset, drift and two-channel
+calibration runs stay make targets.
 
 ## Sign-off
 

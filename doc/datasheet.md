@@ -27,15 +27,15 @@ Electrical characteristics:
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| residual offset after calibration, 8 mismatch seeds a corner | <= 0.5 mV | 0.167 mV | ff_hot, seeds 4 and 8 | extracted, logic in d_cosim |
-| preamp input-referred noise (estimate from .noise) | <= 100 uV | 66.0 uV | ff_hot | extracted |
+| residual offset after calibration, 8 mismatch seeds a corner | <= 0.5 mV | 0.161 mV | ff_hot, seed 1 | extracted, logic in d_cosim |
+| preamp input-referred noise (estimate from .noise) | <= 100 uV | 65.6 uV | ff_hot | extracted |
 | decision delay at 1 mV, worse edge | <= 5 ns | 1.388 ns | ss_hot | extracted |
 | wake-up to the first calibrated decision | <= 4 us | 3.425 us | every corner | extracted, logic in d_cosim |
-| supply current, 1.8 V, 27 C, 20 MHz | <= 320 uA | 260.7 uA | tt | extracted |
-| power-down current, 1.98 V, 125 C | <= 2 uA | 0.084 uA | ff_hot | extracted |
+| supply current, 1.8 V, 27 C, 20 MHz | <= 320 uA | 260.6 uA | tt | extracted |
+| power-down current, 1.98 V, 125 C | <= 2 uA | 0.093 uA | ff_hot | extracted |
 | model delay at 1 mV against the transistors | <= 15 % | 1.82 % | ff_hot, OUTP falling | model against extracted |
-| residual offset, stretch | <= 0.25 mV | 0.167 mV | ff_hot | extracted |
-| preamp noise, stretch | <= 70 uV | 66.0 uV | ff_hot | extracted |
+| residual offset, stretch | <= 0.25 mV | 0.161 mV | ff_hot | extracted |
+| preamp noise, stretch | <= 70 uV | 65.6 uV | ff_hot | extracted |
 | two-channel top: wrong or missing decisions, A at hyst = 3 | 0 | 0 | every corner | extracted, logic in d_cosim |
 | two-channel top: wake-up of both channels | <= 4 us | 3.425 us | every corner | extracted, logic in d_cosim |
 | two-channel top: supply current, 20 MHz (project row) | <= 640 uA | 486.3 uA | tt | extracted |
@@ -119,19 +119,19 @@ hyst_b and trim_a, trim_b in place of dec, trim_ext, hyst and trim; one pd, cal 
 both channels, which calibrate in the same 49 votes, and trim_ovr is shared.
 
 <!-- generated: dual -->
-*From `make signoff` at commit 4230624 (2026-12-25, ended 19:22 UTC, 8 cores shared with a record's runs; preamp and latch extracted); printed by scripts/datasheet_tables.py.*
+*From `.ci/run` on a fresh clone of commit 9e63576 (2026-12-26, ended 02:47 UTC, 8 idle cores; all five blocks extracted, wired by the top's schematic); printed by scripts/datasheet_tables.py.*
 
 | parameter | unit | source | tt | ss_cold | ss_hot | ff_hot | min | max |
 |---|---|---|---|---|---|---|---|---|
 | Wrong or missing decisions, both channels (296 checks) |  | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 | Wake-up, pd_req release to the first calibrated decision of both | us | extracted | 3.425 | 3.425 | 3.425 | 3.425 | 3.425 | 3.425 |
-| Channel B's input-referred disturbance from channel A | uV | extracted | 0.229 | 0.618 | 0.921 | 0.161 | 0.161 | 0.921 |
-| The same over edges with A held (the figure's resolution) | uV | extracted | 0.227 | 0.486 | 0.792 | 0.171 | 0.171 | 0.792 |
-| Channel B's preamp gain at code +63 |  | extracted | 8.911 | 10.64 | 8.783 | 7.086 | 7.086 | 10.64 |
-| Supply current at 20 MHz, both channels running | uA | extracted | 486.3 | - | - | 507.9 | 486.3 | 507.9 |
-| Supply current in power-down, clock running | uA | extracted | 0.030 | - | - | 0.147 | 0.030 | 0.147 |
+| Channel B's input-referred disturbance from channel A | uV | extracted | 0.294 | 0.566 | 1.790 | 0.297 | 0.294 | 1.790 |
+| The same over edges with A held (the figure's resolution) | uV | extracted | 0.452 | 0.784 | 1.206 | 0.383 | 0.383 | 1.206 |
+| Channel B's preamp gain at code +63 |  | extracted | 8.908 | 10.64 | 8.780 | 7.093 | 7.093 | 10.64 |
+| Supply current at 20 MHz, both channels running | uA | extracted | 486.2 | - | - | 508.5 | 486.2 | 508.5 |
+| Supply current in power-down, clock running | uA | extracted | 0.032 | - | - | 0.158 | 0.032 | 0.158 |
 | Calibration yield within 0.5 mV, both channels, 1000 wake-ups | % | model | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| Residual offset, worse channel, largest of 1000 wake-ups | mV | model | 0.192 | 0.177 | 0.241 | 0.241 | 0.177 | 0.241 |
+| Residual offset, worse channel, largest of 1000 wake-ups | mV | model | 0.192 | 0.177 | 0.238 | 0.239 | 0.177 | 0.239 |
 <!-- end generated -->
 
 Crosstalk is read with channel B at code +63 (every trim unit on its output, so VBD reaches it
@@ -175,43 +175,43 @@ blocks from their layouts, wired by the top's schematic. A dash is a corner the 
 at.
 
 <!-- generated: electrical -->
-*From `make signoff` at commit 4230624 (2026-12-25, ended 19:22 UTC, 8 cores shared with a record's runs; preamp and latch extracted); printed by scripts/datasheet_tables.py.*
+*From `.ci/run` on a fresh clone of commit 9e63576 (2026-12-26, ended 02:47 UTC, 8 idle cores; all five blocks extracted, wired by the top's schematic); printed by scripts/datasheet_tables.py.*
 
 | parameter | unit | source | tt | ss_cold | ss_hot | ff_hot | min | max |
 |---|---|---|---|---|---|---|---|---|
-| Residual offset after calibration, worst of 8 seeds | mV | extracted | 0.137 | 0.119 | 0.145 | 0.167 | 0.119 | 0.167 |
-| Offset before trim, sigma of 8 seeds | mV | extracted | 1.008 | 0.749 | 0.881 | 1.576 | 0.749 | 1.576 |
+| Residual offset after calibration, worst of 8 seeds | mV | extracted | 0.113 | 0.113 | 0.145 | 0.161 | 0.113 | 0.161 |
+| Offset before trim, sigma of 8 seeds | mV | extracted | 1.129 | 0.908 | 1.104 | 1.530 | 0.908 | 1.530 |
 | Decision delay at 1 mV, OUTP rising | ns | extracted | 0.806 | 1.254 | 1.388 | 0.682 | 0.682 | 1.388 |
-| Decision delay at 1 mV, OUTP falling | ns | extracted | 0.709 | 1.091 | 1.243 | 0.608 | 0.608 | 1.243 |
+| Decision delay at 1 mV, OUTP falling | ns | extracted | 0.709 | 1.091 | 1.244 | 0.608 | 0.608 | 1.244 |
 | Wake-up, pd_req release to the first calibrated decision | us | extracted | 3.425 | 3.425 | 3.425 | 3.425 | 3.425 | 3.425 |
-| Supply current at 20 MHz, running | uA | extracted | 260.7 | - | - | 271.8 | 260.7 | 271.8 |
-| Supply current in power-down, clock running | uA | extracted | 0.015 | - | - | 0.084 | 0.015 | 0.084 |
-| Preamp input-referred noise, 1 kHz to 10 GHz (estimate) | uV rms | extracted | 48.22 | 37.20 | 53.50 | 66.01 | 37.20 | 66.01 |
-| Latch noise referred to the input (estimate) | uV rms | extracted | 30.18 | 21.10 | 35.07 | 48.92 | 21.10 | 48.92 |
-| Comparator noise a decision, root sum of both | uV rms | extracted | 56.89 | 42.77 | 63.97 | 82.17 | 42.77 | 82.17 |
-| Preamp gain, full trim code |  | extracted | 8.911 | 10.64 | 8.786 | 7.087 | 7.087 | 10.64 |
-| Preamp bandwidth | MHz | extracted | 32.10 | 26.67 | 23.61 | 39.01 | 23.61 | 39.01 |
-| Trim range, smaller end | mV | extracted | 16.56 | 15.77 | 20.97 | 18.37 | 15.77 | 20.97 |
-| Trim LSB, mean step | mV | extracted | 0.263 | 0.250 | 0.333 | 0.292 | 0.250 | 0.333 |
+| Supply current at 20 MHz, running | uA | extracted | 260.6 | - | - | 272.1 | 260.6 | 272.1 |
+| Supply current in power-down, clock running | uA | extracted | 0.016 | - | - | 0.093 | 0.016 | 0.093 |
+| Preamp input-referred noise, 1 kHz to 10 GHz (estimate) | uV rms | extracted | 47.99 | 37.00 | 52.93 | 65.61 | 37.00 | 65.61 |
+| Latch noise referred to the input (estimate) | uV rms | extracted | 30.18 | 21.09 | 35.07 | 48.86 | 21.09 | 48.86 |
+| Comparator noise a decision, root sum of both | uV rms | extracted | 56.69 | 42.59 | 63.48 | 81.81 | 42.59 | 81.81 |
+| Preamp gain, full trim code |  | extracted | 8.909 | 10.64 | 8.788 | 7.094 | 7.094 | 10.64 |
+| Preamp bandwidth | MHz | extracted | 31.71 | 26.39 | 23.01 | 38.52 | 23.01 | 38.52 |
+| Trim range, smaller end | mV | extracted | 16.56 | 15.76 | 20.97 | 18.34 | 15.76 | 20.97 |
+| Trim LSB, mean step | mV | extracted | 0.263 | 0.250 | 0.333 | 0.291 | 0.250 | 0.333 |
 | Trim step, largest | mV | extracted | 0.266 | 0.254 | 0.338 | 0.295 | 0.254 | 0.338 |
 | Half unit during calibration | mV | extracted | -0.124 | -0.120 | -0.155 | -0.134 | -0.155 | -0.120 |
 | Clocked threshold at code 0 | mV | extracted | -0.012 | 0.006 | 0.012 | -0.042 | -0.042 | 0.012 |
 | Clocked steps around code 0, difference | mV | extracted | 0.008 | 0.012 | 0.014 | 0.012 | 0.008 | 0.014 |
-| Input switch on-resistance, largest | ohm | schematic | 119.9 | 126.9 | 179.6 | 128.5 | 119.9 | 179.6 |
-| Preamp tail VDS above VDSAT | mV | extracted | 143.0 | 113.9 | 149.4 | 175.5 | 113.9 | 175.5 |
-| Preamp output common mode | V | extracted | 1.221 | 1.010 | 0.918 | 1.433 | 0.918 | 1.433 |
-| Model delay at 1 mV against the transistors, worse edge | % | model | 1.508 | 0.708 | 1.467 | 1.816 | 0.708 | 1.816 |
-| Hysteresis window at a run code of 0, hyst = 1 (2 LSB) | mV | extracted | 0.524 | 0.498 | 0.663 | 0.582 | 0.498 | 0.663 |
-| Hysteresis window at a run code of 0, hyst = 2 (4 LSB) | mV | extracted | 1.047 | 0.996 | 1.325 | 1.163 | 0.996 | 1.325 |
-| Hysteresis window at a run code of 0, hyst = 3 (8 LSB) | mV | extracted | 2.094 | 1.992 | 2.650 | 2.324 | 1.992 | 2.650 |
-| Hysteresis window, hyst = 3, least over run codes -59 to +59 | mV | extracted | 2.090 | 1.990 | 2.645 | 2.319 | 1.990 | 2.645 |
-| Hysteresis window, hyst = 3, largest over run codes -59 to +59 | mV | extracted | 2.125 | 2.027 | 2.695 | 2.353 | 2.027 | 2.695 |
-| Hysteresis window, hyst = 3, at a run code of +63 | mV | extracted | 1.064 | 1.015 | 1.350 | 1.178 | 1.015 | 1.350 |
-| Hysteresis step (8 LSB) left at the next decision | LSB | extracted | 0.071 | 0.163 | 0.220 | 0.026 | 0.026 | 0.220 |
-| Latch reset noise referred to the input (estimate, in the latch row) | uV rms | extracted | 14.08 | 8.720 | 16.28 | 28.54 | 8.720 | 28.54 |
-| VBD from its final value at the first magnitude vote, one channel | mV | extracted | 0.009 | 0.008 | 0.039 | 0.010 | 0.008 | 0.039 |
-| VBD from its final value at the first magnitude vote, two channels | mV | extracted | 0.013 | 0.015 | 0.050 | 0.013 | 0.013 | 0.050 |
-| Bias loop phase margin, least of four cases | deg | schematic | 61.01 | 74.27 | 67.78 | 53.48 | 53.48 | 74.27 |
+| Input switch on-resistance, largest | ohm | extracted | 119.9 | 126.9 | 179.6 | 128.5 | 119.9 | 179.6 |
+| Preamp tail VDS above VDSAT | mV | extracted | 143.0 | 113.9 | 149.4 | 175.4 | 113.9 | 175.4 |
+| Preamp output common mode | V | extracted | 1.221 | 1.009 | 0.918 | 1.432 | 0.918 | 1.432 |
+| Model delay at 1 mV against the transistors, worse edge | % | model | 1.511 | 0.707 | 1.460 | 1.815 | 0.707 | 1.815 |
+| Hysteresis window at a run code of 0, hyst = 1 (2 LSB) | mV | extracted | 0.524 | 0.498 | 0.663 | 0.581 | 0.498 | 0.663 |
+| Hysteresis window at a run code of 0, hyst = 2 (4 LSB) | mV | extracted | 1.048 | 0.996 | 1.325 | 1.161 | 0.996 | 1.325 |
+| Hysteresis window at a run code of 0, hyst = 3 (8 LSB) | mV | extracted | 2.094 | 1.990 | 2.649 | 2.321 | 1.990 | 2.649 |
+| Hysteresis window, hyst = 3, least over run codes -59 to +59 | mV | extracted | 2.091 | 1.988 | 2.644 | 2.316 | 1.988 | 2.644 |
+| Hysteresis window, hyst = 3, largest over run codes -59 to +59 | mV | extracted | 2.125 | 2.026 | 2.694 | 2.350 | 2.026 | 2.694 |
+| Hysteresis window, hyst = 3, at a run code of +63 | mV | extracted | 1.064 | 1.014 | 1.349 | 1.177 | 1.014 | 1.349 |
+| Hysteresis step (8 LSB) left at the next decision | LSB | extracted | 0.078 | 0.198 | 0.247 | 0.028 | 0.028 | 0.247 |
+| Latch reset noise referred to the input (estimate, in the latch row) | uV rms | extracted | 14.08 | 8.717 | 16.28 | 28.48 | 8.717 | 28.48 |
+| VBD from its final value at the first magnitude vote, one channel | mV | extracted | 0.017 | 0.043 | 0.056 | 0.036 | 0.017 | 0.056 |
+| VBD from its final value at the first magnitude vote, two channels | mV | extracted | 0.048 | 0.157 | 0.146 | 0.007 | 0.007 | 0.157 |
+| Bias loop phase margin, least of four cases | deg | extracted | 61.16 | 82.04 | 67.98 | 54.47 | 54.47 | 82.04 |
 <!-- end generated -->
 
 ## Calibration yield (model)
@@ -223,18 +223,18 @@ that corner (modelcheck bench; the record with a noisy transistor calibration be
 doc/yield.md).
 
 <!-- generated: yield -->
-*From `make signoff` at commit 4230624 (2026-12-25, ended 19:22 UTC, 8 cores shared with a record's runs; preamp and latch extracted); printed by scripts/datasheet_tables.py.*
+*From `.ci/run` on a fresh clone of commit 9e63576 (2026-12-26, ended 02:47 UTC, 8 idle cores; all five blocks extracted, wired by the top's schematic); printed by scripts/datasheet_tables.py.*
 
 | | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | draws | 1000 | 1000 | 1000 | 1000 |
 | within 0.5 mV (%) | 100.0 | 100.0 | 100.0 | 100.0 |
 | within 0.25 mV (%) | 100.0 | 100.0 | 100.0 | 100.0 |
-| median (mV) | 0.064 | 0.062 | 0.083 | 0.074 |
-| 99th percentile (mV) | 0.167 | 0.149 | 0.206 | 0.197 |
-| largest (mV) | 0.193 | 0.171 | 0.242 | 0.246 |
-| noise a vote (uV rms) | 56.9 | 42.8 | 64.0 | 82.2 |
-| trim LSB, model (mV) | 0.262 | 0.249 | 0.332 | 0.291 |
+| median (mV) | 0.064 | 0.062 | 0.082 | 0.073 |
+| 99th percentile (mV) | 0.167 | 0.149 | 0.204 | 0.196 |
+| largest (mV) | 0.193 | 0.171 | 0.244 | 0.247 |
+| noise a vote (uV rms) | 56.7 | 42.6 | 63.5 | 81.8 |
+| trim LSB, model (mV) | 0.262 | 0.249 | 0.331 | 0.290 |
 <!-- end generated -->
 
 ![calibration yield](plots/yield_histogram.png)
@@ -251,7 +251,7 @@ hysteresis adder, has 5.44 ns (single) and 5.11 ns (dual) of slack at the slow c
 timing reports of a run of scripts/flow.sh outside CI, the same logic).
 
 <!-- generated: logic -->
-*From `make signoff` at commit 4230624 (2026-12-25, ended 19:22 UTC, 8 cores shared with a record's runs; preamp and latch extracted); printed by scripts/datasheet_tables.py.*
+*From `.ci/run` on a fresh clone of commit 9e63576 (2026-12-26, ended 02:47 UTC, 8 idle cores; all five blocks extracted, wired by the top's schematic); printed by scripts/datasheet_tables.py.*
 
 | check | figure | bench |
 |---|---|---|

@@ -113,9 +113,10 @@ Settling. The code changes on the falling edge after each decision, half a perio
 the next. The preamp's outputs follow a step of the trim current with their own time constant,
 R_L C_out: 4.1 ns at ff_hot to 6.5 ns at ss_hot (the modelcheck bench's -3 dB frequency). The
 hystep bench switches the largest step, 8 LSB, on a falling edge with the clock running, on the
-extracted preamp and latch, and reads the part of it left at the next rising edge against the
-step's settled size: 0.071 LSB at tt, 0.163 at ss_cold, 0.220 at ss_hot and 0.026 at ff_hot
-(row hyst_settle, at most 0.25 LSB); 0.217 LSB at most at the six crossings (doc/crossings.md,
+extracted blocks, and reads the part of it left at the next rising edge against the step's
+settled size: 0.078 LSB at tt, 0.198 at ss_cold, 0.247 at ss_hot and 0.028 at ff_hot (row
+hyst_settle, at most 0.25 LSB; the README run; 0.220 at ss_hot with only the preamp and latch
+drawn, design notes, 60); 0.217 LSB at most at the six crossings (doc/crossings.md,
 ff_rchigh_hot). The first-order model of the same step (the model's
 TAU_OUT_NS, below) leaves 0.05 to 0.18 LSB: the transistors' settling has a slower tail than one
 pole, not traced further (the trim DAC's switched drains and the kick into VBD are candidates).
@@ -139,12 +140,15 @@ current, and the follower supplies the lines' charge, so the settling is set by 
 the load. The loop is compensated on nd (22 kohm and 0.5 pF, a zero below its 5 to 10 MHz
 crossover); the biasloop bench reads its margin from the operating point (an AC current into nd,
 the units' transadmittance gm + j omega Cdg) with the start-up window open and closed and with one
-and two channels' loads: 53.5 degrees or more at the four corners (row bias_loop_margin, at least
-45) and 54.9 or more at the crossings. biasup now carries a second bias block with both channels'
-loads beside the single one: VBD within 0.050 mV of its final value at the first magnitude vote
-with two channels (row vbd_settle_dual) and 0.039 mV with one (row vbd_settle), both at ss_hot,
-the worst corner; VBT within 0.10 mV. Both lines settle by about 0.29 us after PD falls. The
-follower's own bias (4.5 to 6 uA in a diode on the gates) adds to the supply: 260.7 uA at tt for
+and two channels' loads, reading only nets labelled in the layout (nd, nbd, tc, st; the units'
+transadmittance from a replica unit in the bench held at nd and nbd): 54.5 degrees or more at the
+four corners on the drawn bias (locked row bias_loop_stability, at least 45; README run).
+biasup carries a second bias block with both channels' loads beside the single one: on the drawn
+blocks VBD is within 0.157 mV of its final value at the first magnitude vote with two channels
+(row vbd_settle_dual, ss_cold) and 0.056 mV with one (row vbd_settle, ss_hot). VBT settles within
+0.5 mV by 0.40 us after PD falls; VBD by 0.66 to 0.91 us, after the start-up window closes (0.56
+to 0.82 us on the drawn bias, whose tc carries its wiring, design notes, 57). The
+follower's own bias (4.5 to 6 uA in a diode on the gates) adds to the supply: 260.6 uA at tt for
 the single top (255.1 uA with the bias as first drawn, which also starved IBIAS at ss_cold, design
 notes, 43).
 
@@ -154,8 +158,9 @@ The dual bench reads it in an override wake-up with channel B at code +63 (every
 VBD reaches B's outputs fully) and B's input held at -1 mV: V(OP_B) - V(ON_B) at B's rising edges,
 before either latch acts, over B's gain from two held inputs, with A switching (its input 0 and
 +20 mV on alternate cycles about a threshold near +9 mV, code stepping between +28 and +36, latch
-flipping) against A held. The largest difference over the switching edges is 0.16 to 0.92 uV,
-against 0.17 to 0.79 uV over the held edges (the figure's resolution): no coupling is resolved,
+flipping) against A held. The largest difference over the switching edges is 0.29 to 1.79 uV,
+against 0.38 to 1.21 uV over the held edges (the figure's resolution; README run, extracted
+blocks): no coupling is resolved,
 against the row's 50 uV (a fifth of an LSB).
 
 Supply. Each channel adds its tail (200 uA), trim units (about 30 uA) and latch, and no second bias
@@ -191,24 +196,24 @@ for a code of 17).
 
 ## Budgets
 
-Each row of the specification and how the design splits it. Figures are from the `make signoff`
-run at commit 4230624 (README, Results): the preamp and latch extracted, the other blocks
-schematic.
+Each row of the specification and how the design splits it. Figures are from the README run
+(`.ci/run` on a fresh clone of 9e63576, README, Results): all five blocks extracted, wired by the
+top's schematic.
 
 | row (limit) | how it is met |
 |---|---|
-| residual offset (0.5 mV) | Trim quantisation at most LSB/2 (the half unit makes the search round to nearest); calibration against operation (INN's switch against the short, kickback into different source impedances, common mode at INP) within about 0.15 mV; the rest is margin. 0.167 mV worst over 8 seeds at 4 corners (extracted preamp and latch), 0.161 mV over 32 seeds at ff_hot and ss_hot (mismatch record, at 1ea3a5a, before the bias's follower); offset before trim, sigma 0.95 to 1.39 mV over those 32 seeds. |
+| residual offset (0.5 mV) | Trim quantisation at most LSB/2 (the half unit makes the search round to nearest); calibration against operation (INN's switch against the short, kickback into different source impedances, common mode at INP) within about 0.15 mV; the rest is margin. 0.161 mV worst over 8 seeds at 4 corners (extracted blocks), 0.161 mV over 32 seeds at ff_hot and ss_hot (mismatch record, at 1ea3a5a, before the bias's follower); offset before trim, sigma 0.95 to 1.39 mV over those 32 seeds. |
 | preamp noise (100 uV) | The rms noise of the preamp is set by its output capacitance and gain, v^2 = kT (n A + 2) / (A^2 C_L) at the input; the pair's gm sets only the bandwidth. The kit's channel noise factor is about 1.6 in the pair's moderate inversion, so C_L is 750 fF a side: 48 uV at tt, 66 uV at ff_hot, where the loads are lowest and gm/ID falls. Band 1 kHz to 10 GHz; the pair at L = 1 um keeps 1/f noise small. |
 | noise share (30 %) | Loads add 2/(n A) of the pair's noise power; trim units long-L at about 0.3 V overdrive: 11.2 to 12.5 % in all. |
 | preamp gain (6 at ss_cold) | A = gm R_L with R_L about 5.1 kohm (0.5 V drop at tt): 8.9 at tt, 10.6 at ss_cold; 7.09 at ff_hot, the least, where the project's row preamp_gain_all holds it at 6 or more too. |
 | trim range (12 mV) and step (0.4 mV) | 63 steps each way: the LSB may lie between 0.19 and 0.40 mV. LSB = I_u / gm with I_u = 0.48 uA: 0.25 mV cold to 0.33 mV hot; range 15.8 mV or more, step 0.34 mV or less. |
 | decision delay (5 ns) | Preamp already settled: PD gate and clock buffer 0.3 ns, StrongARM 1.2, SR latch and output 0.5: about 2 ns at ss_hot with minimum-L logic; 1.39 ns at ss_hot with the latch extracted. |
-| wake-up (4 us) | 2 to 3 synchroniser cycles, 16 settle, 49 votes, 1 first decision: 3.425 us at every corner, for the single and the two-channel top; the bias lines settle by about 0.29 us after PD falls, with one channel's load or two (Two channels on one bias, above). |
-| supply current (320 uA at tt) | Tail 200 uA, IBIAS 10 uA (the bench's mirror hangs on the measured VDD), VBT branch 10 uA, the bias's follower about 5 uA, trim units 31 uA, latch and clock a few uA at 20 MHz: 260.7 uA. The two-channel top: 486.3 uA against its own 640 uA. |
-| power-down current (2 uA at ff_hot) | The clock keeps running at the pin; only the PD gate's input toggles. IBIAS stops, and a PMOS opens the bias follower's drain (a native conducts at zero VGS). Leakage: logic PMOS at L = 0.18 um or hvt, the StrongARM tail at L = 0.5 um: 0.084 uA; 0.147 uA for the two-channel top. |
+| wake-up (4 us) | 2 to 3 synchroniser cycles, 16 settle, 49 votes, 1 first decision: 3.425 us at every corner, for the single and the two-channel top; the bias lines settle within 0.5 mV by 0.91 us after PD falls at the latest, with one channel's load or two (Two channels on one bias, above). |
+| supply current (320 uA at tt) | Tail 200 uA, IBIAS 10 uA (the bench's mirror hangs on the measured VDD), VBT branch 10 uA, the bias's follower about 5 uA, trim units 31 uA, latch and clock a few uA at 20 MHz: 260.6 uA. The two-channel top: 486.2 uA against its own 640 uA. |
+| power-down current (2 uA at ff_hot) | The clock keeps running at the pin; only the PD gate's input toggles. IBIAS stops, and a PMOS opens the bias follower's drain (a native conducts at zero VGS). Leakage: logic PMOS at L = 0.18 um or hvt, the StrongARM tail at L = 0.5 um: 0.093 uA; 0.158 uA for the two-channel top. |
 | model delay (15 %) | t = t0 + tau ln(V_swing / (A V_in)) for each edge of OUTP, with A, t0 and tau fitted from block runs at the same corner and 1 mV left out of the fit: within 1.82 % of the transistors at every corner (Model, below). |
-| hysteresis step (project row, 0.25 LSB) | The 8 LSB step settles for half a period through the preamp's output time constant: 0.220 LSB left at ss_hot (Hysteresis, above). |
-| crosstalk (project row, 50 uV) | Unit sinks' gate-drain capacitance onto VBD, A's latch onto VBT: below the bench's resolution, 0.92 uV or less (Two channels on one bias, above). |
+| hysteresis step (project row, 0.25 LSB) | The 8 LSB step settles for half a period through the preamp's output time constant: 0.247 LSB left at ss_hot (Hysteresis, above), the thinnest margin of the rows. |
+| crosstalk (project row, 50 uV) | Unit sinks' gate-drain capacitance onto VBD, A's latch onto VBT: at the bench's resolution, 1.79 uV or less (Two channels on one bias, above). |
 
 ## Benches
 
@@ -311,7 +316,7 @@ search trial, a hysteresis step) sees the part of the step not yet settled. v_os
 N(0, 1.385 mV), the largest sigma of the mismatch record.
 
 The modelcheck bench (scripts/modelcheck.py) fits it at each corner from block simulations of the
-same run, through the run's header and netlist (the preamp and latch extracted):
+same run, through the run's header and netlist (all five blocks extracted):
 - benches/model/mc_blocks.sp: bias, preamp and trim DAC loaded by the latch: the gain at code 0
   and its -3 dB frequency (TAU_OUT_NS = 1 / (2 pi f3dB): 4.1 ns at ff_hot to 6.5 ns at ss_hot),
   the preamp's noise at full code (the preamp row's estimate), the threshold at code 0, at

@@ -3,8 +3,7 @@
 ## Yield over 1000 draws a corner (model)
 
 The modelcheck bench (scripts/modelcheck.py) fits the real-number model at each corner from block
-simulations of the same run (the preamp and latch extracted; bias, trim DAC and input switches
-schematic), then runs 1000 wake-ups of the calibration logic (rtl/gustwake_cal.sv) beside the
+simulations of the same run (all five blocks extracted), then runs 1000 wake-ups of the calibration logic (rtl/gustwake_cal.sv) beside the
 model in Icarus (benches/model/tb_yield.sv). Each wake-up draws an offset before trim from
 N(0, 1.385 mV), the largest sigma of the mismatch record (32 extracted seeds at ff_hot), and a
 fresh noise sample of the comparator's input-referred size in every vote: the preamp's .noise
@@ -12,18 +11,18 @@ estimate and the latch's referred estimate, root sum of squares. Fixed seeds (of
 7920). The residual is the threshold at the pins after calibration, at the code found.
 
 <!-- generated: yield -->
-*From `make signoff` at commit 4230624 (2026-12-25, ended 19:22 UTC, 8 cores shared with a record's runs; preamp and latch extracted); printed by scripts/datasheet_tables.py.*
+*From `.ci/run` on a fresh clone of commit 9e63576 (2026-12-26, ended 02:47 UTC, 8 idle cores; all five blocks extracted, wired by the top's schematic); printed by scripts/datasheet_tables.py.*
 
 | | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | draws | 1000 | 1000 | 1000 | 1000 |
 | within 0.5 mV (%) | 100.0 | 100.0 | 100.0 | 100.0 |
 | within 0.25 mV (%) | 100.0 | 100.0 | 100.0 | 100.0 |
-| median (mV) | 0.064 | 0.062 | 0.083 | 0.074 |
-| 99th percentile (mV) | 0.167 | 0.149 | 0.206 | 0.197 |
-| largest (mV) | 0.193 | 0.171 | 0.242 | 0.246 |
-| noise a vote (uV rms) | 56.9 | 42.8 | 64.0 | 82.2 |
-| trim LSB, model (mV) | 0.262 | 0.249 | 0.332 | 0.291 |
+| median (mV) | 0.064 | 0.062 | 0.082 | 0.073 |
+| 99th percentile (mV) | 0.167 | 0.149 | 0.204 | 0.196 |
+| largest (mV) | 0.193 | 0.171 | 0.244 | 0.247 |
+| noise a vote (uV rms) | 56.7 | 42.6 | 63.5 | 81.8 |
+| trim LSB, model (mV) | 0.262 | 0.249 | 0.331 | 0.290 |
 <!-- end generated -->
 
 What the model leaves out: mismatch of the trim DAC's units (its bit weights are the corner's
@@ -35,7 +34,7 @@ mismatch with large codes is in doc/bigoffset.md.
 
 For the two-channel top the same bench runs gustwake_cal_dual beside two models, each with its own
 offset and noise draws (benches/model/tb_yield_dual.sv), 1000 wake-ups a corner: the worse
-channel of every wake-up within 0.25 mV at every corner, largest 0.192, 0.177, 0.241 and 0.241 mV
+channel of every wake-up within 0.25 mV at every corner, largest 0.192, 0.177, 0.238 and 0.239 mV
 at tt, ss_cold, ss_hot and ff_hot (same run; the datasheet, Two-channel top).
 
 ## One noisy calibration on transistors, replayed on the model (ff_hot)
