@@ -1,7 +1,7 @@
 """gustwake_bias layout (gdstk; devices from the kit's Magic generators).
 
-Bottom to top: the 72 trim units in one array with a ring of eight dummy devices (a substrate tap
-ring round it), their three lines nd, pb, nbd on m3 bars; the two resistor banks, each bar between
+Bottom to top: the 36 diode and 36 branch units in one array with a ring of eight dummy devices
+(a substrate tap ring round it), their three lines nd, pb, nbd on m3 bars; the two resistor banks, each bar between
 dummy bars in the generator's tap ring; one device row (PMOS left in an n-well on the VDD rail,
 NMOS right on the VSS rail, XMD standing at the right end) with its gates and drains taken up into
 a channel of m1 tracks, one a net; the two MIM capacitors. A bus of m2 risers at the left edge
