@@ -284,8 +284,9 @@ extracted.
        patches; the dummy rings of the trim DAC and the bias drawn as few devices as the kit's
        models allow (design notes, 62); each configuration's time in the README. The crosstalk
        deck of its own belongs to the tops.
-     - the fresh-clone CI time, per configuration (README, Commands): 32 min 22 s at 9e63576,
-       the whole macro's configuration 1878 s, the five drawn blocks' 11 to 195 s.
+     - the fresh-clone CI time, per configuration (README, Commands): 32 min 22 s at 9e63576
+       (the whole macro's configuration 1878 s, the five drawn blocks' 11 to 195 s) and 38 min
+       33 s at 8528bda, the same circuits and figures (2240 s; 15 to 220 s).
    * - DR-31
      - A leaf's own row cannot see its wiring: trim.step_mv and switch.ron_max_ohm come from
        operating points on a C-only extraction.

@@ -223,13 +223,17 @@ bigoffset`, `make drift` (the records above), `make datasheet-plots`, `make bias
 layout-plots`, `make plot` (the calibration plot), `make sizing` (the sizing tables). The
 datasheet's tables are printed into it from a run by `scripts/datasheet_tables.py`.
 
-CI time: 32 min 22 s for `.ci/run` on a fresh clone of commit 9e63576 with an empty HOME,
-2026-12-26, ended 02:47 UTC, 8 idle cores (make check 1938 s). Inside it, run side by side, each
-configuration's time: `signoff/gustwake.toml` 1878 s (its benches 1792 s, the four faults 86 s),
-`signoff/gustwake_trimdac.toml` 195 s, `signoff/gustwake_bias.toml` 107 s,
-`signoff/gustwake_latch.toml` 93 s, `signoff/gustwake_preamp.toml` 34 s,
-`signoff/gustwake_inswitch.toml` 11 s. That is within the 40-minute bound. With all five blocks
-extracted one calib sample takes about 230 s (283 s at most), the dual bench about 580 s a corner,
+CI time: 38 min 33 s for `.ci/run` on a fresh clone of commit 8528bda (the circuits of 9e63576;
+the commits between change documents, a docstring and the datasheet script's source labels) with
+an empty HOME, 2026-12-26, ended 03:29 UTC, 8 idle cores (make check 2310 s); its values.csv
+equals the README run's, figure for figure. Inside it, run side by side, each configuration's
+time: `signoff/gustwake.toml` 2240 s (its benches 2156 s, the four faults 84 s),
+`signoff/gustwake_trimdac.toml` 220 s, `signoff/gustwake_bias.toml` 117 s,
+`signoff/gustwake_latch.toml` 100 s, `signoff/gustwake_preamp.toml` 42 s,
+`signoff/gustwake_inswitch.toml` 15 s. The README run itself, on the same machine 40 minutes
+earlier, took 32 min 22 s (make check 1938 s; `signoff/gustwake.toml` 1878 s, the drawn blocks'
+11 to 195 s): both are within the 40-minute bound, the later with little to spare. With all five
+blocks extracted one calib sample took about 230 s in the README run (283 s at most), the dual bench about 580 s a corner,
 dual_power about 170 s, biasup about 195 s, hystep about 80 s; the dummy rings of the trim DAC and
 the bias are drawn as few devices as the kit's models allow, since every dummy is a transistor in
 every whole-macro simulation (design notes, 62). The large-offset, drift and two-channel
