@@ -5,7 +5,7 @@
 #   make model        modelcheck at the four corners: the model fitted, its delay and yield
 #   make noisecal     one noisy transistor calibration at ff_hot replayed on the model (outside CI)
 #   make datasheet-plots  doc/plots/{trim_transfer,noise_density,delay_overdrive,yield_histogram}.png
-#   make gds          build/gds/CELL.gds for each drawn block (layout/gds.py); GDS_CELLS=... some of them
+#   make gds          build/gds/CELL.gds for each drawn block (layout/gds.py)
 #   make sizing       regenerate the sizing tables (ngspice sweeps of the kit's devices)
 #   make crossings    doc/crossings.md: the blocks' shortest benches at the crossings (outside CI)
 #   make bias-plots   doc/plots/bias_wakeup_*.png; make layout-plots: doc/plots/layout_*.png
@@ -97,7 +97,7 @@ $(COSIM)/%.so: benches/cosim/%.v | tools
 
 # The drawn blocks: layout/gds.py places the kit's Magic-generated devices and wires them (gdstk).
 gds: pydeps | tools
-	$(PYTHON) layout/gds.py $(GDS_CELLS)
+	$(PYTHON) layout/gds.py
 
 logic-check: | tools
 	scripts/logic_bench.sh

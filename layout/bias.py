@@ -16,8 +16,6 @@ from kit import END, cut, hwire, rect, stack, strip_to, vwire
 
 NAME = "gustwake_bias"
 
-# marker layers the kit's table leaves out (thick oxide and threshold implants)
-MARK = {"hvi": (75, 20), "hvntm": (125, 20), "lvtn": (125, 44), "hvtp": (78, 44)}
 
 # --- unit array: 6 columns (a dummy column each side) of 20 rows (a dummy row top and bottom)
 UY = 1.25                         # row pitch: poly ends 0.26 apart (poly.2)
@@ -107,19 +105,6 @@ NATIVES = ("XF", "XBY")
 GAP_NAT = 1.0                    # round the natives' thick-oxide box
 
 
-def mark(cell, layer, x0, y0, x1, y1):
-    lay, dt = MARK[layer]
-    cell.add(gdstk.rectangle((kit.snap(x0), kit.snap(y0)), (kit.snap(x1), kit.snap(y1)), layer=lay, datatype=dt))
-
-
-def boxes(cell, lay, dt):
-    out = []
-    for p in cell.get_polygons(layer=lay, datatype=dt):
-        (a, b), (c, d) = p.bounding_box()
-        out.append((a, b, c, d))
-    return out
-
-
 class Placed:
     """A generated device placed unrotated at (x, y): strips (S/D li, left to right), gate pads,
     every shape by layer, in top-cell coordinates."""
@@ -127,31 +112,22 @@ class Placed:
     def __init__(self, top, cell, x, y):
         kit.place(top, cell, x, y)
         self.cell, self.x, self.y = cell, x, y
-        d = self.sh("diff")
+        d = self.shapes("diff")
         self.d = (min(b[0] for b in d), min(b[1] for b in d), max(b[2] for b in d), max(b[3] for b in d))
-        li = self.sh("li")
+        li = self.shapes("li")
         self.strips = sorted((b for b in li if b[1] <= self.d[1] + 0.05 and b[3] >= self.d[3] - 0.05),
                              key=lambda b: b[0])
         self.gates = sorted((b for b in li if b not in self.strips), key=lambda b: b[0])
 
-    def sh(self, layer):
+    def shapes(self, layer):
         return [(self.x + a, self.y + b, self.x + c, self.y + d) for a, b, c, d in kit.shapes(self.cell, layer)]
-
-    def mk(self, layer):
-        lay, dt = MARK[layer]
-        return [(self.x + a, self.y + b, self.x + c, self.y + d) for a, b, c, d in boxes(self.cell, lay, dt)]
 
     def box(self):
         (a, b), (c, d) = self.cell.bounding_box()
         return (self.x + a, self.y + b, self.x + c, self.y + d)
 
 
-def cx(b):
-    return (b[0] + b[2]) / 2
-
-
-def cy(b):
-    return (b[1] + b[3]) / 2
+cx, cy = kit.Dev.cx, kit.Dev.cy
 
 
 def union(bs):
@@ -374,16 +350,16 @@ def row(top, dev, ch):
             rect(top, "li", g[0], g[1], g[2], g[3])              # fingers' gate pads joined
             ch.li(top, gate, cx(g), g[1])
     # implants and markers over each group
-    implant(top, [placed[n] for n, *_ in PROW], "psdm")
-    implant(top, [placed[n] for n, *_ in NROW_DEVS], "nsdm")
+    kit.implant_fill(top, [placed[n] for n, *_ in PROW], "psdm")
+    kit.implant_fill(top, [placed[n] for n, *_ in NROW_DEVS], "nsdm")
     nat = [placed[n] for n in NATIVES]
     for layer in ("hvi", "hvntm", "lvtn"):
-        mark(top, layer, *union([b for p in nat for b in p.mk(layer)]))
+        rect(top, layer, *union([b for p in nat for b in p.shapes(layer)]))
     hv = [placed[n] for n, k, *_ in PROW if k == "h018"]
-    mark(top, "hvtp", *union([b for p in hv for b in p.mk("hvtp")]))
+    rect(top, "hvtp", *union([b for p in hv for b in p.shapes("hvtp")]))
     # rails and the n-well
     kit.tap_rail(top, X_P0 - 0.3, y_rail[0], x_pend + 0.3, y_rail[1], "n")
-    nw = union([b for n, *_ in PROW for b in placed[n].sh("nwell")])
+    nw = union([b for n, *_ in PROW for b in placed[n].shapes("nwell")])
     rect(top, "nwell", X_P0 - 0.5, Y_RAIL - 0.3, x_pend + 0.5, nw[3])
     md = xmd(top, dev, ch, x_nend + 1.6, yr)
     kit.tap_rail(top, x_n0 - 0.3, y_rail[0], md[2] + 0.3, y_rail[1], "p")
@@ -397,11 +373,6 @@ def row(top, dev, ch):
     row.x_gap = (x_pend + x_n0) / 2          # between the groups: free of drops
     row.x_n0 = x_n0
     row.top = tallest
-
-
-def implant(top, devs, layer):
-    bs = [b for d in devs for b in d.sh(layer)]
-    rect(top, layer, *union(bs))
 
 
 def xmd(top, dev, ch, x0, yr):
@@ -428,7 +399,7 @@ def xmd(top, dev, ch, x0, yr):
     rect(top, "psdm", t0 - 0.125, ty0 - 0.125, t1 + 0.125, ty1 + 0.125)
     rect(top, "li", t0, Y_RAIL + 0.25, t1, ty1)
     kit.cuts(top, "licon", 0.17, 0.17, t0 + 0.12, ty0 + 0.12, t1 - 0.12, ty1 - 0.12)
-    rect(top, "nsdm", *union(pd.sh("nsdm")))
+    rect(top, "nsdm", *union(pd.shapes("nsdm")))
     # VBT port at the right end of its track
     yv = ch.y["VBT"]
     xe = max(ch.xs["VBT"])

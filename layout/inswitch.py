@@ -30,8 +30,8 @@ SPECS = {
 }
 
 # markers of the native devices, one box over the row: hvi, hvntm, lvtn, areaid (low-vt native), nsdm
-NATIVE_MARKERS = ((75, 20), (125, 20), (125, 44), (81, 60), (93, 44))
-PMOS_MARKERS = ((125, 44), (94, 20))            # lvtn, psdm
+NATIVE_MARKERS = ("hvi", "hvntm", "lvtn", "areaid_lvn", "nsdm")
+PMOS_MARKERS = ("lvtn", "psdm")
 
 XS = 1.6                          # S1 at -XS, S3 at 0, S2 at +XS
 XE = 5.8                          # cell half width (rails span -XE..XE)
@@ -46,24 +46,14 @@ YN0 = 0.9                         # native diffusion bottom (VSS rail 0 to 0.5)
 XI = {"I3": -1.65, "I4": -0.55, "I2": 0.55, "I1": 1.65}
 
 
-def cell_box(cell, lay):
-    """Bounding boxes of a device cell's shapes on a (layer, datatype)."""
-    out = []
-    for p in cell.get_polygons(layer=lay[0], datatype=lay[1]):
-        (a, b), (c, d) = p.bounding_box()
-        out.append((a, b, c, d))
-    return out
-
-
 def marker_fill(top, cell, xs, y, layers):
     """One box a marker layer over a row of `cell` placed at (x, y) for x in xs (the devices' own
     boxes leave gaps under the markers' spacing)."""
-    for lay in layers:
-        boxes = cell_box(cell, lay)
+    for layer in layers:
+        boxes = kit.shapes(cell, layer)
         x0, x1 = min(xs) + min(b[0] for b in boxes), max(xs) + max(b[2] for b in boxes)
         y0, y1 = y + min(b[1] for b in boxes), y + max(b[3] for b in boxes)
-        top.add(gdstk.rectangle((kit.snap(x0), kit.snap(y0)), (kit.snap(x1), kit.snap(y1)),
-                                layer=lay[0], datatype=lay[1]))
+        rect(top, layer, x0, y0, x1, y1)
 
 
 def build(workdir):

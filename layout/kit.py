@@ -20,6 +20,8 @@ L = {
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
     "via4": (71, 44), "m5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "capm": (89, 44), "rpm": (86, 20),
+    # thick oxide, native and threshold-implant markers (the generators' devices carry them)
+    "hvi": (75, 20), "hvntm": (125, 20), "lvtn": (125, 44), "hvtp": (78, 44), "areaid_lvn": (81, 60),
 }
 # label and pin purposes of the routing layers
 LABEL = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
