@@ -11,8 +11,10 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 OUT = "build/gds"
+# cell: module, or module:function (the tops, which draw their blocks again as references)
 CELLS = {"gustwake_preamp": "preamp", "gustwake_latch": "latch", "gustwake_inswitch": "inswitch",
-         "gustwake_bias": "bias", "gustwake_trimdac": "trimdac"}
+         "gustwake_bias": "bias", "gustwake_trimdac": "trimdac",
+         "gustwake": "top:build_single", "gustwake_dual": "top:build_dual"}
 
 
 def main(args):
@@ -21,7 +23,8 @@ def main(args):
         out, args = args[1], args[2:]
     os.makedirs(out, exist_ok=True)
     for name in args or CELLS:
-        top = importlib.import_module(CELLS[name]).build(os.path.join(out, "dev_" + name))
+        module, _, func = CELLS[name].partition(":")
+        top = getattr(importlib.import_module(module), func or "build")(os.path.join(out, "dev_" + name))
         if top.name != name:
             raise SystemExit(f"{name}: the builder returned cell {top.name}")
         lib = gdstk.Library(name)

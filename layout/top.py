@@ -1,0 +1,330 @@
+"""gustwake and gustwake_dual: the tops, assembled from the drawn blocks (gdstk, references).
+
+One channel (switches, preamp, trim DAC, latch) is drawn by `channel` in a frame that may be
+mirrored in x; the bias sits on the channel's right. Channel, bottom to top on the preamp's axis
+x = 0: the input switches (pins up), the preamp turned 180 degrees (gates down, MIM capacitors
+up), the latch (inputs down). The trim DAC stands turned on its side right of the preamp: code
+pins down its left edge into the code gap, OP/ON out of its top edge, VBD out of its right edge
+to the bias. Layers: m2 code lines down the code gap to the bottom edge; m3 GP/GN; m4 INP/INN,
+the OP/ON branch from the trim DAC and the vertical supply straps; m5 the OP/ON risers over the
+capacitors, VBT and the horizontal supply straps. Ports: INP, INN, CAL and the code at the bottom
+edge; VDD, VSS, IBIAS, CLK, PD, OUTP, OUTN at the top edge. Units are um.
+"""
+import math
+import os
+
+import gdstk
+
+import kit
+
+LEAVES = ("bias", "inswitch", "preamp", "trimdac", "latch")
+
+# orientations as matrices (x, y) -> (a x + b y, c x + d y)
+OR = {"R0": (1, 0, 0, 1), "R180": (-1, 0, 0, -1), "MX": (-1, 0, 0, 1), "MY": (1, 0, 0, -1),
+      "T": (0, 1, 1, 0)}
+
+# --- channel frame (the preamp's axis is x = 0; the bottom edge is y = 0)
+YSW = 57.565          # switches' pin edge (their cell's bottom at y = 0)
+YP = 103.7            # preamp origin: bottom edge 63.7, top edge 156.0
+YL = 163.4            # latch origin: inputs at its bottom edge, 163.025
+YTOP = 191.5          # top edge
+XT, YT = 27.83, 108.175   # trim DAC origin (turned): x 27.83..79.4, y 60.35..156.0
+XG = 85.4             # bias origin x (single); its VBD pin meets the trim DAC's
+YB = YT - 47.245      # bias origin y: VBD level with the trim DAC's VBD
+XS_VDD = (-26.0, -24.0)   # left supply straps (m4), 2 um: 13 mA at 6.8 mA/um, a few mA peak
+XS_VSS = (-30.0, -28.0)
+XS_GAP = (80.4, 82.4)     # VSS strap (m4) in the gap between trim DAC and bias
+Y5_VSS_B, Y5_VDD_B = (2.0, 5.0), (8.0, 11.0)        # horizontal supply straps (m5), 3 um
+Y5_VDD_T, Y5_VSS_T = (182.0, 185.0), (187.0, 190.0)
+Y_VBT = 146.0         # VBT across the channel (m5), its shields 3.3 um either side
+CODES = ("TM5", "TM4", "TM3", "TS", "CAL", "TM0", "TM1", "TM2")   # up the trim DAC's edge
+X_CODE0, P_CODE = 27.2, 0.6   # code columns from the trim DAC's edge leftwards
+
+
+def leaf_cells(workdir):
+    """Each block drawn by its own script; its device cells renamed with its name (two blocks
+    may each have a gw_sw)."""
+    import importlib
+    cells = {}
+    for name in LEAVES:
+        top = importlib.import_module(name).build(os.path.join(workdir, "dev_gustwake_" + name))
+        for dep in top.dependencies(True):
+            dep.name = f"{top.name}_{dep.name}"
+        cells[name] = top
+    return cells
+
+
+def pins(cell):
+    """{port: (layer, box)} of a block, in its own coordinates."""
+    names = {v[0]: k for k, v in kit.PIN.items()}
+    boxes = [(p.layer, p.bounding_box()) for p in cell.polygons if p.datatype == 16]
+    out = {}
+    for lab in cell.labels:
+        if lab.texttype != 5:
+            continue
+        x, y = lab.origin
+        for layer, ((a, b), (c, d)) in boxes:
+            if layer == lab.layer and a - 1e-6 <= x <= c + 1e-6 and b - 1e-6 <= y <= d + 1e-6:
+                out[lab.text] = (names[layer], (a, b, c, d))
+    return out
+
+
+class Frame:
+    """Draws in the top cell through x -> x0 + sx * x (sx = -1: the mirror image)."""
+
+    def __init__(self, cell, x0=0.0, sx=1):
+        self.cell, self.x0, self.sx = cell, x0, sx
+
+    def X(self, x):
+        return self.x0 + self.sx * x
+
+    def rect(self, layer, x0, y0, x1, y1):
+        return kit.rect(self.cell, layer, self.X(x0), y0, self.X(x1), y1)
+
+    def via(self, lo, hi, x0, y0, x1, y1):
+        kit.via(self.cell, lo, hi, self.X(x0), y0, self.X(x1), y1)
+
+    def label(self, name, layer, x0, y0, x1, y1):
+        a, b = sorted((self.X(x0), self.X(x1)))
+        kit.label(self.cell, name, layer, a, y0, b, y1)
+
+    def text(self, name, layer, x, y):
+        kit.text(self.cell, name, layer, self.X(x), y)
+
+    def place(self, cell, x, y, orient):
+        """A block at (x, y) in the frame; returns its pins in frame coordinates."""
+        a, b, c, d = OR[orient]
+        fa, fb = self.sx * a, self.sx * b           # the frame's mirror, applied after
+        refl = fa * d - fb * c < 0
+        rot = math.atan2(c, fa)
+        self.cell.add(gdstk.Reference(cell, (kit.snap(self.X(x)), kit.snap(y)), rotation=rot,
+                                      x_reflection=refl))
+        out = {}
+        for name, (layer, (x0, y0, x1, y1)) in pins(cell).items():
+            xs = [x + a * px + b * py for px, py in ((x0, y0), (x1, y1))]
+            ys = [y + c * px + d * py for px, py in ((x0, y0), (x1, y1))]
+            out[name] = (layer, (min(xs), min(ys), max(xs), max(ys)))
+        return out
+
+
+def stack5(f, lo, x, y, w=1.6):
+    """From `lo` up to m5 at (x, y): a 0.5 um stack to m4, then a w x w via4 pad (m5.4 area)."""
+    if lo != "m4":
+        f.via(lo, "m4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    f.via("m4", "m5", x - w / 2, y - w / 2, x + w / 2, y + w / 2)
+
+
+def channel(f, cells, sfx=""):
+    """One channel in frame f. Returns the points where the bias side joins it."""
+    sw = f.place(cells["inswitch"], 0.0, YSW, "MY")
+    pre = f.place(cells["preamp"], 0.0, YP, "R180")
+    lat = f.place(cells["latch"], 0.0, YL, "MX")
+    tdac = f.place(cells["trimdac"], XT, YT, "T")
+    box = lambda p, n: p[n][1]
+
+    # --- GP, GN: m2 up from the switches, m3 out to the pair's gate columns (mirror images)
+    y_g = 59.7
+    for n in ("GP", "GN"):
+        x0, y0, x1, _ = box(sw, n)
+        xs = (x0 + x1) / 2
+        xp = sum(box(pre, n)[::2]) / 2
+        f.rect("m2", x0, y0, x1, y_g + 0.2)
+        f.via("m2", "m3", xs - 0.25, y_g - 0.25, xs + 0.25, y_g + 0.25)
+        f.rect("m3", xs, y_g - 0.2, xp, y_g + 0.2)
+        f.rect("m3", xp - 0.4, y_g - 0.2, xp + 0.4, box(pre, n)[1])
+        f.text(n + sfx, "m3", xp, y_g)
+
+    # --- INP, INN: up to m4 beside the switches' edge, down over them to the bottom edge
+    y_i = 58.6
+    for n in ("INP", "INN"):
+        x0, y0, x1, _ = box(sw, n)
+        xs = (x0 + x1) / 2
+        f.rect("m2", x0, y0, x1, y_i)
+        f.via("m2", "m4", xs - 0.25, y_i - 0.25, xs + 0.25, y_i + 0.25)
+        f.rect("m4", xs - 0.25, 0.5, xs + 0.25, y_i)
+        f.label(n + sfx, "m4", xs - 0.25, 0.0, xs + 0.25, 0.5)
+
+    # --- preamp VDD: m2 down, m4 across from the left strap to the trim DAC's VDD rail
+    y_v = (61.2, 62.2)
+    f.rect("m2", -1.4, y_v[0], 1.4, box(pre, "VDD")[1])
+    f.via("m2", "m4", -1.4, y_v[0], 1.4, y_v[1])
+    f.rect("m4", XS_VDD[0], y_v[0], XT + 0.7, y_v[1])
+    f.via("m1", "m4", XT + 0.2, y_v[0], XT + 0.7, y_v[1])       # trim DAC VDD rail (m1)
+
+    # --- OP, ON: risers (m5) from the preamp's output columns over its capacitors; the trim
+    # DAC's pair (m4) tees into them; m4 jogs into the latch's inputs
+    y_tee = {"OP": 157.6, "ON": 159.6}
+    y_jog = 161.6
+    for n in ("OP", "ON"):
+        x0, y0, x1, y1 = box(pre, n)
+        xp = (x0 + x1) / 2
+        xl = sum(box(lat, n)[::2]) / 2
+        f.rect("m4", xp - 0.6, y0 - 0.4, xp + 0.6, y1)          # via4 enclosure at the column
+        f.via("m4", "m5", xp - 0.8, y0 - 0.4, xp + 0.8, y0 + 1.2)
+        f.rect("m5", xp - 0.8, y0 - 0.4, xp + 0.8, y_jog + 0.8)
+        for yy in (y_tee[n], y_jog):
+            f.via("m4", "m5", xp - 0.8, yy - 0.8, xp + 0.8, yy + 0.8)
+        # latch input: m4 jog, stack to m2, m2 up into the pin
+        f.rect("m4", xl, y_jog - 0.25, xp, y_jog + 0.25)
+        f.via("m2", "m4", xl - 0.25, y_jog - 0.25, xl + 0.25, y_jog + 0.25)
+        lx0, ly0, lx1, _ = box(lat, n)
+        f.rect("m2", lx0, y_jog, lx1, ly0 + 0.2)
+        # trim DAC branch: m3 up from its pin, m4 to the riser
+        tx0, ty0, tx1, ty1 = box(tdac, n)
+        xt = (tx0 + tx1) / 2
+        f.rect("m3", tx0, ty0, tx1, y_tee[n] + 0.25)
+        f.via("m3", "m4", xt - 0.25, y_tee[n] - 0.25, xt + 0.25, y_tee[n] + 0.25)
+        f.rect("m4", xp, y_tee[n] - 0.25, xt + 0.25, y_tee[n] + 0.25)
+        f.text(n + sfx, "m4", (xp + xt) / 2, y_tee[n])
+
+    # --- VBT: m2 from the preamp's tail gate up between its capacitors and out under the OP
+    # capacitor's grounded plate, VSS m2 either side; up to m5 in the code gap
+    x0, y0, x1, y1 = box(pre, "VBT")
+    f.rect("m2", x0, y1, x1, Y_VBT + 0.4)
+    f.rect("m2", x0, Y_VBT - 0.4, 24.8, Y_VBT + 0.4)
+    f.rect("m2", -1.6, y1 + 1.5, -1.0, Y_VBT + 2.4)                       # beside the riser
+    f.rect("m2", 1.0, y1 + 1.5, 1.6, Y_VBT - 1.6)
+    f.rect("m2", -1.6, Y_VBT + 1.6, 1.6, Y_VBT + 2.4)                     # over its top
+    for yy in (Y_VBT - 2.4, Y_VBT + 1.6):
+        f.rect("m2", 1.0, yy, 26.0, yy + 0.8)
+        f.via("m2", "m3", 20.7, yy, 21.3, yy + 0.8)     # to the plate (VSS) outside the MIM (capm.8)
+    stack5(f, "m2", 24.0, Y_VBT)
+    f.text("VBT", "m2", 12.0, Y_VBT)
+
+    # --- codes and CAL: m2 columns down the code gap to the bottom edge, each from its pin
+    for k, n in enumerate(CODES):
+        tx0, ty0, tx1, ty1 = box(tdac, n)
+        xc = X_CODE0 - k * P_CODE
+        yc = (ty0 + ty1) / 2
+        f.rect("m2", xc - 0.13, yc - 0.13, tx0 + 0.3, yc + 0.13)
+        f.rect("m2", xc - 0.13, 0.6, xc + 0.13, yc + 0.13)
+        f.label(n + sfx, "m2", xc - 0.13, 0.0, xc + 0.13, 0.6)
+    # switches' CAL (m1, right edge) across under the code columns
+    x_cal = X_CODE0 - CODES.index("CAL") * P_CODE
+    cx0, cy0, cx1, cy1 = box(sw, "CAL")
+    f.rect("m1", cx0, cy0, x_cal + 0.2, cy1)
+    f.via("m1", "m2", x_cal - 0.2, cy0 - 0.02, x_cal + 0.2, cy1 + 0.02)
+
+    # --- supplies: left straps (m4) full height; leaf rails out on m1
+    f.rect("m4", XS_VDD[0], 0.0, XS_VDD[1], YTOP)
+    f.rect("m4", XS_VSS[0], 0.0, XS_VSS[1], YTOP)
+    def tap(rail, y0, y1, x_from):
+        xs = XS_VDD if rail == "VDD" else XS_VSS
+        f.rect("m1", xs[0], y0, x_from, y1)
+        f.via("m1", "m4", xs[0], y0, xs[1], y1)
+    vx0, vy0, vx1, vy1 = box(sw, "VDD")
+    tap("VDD", vy0, vy1, vx0 + 0.2)
+    sx0, sy0, sx1, sy1 = box(sw, "VSS")
+    tap("VSS", sy0, sy1, sx0 + 0.2)
+    for yy in (80.0, 100.0, 120.0):                                   # preamp ring (VSS)
+        tap("VSS", yy, yy + 1.0, -15.8)
+    lx0, ly0, lx1, ly1 = box(lat, "VSS")
+    tap("VSS", ly0, ly1, lx0 + 0.2)
+    lx0, ly0, lx1, ly1 = box(lat, "VDD")
+    tap("VDD", ly0, ly1, lx0 + 0.2)
+    # trim DAC VSS rail (m1, bottom edge): down to m4, to the gap strap
+    y_tv = (57.5, 58.5)
+    f.rect("m1", 75.0, y_tv[0], 76.0, YT - 47.45)
+    f.via("m1", "m4", 75.0, y_tv[0], 76.0, y_tv[1])
+    f.rect("m4", 75.0, y_tv[0], XS_GAP[1], y_tv[1])
+    f.rect("m4", XS_GAP[0], 0.0, XS_GAP[1], YTOP)
+    # horizontal straps (m5) reach the left straps here; the build extends them
+    for ys, xs in ((Y5_VSS_B, XS_VSS), (Y5_VDD_B, XS_VDD), (Y5_VDD_T, XS_VDD), (Y5_VSS_T, XS_VSS)):
+        f.via("m4", "m5", xs[0], ys[0], xs[1], ys[1])
+    for ys in (Y5_VSS_B, Y5_VSS_T):
+        f.via("m4", "m5", XS_GAP[0], ys[0], XS_GAP[1], ys[1])
+    for yy in (Y_VBT - 3.3, Y_VBT + 3.3):                           # VBT shields at the gap strap
+        f.via("m4", "m5", XS_GAP[0], yy - 0.8, XS_GAP[1], yy + 0.8)
+
+    # --- latch CLK (m2 up), PD (m2 up, and m3 across to the bias gap), outputs (m2 up)
+    cx0, cy0, cx1, cy1 = box(lat, "CLK")
+    f.rect("m1", cx0, cy0, 8.8, cy1)
+    f.via("m1", "m2", 8.4, cy0 - 0.02, 8.8, cy1 + 0.02)
+    f.rect("m2", 8.47, cy0, 8.73, YTOP - 0.6)
+    px0, py0, px1, py1 = box(lat, "PD")
+    f.rect("m1", px0, py0, 10.2, py1)
+    f.via("m1", "m2", 9.8, py0 - 0.02, 10.2, py1 + 0.02)
+    y_pd = 176.0
+    f.rect("m2", 9.87, y_pd, 10.13, YTOP - 0.6)
+    f.via("m2", "m3", 9.75, y_pd - 0.25, 10.25, y_pd + 0.25)
+    f.rect("m3", 9.75, y_pd - 0.2, 83.0, y_pd + 0.2)
+    for n in ("OUTP", "OUTN"):
+        ox0, oy0, ox1, oy1 = box(lat, n)
+        f.rect("m2", ox0, oy1 - 0.2, ox1, YTOP - 0.6)
+        f.label(n + sfx, "m2", ox0, YTOP - 0.6, ox1, YTOP)
+    return {"tdac": tdac, "lat": lat, "y_pd": y_pd}
+
+
+def bias_side(f, cells, ch):
+    """The bias right of a channel: VBD level with the trim DAC's, VBT over the trim DAC."""
+    b = f.place(cells["bias"], XG, YB, "R0")
+    box = lambda n: b[n][1]
+    t = ch["tdac"]["VBD"][1]
+    # VBD: m2 from the trim DAC, m1 into the bias's pin; VSS m2 either side, tied to the strap
+    vx0, vy0, vx1, vy1 = box("VBD")
+    yv = (vy0 + vy1) / 2
+    f.rect("m2", t[0], yv - 0.2, XG - 0.4, yv + 0.2)
+    f.via("m1", "m2", XG - 0.8, vy0 - 0.02, XG - 0.4, vy1 + 0.02)
+    f.rect("m1", XG - 0.8, vy0, vx1, vy1)
+    f.text("VBD", "m2", (t[2] + XG) / 2, yv)
+    for s in (-1, 1):
+        ys = yv + s * 1.1
+        f.rect("m2", t[2] + 0.2, ys - 0.2, XG - 0.2, ys + 0.2)
+        f.via("m2", "m4", XS_GAP[0] + 0.6, ys - 0.25, XS_GAP[0] + 1.1, ys + 0.25)
+    # IBIAS (m3 to the top edge), PD (m3 up to the channel's PD line)
+    ix0, iy0, ix1, iy1 = box("IBIAS")
+    f.rect("m1", 84.0, iy0, ix1, iy1)
+    f.via("m1", "m2", 84.0, iy0 - 0.03, 84.4, iy1 + 0.03)
+    f.rect("m2", 84.0, iy0, 84.4, iy1 + 0.7)
+    f.via("m2", "m3", 83.95, iy1 + 0.2, 84.45, iy1 + 0.7)
+    f.rect("m3", 84.0, iy1 + 0.2, 84.4, YTOP - 0.6)
+    f.label("IBIAS", "m3", 84.0, YTOP - 0.6, 84.4, YTOP)
+    px0, py0, px1, py1 = box("PD")
+    f.rect("m1", 82.6, py0, px1, py1)
+    f.via("m1", "m2", 82.6, py0 - 0.02, 83.0, py1 + 0.02)
+    f.rect("m2", 82.6, py0 - 0.9, 83.0, py1)
+    f.via("m2", "m3", 82.55, py0 - 0.9, 83.05, py0 - 0.4)
+    f.rect("m3", 82.6, py0 - 0.9, 83.0, ch["y_pd"] + 0.2)
+    # VBT: the bias's pin up to m5, m5 up and left to the code gap; VSS m5 either side
+    tx0, ty0, tx1, ty1 = box("VBT")
+    xv, yb = (tx0 + tx1) / 2, (ty0 + ty1) / 2
+    f.via("m1", "m2", tx0, ty0 - 0.02, tx1, ty1 + 0.02)
+    f.via("m2", "m4", xv - 0.25, yb - 0.25, xv + 0.25, yb + 0.25)
+    f.via("m4", "m5", xv - 0.8, yb - 0.8, xv + 0.8, yb + 0.8)
+    f.rect("m5", xv - 0.8, yb - 0.8, xv + 0.8, Y_VBT + 0.8)
+    f.rect("m5", 23.2, Y_VBT - 0.8, xv + 0.8, Y_VBT + 0.8)
+    f.rect("m5", 22.0, Y_VBT - 4.1, xv - 2.5, Y_VBT - 2.5)          # inner shield
+    f.rect("m5", xv - 4.1, yb - 0.8, xv - 2.5, Y_VBT - 2.5)
+    f.rect("m5", 22.0, Y_VBT + 2.5, xv + 4.1, Y_VBT + 4.1)          # outer shield
+    f.rect("m5", xv + 2.5, yb - 0.8, xv + 4.1, Y_VBT + 4.1)
+    # bias VDD up to the top VDD strap, VSS down to the bottom VSS strap (m4)
+    dx0, dy0, dx1, dy1 = box("VDD")
+    f.via("m1", "m4", dx0, dy0, dx1, dy1)
+    f.rect("m4", dx0, dy0, dx1, Y5_VDD_T[1])
+    f.via("m4", "m5", dx0, Y5_VDD_T[0], dx1, Y5_VDD_T[1])
+    sx0, sy0, sx1, sy1 = box("VSS")
+    f.via("m1", "m4", sx0, sy0, sx1, sy1)
+    f.rect("m4", sx0, Y5_VSS_B[0], sx1, sy1)
+    f.via("m4", "m5", sx0, Y5_VSS_B[0], sx1, Y5_VSS_B[1])
+    return b
+
+
+def straps(f, x1):
+    """The four horizontal m5 straps from the left straps to x1; supply pins at the top edge."""
+    for ys in (Y5_VSS_B, Y5_VDD_B, Y5_VDD_T, Y5_VSS_T):
+        f.rect("m5", XS_VSS[0], ys[0], x1, ys[1])
+    f.label("VDD", "m4", XS_VDD[0], YTOP - 1.0, XS_VDD[1], YTOP)
+    f.label("VSS", "m4", XS_VSS[0], YTOP - 1.0, XS_VSS[1], YTOP)
+
+
+def build_single(workdir):
+    cells = leaf_cells(workdir)
+    top = gdstk.Cell("gustwake")
+    f = Frame(top)
+    ch = channel(f, cells)
+    b = bias_side(f, cells, ch)
+    straps(f, XG + 83.5)
+    # ports at the top edge over the latch
+    f.label("CLK", "m2", 8.47, YTOP - 0.6, 8.73, YTOP)
+    f.label("PD", "m2", 9.87, YTOP - 0.6, 10.13, YTOP)
+    return top
