@@ -5,7 +5,8 @@
 #   make model        modelcheck at the four corners: the model fitted, its delay and yield
 #   make noisecal     one noisy transistor calibration at ff_hot replayed on the model (outside CI)
 #   make datasheet-plots  doc/plots/{trim_transfer,noise_density,delay_overdrive,yield_histogram}.png
-#   make gds          build/gds/CELL.gds for each drawn block (layout/gds.py)
+#   make gds          build/gds/CELL.gds for each drawn block and both tops (layout/gds.py)
+#   make lef          build/lef/CELL.lef for both tops (Magic, layout/lef.tcl)
 #   make sizing       regenerate the sizing tables (ngspice sweeps of the kit's devices)
 #   make crossings    doc/crossings.md: the blocks' shortest benches at the crossings (outside CI)
 #   make bias-plots   doc/plots/bias_wakeup_*.png; make layout-plots: doc/plots/layout_*.png
@@ -38,7 +39,7 @@ LOGIC    := rtl/cosim/gustwake_cal_cosim.v rtl/cosim/gustwake_cal_dual_cosim.v \
             rtl/gustwake_cal.sv rtl/gustwake_cal_dual.sv rtl/gustwake_cal_seq.sv \
             rtl/gustwake_cal_engine.sv
 
-.PHONY: all cosim gds logic-check flow model noisecal datasheet-plots sizing main plot plotdeps bias-plots layout-plots crossings mismatch drift bigoffset dualcal test \
+.PHONY: all cosim gds lef logic-check flow model noisecal datasheet-plots sizing main plot plotdeps bias-plots layout-plots crossings mismatch drift bigoffset dualcal test \
         signoff check tools pydeps clean
 all: cosim
 
@@ -99,6 +100,16 @@ $(COSIM)/%.so: benches/cosim/%.v | tools
 gds: pydeps | tools
 	$(PYTHON) layout/gds.py
 
+# Both tops' LEF from their GDS (CLASS BLOCK, pins on their metal, the rest obstruction), Magic
+# headless with the kit's magicrc; not committed.
+TOPS := gustwake gustwake_dual
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+lef: gds | tools
+	@mkdir -p build/lef
+	for c in $(TOPS); do rm -f build/lef/$$c.lef; \
+	  CELL=$$c magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/$$c.log 2>&1; \
+	  test -s build/lef/$$c.lef || { cat build/lef/$$c.log; echo "no build/lef/$$c.lef"; exit 1; }; done
+
 logic-check: | tools
 	scripts/logic_bench.sh
 	@grep -qx "failures = 0" build/logic/tb_logic.log
@@ -140,7 +151,7 @@ plot: main plotdeps
 test: cosim pydeps logic-check
 	$(PYTHON) -m pytest -q tests; rc=$$?; if [ $$rc -ne 0 ] && [ $$rc -ne 5 ]; then exit $$rc; fi
 
-signoff: cosim gds
+signoff: cosim gds lef
 	scripts/signoff_all.sh
 
 # VBD and VBT waking from power-down at ss_cold and ff_hot (doc/plots/bias_wakeup_*.png).
@@ -151,10 +162,12 @@ bias-plots: plotdeps | tools
 
 # The drawn blocks as small PNGs (doc/plots/layout_*.png), with KLayout's Python module (the
 # Python that carries it, $$PYTHON_EXE, not the virtual environment).
-DRAWN := preamp latch inswitch bias trimdac
+# (top: the single-channel top gustwake; dual: gustwake_dual)
+DRAWN := preamp latch inswitch bias trimdac top dual
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-plots: gds
-	for b in $(DRAWN); do $(KLAYOUT_PYTHON) layout/plot.py build/gds/gustwake_$$b.gds doc/plots/layout_$$b.png || exit 1; done
+	for b in $(DRAWN); do c=gustwake_$$b; [ $$b = top ] && c=gustwake; \
+	  $(KLAYOUT_PYTHON) layout/plot.py build/gds/$$c.gds doc/plots/layout_$$b.png || exit 1; done
 
 # The datasheet's curves at the four corners, from trim and preamp runs and make model's run
 # (about 4 min, 4 cores).

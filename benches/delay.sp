@@ -2,7 +2,6 @@ gustwake delay bench: clock edge to decision with 1 mV at the pins, both polarit
 * The macro in run mode at code 0, -1 mV then +1 mV then -1 mV through the 350 ohm bridge, each
 * set on a falling edge, decided on the next rising edge.
 *   tdelay_ns  CLK pin at VDD/2 to OUTP at VDD/2, worse of the rising (6th edge) and falling (8th)
-.include $ROOT/spice/gustwake.spice
 .include $ROOT/benches/include/fixtures.inc
 
 VDD vdd 0 {vdd}

@@ -6,7 +6,6 @@ gustwake function bench: wake, calibrate and decide, whole macro with the logic 
 *   twake_us   release of pd_req to ready (the first calibrated decision)
 *   trim_code  the signed code the first search found
 * function_wave.txt, in the run folder, feeds scripts/main_report.py.
-.include $ROOT/spice/gustwake.spice
 .include $ROOT/benches/include/fixtures.inc
 .include $ROOT/benches/include/harness.inc
 

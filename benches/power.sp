@@ -3,7 +3,6 @@ gustwake power bench: supply current deciding at 20 MHz, then in power-down with
 * running. VDD feeds the macro and the bench's IBIAS mirror output only.
 *   idd_ua  average I(VDD) over 20 cycles of decisions from the 3rd after the first ready
 *   ipd_ua  average I(VDD) over 20 cycles in power-down, from 1.5 us after pd_req
-.include $ROOT/spice/gustwake.spice
 .include $ROOT/benches/include/fixtures.inc
 .include $ROOT/benches/include/harness.inc
 

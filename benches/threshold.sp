@@ -4,7 +4,6 @@ gustwake threshold bench: clocked threshold at trim codes -1, 0 and +1
 *   th_m1_mv, th_0_mv, th_p1_mv  thresholds at t = -1, 0, +1
 *   step_lo_mv, step_hi_mv       th_0 - th_m1 and th_p1 - th_0
 *   step_asym_mv                 |step_hi - step_lo| (a sign-dependent load on OP/ON shows here)
-.include $ROOT/spice/gustwake.spice
 .include $ROOT/benches/include/fixtures.inc
 
 VDD vdd 0 {vdd}

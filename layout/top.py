@@ -29,14 +29,16 @@ YP = 103.7            # preamp origin: bottom edge 63.7, top edge 156.0
 YL = 163.4            # latch origin: inputs at its bottom edge, 163.025
 YTOP = 191.5          # top edge
 XT, YT = 27.83, 108.175   # trim DAC origin (turned): x 27.83..79.4, y 60.35..156.0
-XG = 85.4             # bias origin x (single); its VBD pin meets the trim DAC's
+XG = 88.4             # bias origin x; its VBD pin level with the trim DAC's
 YB = YT - 47.245      # bias origin y: VBD level with the trim DAC's VBD
 XS_VDD = (-26.0, -24.0)   # left supply straps (m4), 2 um: 13 mA at 6.8 mA/um, a few mA peak
 XS_VSS = (-30.0, -28.0)
-XS_GAP = (80.4, 82.4)     # VSS strap (m4) in the gap between trim DAC and bias
+XS_GAP = (80.4, 82.4)     # VSS strap (m4) in the bias gap, between trim DAC and bias
+X_AX = XG + 41.7525       # the bias's axis (the two-channel top's)
 Y5_VSS_B, Y5_VDD_B = (2.0, 5.0), (8.0, 11.0)        # horizontal supply straps (m5), 3 um
 Y5_VDD_T, Y5_VSS_T = (182.0, 185.0), (187.0, 190.0)
 Y_VBT = 146.0         # VBT across the channel (m5), its shields 3.3 um either side
+Y_PD, Y_CLK = 176.0, 179.0    # PD and CLK across the top (m3)
 CODES = ("TM5", "TM4", "TM3", "TS", "CAL", "TM0", "TM1", "TM2")   # up the trim DAC's edge
 X_CODE0, P_CODE = 27.2, 0.6   # code columns from the trim DAC's edge leftwards
 
@@ -114,8 +116,9 @@ def stack5(f, lo, x, y, w=1.6):
     f.via("m4", "m5", x - w / 2, y - w / 2, x + w / 2, y + w / 2)
 
 
-def channel(f, cells, sfx=""):
-    """One channel in frame f. Returns the points where the bias side joins it."""
+def channel(f, cells, sfx="", ports=True):
+    """One channel in frame f, its ports suffixed sfx; ports=False: CLK and PD are another
+    channel's ports, and reach this one by m3 (Y_CLK, Y_PD). Returns the trim DAC's and latch's pins."""
     sw = f.place(cells["inswitch"], 0.0, YSW, "MY")
     pre = f.place(cells["preamp"], 0.0, YP, "R180")
     lat = f.place(cells["latch"], 0.0, YL, "MX")
@@ -227,7 +230,6 @@ def channel(f, cells, sfx=""):
     f.rect("m1", 75.0, y_tv[0], 76.0, YT - 47.45)
     f.via("m1", "m4", 75.0, y_tv[0], 76.0, y_tv[1])
     f.rect("m4", 75.0, y_tv[0], XS_GAP[1], y_tv[1])
-    f.rect("m4", XS_GAP[0], 0.0, XS_GAP[1], YTOP)
     # horizontal straps (m5) reach the left straps here; the build extends them
     for ys, xs in ((Y5_VSS_B, XS_VSS), (Y5_VDD_B, XS_VDD), (Y5_VDD_T, XS_VDD), (Y5_VSS_T, XS_VSS)):
         f.via("m4", "m5", xs[0], ys[0], xs[1], ys[1])
@@ -236,57 +238,70 @@ def channel(f, cells, sfx=""):
     for yy in (Y_VBT - 3.3, Y_VBT + 3.3):                           # VBT shields at the gap strap
         f.via("m4", "m5", XS_GAP[0], yy - 0.8, XS_GAP[1], yy + 0.8)
 
-    # --- latch CLK (m2 up), PD (m2 up, and m3 across to the bias gap), outputs (m2 up)
+    # --- latch CLK and PD: m2 up (to the top edge where they are ports), PD by m3 to the bias
+    # gap; the outputs m2 up to the top edge
+    y_edge = YTOP - 0.6 if ports else None
     cx0, cy0, cx1, cy1 = box(lat, "CLK")
     f.rect("m1", cx0, cy0, 8.8, cy1)
     f.via("m1", "m2", 8.4, cy0 - 0.02, 8.8, cy1 + 0.02)
-    f.rect("m2", 8.47, cy0, 8.73, YTOP - 0.6)
+    f.rect("m2", 8.47, Y_CLK if not ports else cy0, 8.73, y_edge or cy1)
     px0, py0, px1, py1 = box(lat, "PD")
     f.rect("m1", px0, py0, 10.2, py1)
     f.via("m1", "m2", 9.8, py0 - 0.02, 10.2, py1 + 0.02)
-    y_pd = 176.0
-    f.rect("m2", 9.87, y_pd, 10.13, YTOP - 0.6)
-    f.via("m2", "m3", 9.75, y_pd - 0.25, 10.25, y_pd + 0.25)
-    f.rect("m3", 9.75, y_pd - 0.2, 83.0, y_pd + 0.2)
+    f.rect("m2", 9.87, Y_PD, 10.13, y_edge or py1)
+    f.via("m2", "m3", 9.75, Y_PD - 0.25, 10.25, Y_PD + 0.25)
+    f.rect("m3", 9.75, Y_PD - 0.2, 83.0, Y_PD + 0.2)
     for n in ("OUTP", "OUTN"):
         ox0, oy0, ox1, oy1 = box(lat, n)
         f.rect("m2", ox0, oy1 - 0.2, ox1, YTOP - 0.6)
         f.label(n + sfx, "m2", ox0, YTOP - 0.6, ox1, YTOP)
-    return {"tdac": tdac, "lat": lat, "y_pd": y_pd}
+    return {"tdac": tdac, "lat": lat}
 
 
-def bias_side(f, cells, ch):
-    """The bias right of a channel: VBD level with the trim DAC's, VBT over the trim DAC."""
+def bias_pins(f, cells):
+    """The bias placed right of the channel; its pins; IBIAS down the gap to the bottom edge, PD
+    up the gap to the channel's PD line, VDD and VSS (m4) down to the bottom straps."""
     b = f.place(cells["bias"], XG, YB, "R0")
     box = lambda n: b[n][1]
-    t = ch["tdac"]["VBD"][1]
-    # VBD: m2 from the trim DAC, m1 into the bias's pin; VSS m2 either side, tied to the strap
-    vx0, vy0, vx1, vy1 = box("VBD")
-    yv = (vy0 + vy1) / 2
-    f.rect("m2", t[0], yv - 0.2, XG - 0.4, yv + 0.2)
-    f.via("m1", "m2", XG - 0.8, vy0 - 0.02, XG - 0.4, vy1 + 0.02)
-    f.rect("m1", XG - 0.8, vy0, vx1, vy1)
-    f.text("VBD", "m2", (t[2] + XG) / 2, yv)
-    for s in (-1, 1):
-        ys = yv + s * 1.1
-        f.rect("m2", t[2] + 0.2, ys - 0.2, XG - 0.2, ys + 0.2)
-        f.via("m2", "m4", XS_GAP[0] + 0.6, ys - 0.25, XS_GAP[0] + 1.1, ys + 0.25)
-    # IBIAS (m3 to the top edge), PD (m3 up to the channel's PD line)
     ix0, iy0, ix1, iy1 = box("IBIAS")
     f.rect("m1", 84.0, iy0, ix1, iy1)
     f.via("m1", "m2", 84.0, iy0 - 0.03, 84.4, iy1 + 0.03)
-    f.rect("m2", 84.0, iy0, 84.4, iy1 + 0.7)
-    f.via("m2", "m3", 83.95, iy1 + 0.2, 84.45, iy1 + 0.7)
-    f.rect("m3", 84.0, iy1 + 0.2, 84.4, YTOP - 0.6)
-    f.label("IBIAS", "m3", 84.0, YTOP - 0.6, 84.4, YTOP)
+    f.via("m2", "m3", 83.95, iy0 - 0.15, 84.45, iy1 + 0.15)
+    f.rect("m3", 84.0, 0.6, 84.4, iy1)
+    f.label("IBIAS", "m3", 84.0, 0.0, 84.4, 0.6)
     px0, py0, px1, py1 = box("PD")
     f.rect("m1", 82.6, py0, px1, py1)
     f.via("m1", "m2", 82.6, py0 - 0.02, 83.0, py1 + 0.02)
     f.rect("m2", 82.6, py0 - 0.9, 83.0, py1)
     f.via("m2", "m3", 82.55, py0 - 0.9, 83.05, py0 - 0.4)
-    f.rect("m3", 82.6, py0 - 0.9, 83.0, ch["y_pd"] + 0.2)
-    # VBT: the bias's pin up to m5, m5 up and left to the code gap; VSS m5 either side
-    tx0, ty0, tx1, ty1 = box("VBT")
+    f.rect("m3", 82.6, py0 - 0.9, 83.0, Y_PD + 0.2)
+    for n, ys in (("VDD", Y5_VDD_B), ("VSS", Y5_VSS_B)):
+        x0, y0, x1, y1 = box(n)
+        f.via("m1", "m4", x0, y0, x1, y1)
+        f.rect("m4", x0, ys[0], x1, y1)
+        f.via("m4", "m5", x0, ys[0], x1, ys[1])
+    return b
+
+
+def vbd_single(f, ch, b):
+    """VBD: m2 from the trim DAC, m1 into the bias's pin; VSS m2 either side, tied to the gap
+    strap."""
+    t = ch["tdac"]["VBD"][1]
+    vx0, vy0, vx1, vy1 = b["VBD"][1]
+    yv = (vy0 + vy1) / 2
+    f.rect("m2", t[0], yv - 0.2, XG - 0.4, yv + 0.2)
+    f.via("m1", "m2", XG - 0.8, vy0 - 0.02, XG - 0.4, vy1 + 0.02)
+    f.rect("m1", XG - 0.8, vy0, vx1, vy1)
+    f.text("VBD", "m2", (t[2] + XS_GAP[0]) / 2, yv)
+    for s in (-1, 1):
+        ys = yv + s * 1.1
+        f.rect("m2", t[2] + 0.2, ys - 0.2, XG - 0.2, ys + 0.2)
+        f.via("m2", "m4", XS_GAP[0] + 0.6, ys - 0.25, XS_GAP[0] + 1.1, ys + 0.25)
+
+
+def vbt_single(f, b):
+    """VBT: the bias's pin up to m5, m5 up and left to the code gap; VSS m5 either side."""
+    tx0, ty0, tx1, ty1 = b["VBT"][1]
     xv, yb = (tx0 + tx1) / 2, (ty0 + ty1) / 2
     f.via("m1", "m2", tx0, ty0 - 0.02, tx1, ty1 + 0.02)
     f.via("m2", "m4", xv - 0.25, yb - 0.25, xv + 0.25, yb + 0.25)
@@ -297,16 +312,6 @@ def bias_side(f, cells, ch):
     f.rect("m5", xv - 4.1, yb - 0.8, xv - 2.5, Y_VBT - 2.5)
     f.rect("m5", 22.0, Y_VBT + 2.5, xv + 4.1, Y_VBT + 4.1)          # outer shield
     f.rect("m5", xv + 2.5, yb - 0.8, xv + 4.1, Y_VBT + 4.1)
-    # bias VDD up to the top VDD strap, VSS down to the bottom VSS strap (m4)
-    dx0, dy0, dx1, dy1 = box("VDD")
-    f.via("m1", "m4", dx0, dy0, dx1, dy1)
-    f.rect("m4", dx0, dy0, dx1, Y5_VDD_T[1])
-    f.via("m4", "m5", dx0, Y5_VDD_T[0], dx1, Y5_VDD_T[1])
-    sx0, sy0, sx1, sy1 = box("VSS")
-    f.via("m1", "m4", sx0, sy0, sx1, sy1)
-    f.rect("m4", sx0, Y5_VSS_B[0], sx1, sy1)
-    f.via("m4", "m5", sx0, Y5_VSS_B[0], sx1, Y5_VSS_B[1])
-    return b
 
 
 def straps(f, x1):
@@ -320,11 +325,94 @@ def straps(f, x1):
 def build_single(workdir):
     cells = leaf_cells(workdir)
     top = gdstk.Cell("gustwake")
-    f = Frame(top)
+    f = Frame(top, -XS_VSS[0])            # origin at the lower left corner
     ch = channel(f, cells)
-    b = bias_side(f, cells, ch)
-    straps(f, XG + 83.5)
+    b = bias_pins(f, cells)
+    vbd_single(f, ch, b)
+    vbt_single(f, b)
+    f.rect("m4", XS_GAP[0], 0.0, XS_GAP[1], YTOP)                 # gap strap (VSS)
+    straps(f, XG + 83.505)
     # ports at the top edge over the latch
     f.label("CLK", "m2", 8.47, YTOP - 0.6, 8.73, YTOP)
     f.label("PD", "m2", 9.87, YTOP - 0.6, 10.13, YTOP)
+    return top
+
+
+def build_dual(workdir):
+    """Channel A left of the bias, channel B its mirror image about the bias's axis; VBT and VBD
+    driven from the axis by shielded stubs, so both channels' lines are of equal length."""
+    cells = leaf_cells(workdir)
+    top = gdstk.Cell("gustwake_dual")
+    x0 = -XS_VSS[0]
+    fa = Frame(top, x0)
+    fb = Frame(top, x0 + 2 * X_AX, -1)
+    cha = channel(fa, cells, "_A")
+    chb = channel(fb, cells, "_B", ports=False)
+    b = bias_pins(fa, cells)
+    xb = 2 * X_AX                       # frame A's x of B's mirror line end (x -> xb - x)
+
+    # VBD: m4 bar from A's trim DAC to B's, VSS m4 either side; fed at the axis by a stub from
+    # the bias's pin (m1, m2 down the gap, m4 under the bar's level)
+    t = cha["tdac"]["VBD"][1]
+    yv = 108.675
+    xs = 80.15                          # the bar's end, in the bias gap
+    for f in (fa, fb):
+        f.rect("m2", t[0], yv - 0.25, xs + 0.25, yv + 0.25)
+        f.via("m2", "m4", xs - 0.25, yv - 0.25, xs + 0.25, yv + 0.25)
+        f.rect("m4", XS_GAP[0], 0.0, XS_GAP[1], yv - 0.85)            # gap strap, open for
+        f.rect("m4", XS_GAP[0], yv + 0.85, XS_GAP[1], YTOP)           # the bar
+    fa.rect("m4", xs - 0.25, yv - 0.25, xb - xs + 0.25, yv + 0.25)
+    fa.rect("m4", XS_GAP[0], yv + 0.85, xb - XS_GAP[0], yv + 1.35)    # upper shield
+    y_st = 104.0
+    for x_a, x_b in ((XS_GAP[0], X_AX - 1.1), (X_AX + 1.1, xb - XS_GAP[0])):
+        fa.rect("m4", x_a, yv - 1.35, x_b, yv - 0.85)                 # lower shield, open at the axis
+    vx0, vy0, vx1, vy1 = b["VBD"][1]
+    xp = 86.0
+    fa.rect("m1", xp - 0.2, vy0, vx1, vy1)
+    fa.via("m1", "m2", xp - 0.2, vy0 - 0.02, xp + 0.2, vy1 + 0.02)
+    fa.rect("m2", xp - 0.2, y_st, xp + 0.2, vy1)
+    fa.via("m2", "m4", xp - 0.25, y_st - 0.25, xp + 0.25, y_st + 0.25)
+    fa.rect("m4", xp - 0.25, y_st - 0.25, X_AX + 0.25, y_st + 0.25)
+    fa.rect("m4", X_AX - 0.25, y_st - 0.25, X_AX + 0.25, yv)
+    fa.text("VBD", "m4", X_AX, y_st)
+    for s in (-1, 1):                                                 # the stub's m2 between
+        fa.rect("m2", xp + 0.8 * s - 0.2, y_st - 1.35, xp + 0.8 * s + 0.2, vy0 - 0.3)   # VSS m2
+        fa.via("m2", "m4", xp + 0.8 * s - 0.25, y_st - 1.35, xp + 0.8 * s + 0.25, y_st - 0.85)
+    fa.rect("m4", XS_GAP[1], y_st - 1.35, X_AX + 1.35, y_st - 0.85)   # the stub's shields
+    fa.rect("m4", X_AX + 0.85, y_st - 1.35, X_AX + 1.35, yv - 0.85)
+    fa.rect("m4", XS_GAP[1], y_st + 0.85, X_AX - 0.85, y_st + 1.35)
+    fa.rect("m4", X_AX - 1.35, y_st + 0.85, X_AX - 0.85, yv - 0.85)
+
+    # VBT: m5 bar between both code gaps, VSS m5 either side; the stub from the bias's pin up
+    # over the bias, left to the axis and up into the bar, shielded alike
+    tx0, ty0, tx1, ty1 = b["VBT"][1]
+    xv, ybp = (tx0 + tx1) / 2, (ty0 + ty1) / 2
+    fa.via("m1", "m2", tx0, ty0 - 0.02, tx1, ty1 + 0.02)
+    fa.via("m2", "m4", xv - 0.25, ybp - 0.25, xv + 0.25, ybp + 0.25)
+    fa.via("m4", "m5", xv - 0.8, ybp - 0.8, xv + 0.8, ybp + 0.8)
+    ys = Y_VBT - 8.2                    # its outer shield meets the bar's
+    fa.rect("m5", 23.2, Y_VBT - 0.8, xb - 23.2, Y_VBT + 0.8)            # bar
+    fa.rect("m5", 22.0, Y_VBT + 2.5, xb - 22.0, Y_VBT + 4.1)            # upper shield
+    fa.rect("m5", 22.0, Y_VBT - 4.1, X_AX - 2.5, Y_VBT - 2.5)           # lower shield, open
+    fa.rect("m5", X_AX + 2.5, Y_VBT - 4.1, xb - 22.0, Y_VBT - 2.5)      # at the axis
+    fa.rect("m5", X_AX - 0.8, ys - 0.8, X_AX + 0.8, Y_VBT)             # stub
+    fa.rect("m5", X_AX - 0.8, ys - 0.8, xv + 0.8, ys + 0.8)
+    fa.rect("m5", xv - 0.8, ybp - 0.8, xv + 0.8, ys + 0.8)
+    fa.rect("m5", X_AX - 4.1, ys - 4.1, X_AX - 2.5, Y_VBT - 2.5)        # its inner shield
+    fa.rect("m5", X_AX - 4.1, ys - 4.1, xv - 2.5, ys - 2.5)
+    fa.rect("m5", xv - 4.1, ybp - 0.8, xv - 2.5, ys - 2.5)
+    fa.rect("m5", X_AX + 2.5, ys + 2.5, X_AX + 4.1, Y_VBT - 2.5)        # its outer shield
+    fa.rect("m5", X_AX + 2.5, ys + 2.5, xv + 4.1, ys + 4.1)
+    fa.rect("m5", xv + 2.5, ybp - 0.8, xv + 4.1, ys + 4.1)
+    fa.text("VBT", "m5", X_AX, ys)
+
+    # CLK and PD: m3 from A's latch to B's; the ports over A's latch
+    fa.rect("m2", 8.47, Y_CLK - 0.25, 8.73, YTOP - 0.6)
+    fa.via("m2", "m3", 8.35, Y_CLK - 0.25, 8.85, Y_CLK + 0.25)
+    fa.rect("m3", 8.35, Y_CLK - 0.2, xb - 8.35, Y_CLK + 0.2)
+    fb.via("m2", "m3", 8.35, Y_CLK - 0.25, 8.85, Y_CLK + 0.25)
+    fa.rect("m3", 83.0, Y_PD - 0.2, xb - 83.0, Y_PD + 0.2)
+    fa.label("CLK", "m2", 8.47, YTOP - 0.6, 8.73, YTOP)
+    fa.label("PD", "m2", 9.87, YTOP - 0.6, 10.13, YTOP)
+    straps(fa, xb - XS_VSS[0])
     return top

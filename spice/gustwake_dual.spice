@@ -22,47 +22,4 @@ XPRE_B   VDD VSS GP_B GN_B VBT OP_B ON_B gustwake_preamp
 XTRIM_B  VDD VSS VBD CAL_B TS_B TM5_B TM4_B TM3_B TM2_B TM1_B TM0_B OP_B ON_B gustwake_trimdac
 XLATCH_B VDD VSS OP_B ON_B CLK PD OUTP_B OUTN_B gustwake_latch
 
-* --- wires between the blocks (estimates that the leaves held before they were drawn)
-* estimated wire load, dropped when the top is drawn: the bias's own ends of VBT and VBD
-CWVBT VBT VSS 20f
-* estimated wire load, dropped when the top is drawn: the bias's own ends of VBT and VBD
-CWVBD VBD VSS 20f
-* estimated wire load, dropped when the top is drawn: VBD at each trim DAC
-CWVBD_A VBD VSS 30f
-* estimated wire load, dropped when the top is drawn: VBD at each trim DAC
-CWVBD_B VBD VSS 30f
-* estimated wire load, dropped when the top is drawn: channel A's pins to its switches, about 30 um
-CWINP_A INP_A VSS 5f
-* estimated wire load, dropped when the top is drawn: channel A's pins to its switches, about 30 um
-CWINN_A INN_A VSS 5f
-* estimated wire load, dropped when the top is drawn: channel A's switches to its pair's gates, about 20 um
-CWGP_A GP_A VSS 3f
-* estimated wire load, dropped when the top is drawn: channel A's switches to its pair's gates, about 20 um
-CWGN_A GN_A VSS 3f
-* estimated wire load, dropped when the top is drawn: channel A's trim DAC switches to its preamp
-CWOP_A OP_A VSS 5f
-* estimated wire load, dropped when the top is drawn: channel A's trim DAC switches to its preamp
-CWON_A ON_A VSS 5f
-* estimated wire load, dropped when the top is drawn: channel B's pins to its switches, about 30 um
-CWINP_B INP_B VSS 5f
-* estimated wire load, dropped when the top is drawn: channel B's pins to its switches, about 30 um
-CWINN_B INN_B VSS 5f
-* estimated wire load, dropped when the top is drawn: channel B's switches to its pair's gates, about 20 um
-CWGP_B GP_B VSS 3f
-* estimated wire load, dropped when the top is drawn: channel B's switches to its pair's gates, about 20 um
-CWGN_B GN_B VSS 3f
-* estimated wire load, dropped when the top is drawn: channel B's trim DAC switches to its preamp
-CWOP_B OP_B VSS 5f
-* estimated wire load, dropped when the top is drawn: channel B's trim DAC switches to its preamp
-CWON_B ON_B VSS 5f
-
-* --- lines from channel A's side to channel B: about 150 um of metal 2 at 0.1 fF/um each
-* estimated wire load, dropped when the top is drawn
-CWVBT2 VBT VSS 15f
-* estimated wire load, dropped when the top is drawn
-CWVBD2 VBD VSS 15f
-* estimated wire load, dropped when the top is drawn
-CWCLK CLK VSS 15f
-* estimated wire load, dropped when the top is drawn
-CWPD PD VSS 15f
 .ends gustwake_dual

@@ -2,7 +2,6 @@
 * searches and the figures. The deck that includes it instantiates the d_cosim model of the logic
 * and the controller (ALOGIC: in [dclk ddec ...], out [dpd dcal dt6..dt0 drdy ddone1 ddone2
 * v15..v0]) and may add bench parts around the macro.
-.include $ROOT/spice/gustwake.spice
 .include $ROOT/benches/include/fixtures.inc
 .include $ROOT/benches/include/harness.inc
 
