@@ -19,7 +19,6 @@ gustwake dual bench: both channels wake, calibrate and decide, two-channel macro
 *                 7 after; B at -1 mV and code +63 in all
 *   crosstalk_floor_uv  the same largest |d - d_held| / gain_b over the 14 held edges: the
 *                 figure's resolution in this run
-.include $ROOT/spice/gustwake_dual.spice
 .include $ROOT/benches/include/fixtures.inc
 .include $ROOT/benches/include/harness_dual.inc
 

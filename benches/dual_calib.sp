@@ -11,7 +11,6 @@ gustwake dual_calib bench: both channels' thresholds before trim and after calib
 *   residual_offset_mv  the larger of the two
 *   trim_code_a         the signed code found, channel A
 *   trim_code_b         the same, channel B
-.include $ROOT/spice/gustwake_dual.spice
 .include $ROOT/benches/include/fixtures.inc
 .include $ROOT/benches/include/harness_dual_macro.inc
 

@@ -4,7 +4,6 @@ gustwake dual_power bench: two-channel supply current deciding at 20 MHz, then i
 * bench's IBIAS mirror output only.
 *   idd_ua  average I(VDD) over 20 cycles of decisions from the 3rd after the first ready
 *   ipd_ua  average I(VDD) over 20 cycles in power-down, from 1.5 us after pd_req
-.include $ROOT/spice/gustwake_dual.spice
 .include $ROOT/benches/include/fixtures.inc
 .include $ROOT/benches/include/harness_dual.inc
 

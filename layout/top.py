@@ -7,8 +7,10 @@ up), the latch (inputs down). The trim DAC stands turned on its side right of th
 pins down its left edge into the code gap, OP/ON out of its top edge, VBD out of its right edge
 to the bias. Layers: m2 code lines down the code gap to the bottom edge; m3 GP/GN; m4 INP/INN,
 the OP/ON branch from the trim DAC and the vertical supply straps; m5 the OP/ON risers over the
-capacitors, VBT and the horizontal supply straps. Ports: INP, INN, CAL and the code at the bottom
-edge; VDD, VSS, IBIAS, CLK, PD, OUTP, OUTN at the top edge. Units are um.
+capacitors, VBT and the horizontal supply straps. Ports: INP, INN, CAL, the code and IBIAS at
+the bottom edge; VDD, VSS, CLK, PD, OUTP, OUTN at the top edge. gustwake_dual: channel A, the
+bias, and channel B the mirror image of A about the bias's axis, where VBT and VBD are fed.
+Units are um.
 """
 import math
 import os
@@ -110,7 +112,8 @@ class Frame:
 
 
 def stack5(f, lo, x, y, w=1.6):
-    """From `lo` up to m5 at (x, y): a 0.5 um stack to m4, then a w x w via4 pad (m5.4 area)."""
+    """From `lo` up to m5 at (x, y): a 0.5 um stack to m4, then a w x w via4 pad (m5.1 width;
+    part of a longer m5 wire, for m5's 4 um2 area)."""
     if lo != "m4":
         f.via(lo, "m4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
     f.via("m4", "m5", x - w / 2, y - w / 2, x + w / 2, y + w / 2)
@@ -208,23 +211,27 @@ def channel(f, cells, sfx="", ports=True):
     f.rect("m1", cx0, cy0, x_cal + 0.2, cy1)
     f.via("m1", "m2", x_cal - 0.2, cy0 - 0.02, x_cal + 0.2, cy1 + 0.02)
 
-    # --- supplies: left straps (m4) full height; leaf rails out on m1
+    # --- supplies: left straps (m4) full height, each block's rails out to them on m1. The
+    # latch draws a few mA for under 1 ns: the straps (m4 2 um, 13.6 mA at 6.8 mA/um; m5 3 um,
+    # 30 mA) and the m1 taps (1.5 um, 4.2 mA at 2.8 mA/um, DC limits) keep a wide margin
     f.rect("m4", XS_VDD[0], 0.0, XS_VDD[1], YTOP)
     f.rect("m4", XS_VSS[0], 0.0, XS_VSS[1], YTOP)
-    def tap(rail, y0, y1, x_from):
+
+    def tap(rail, p, x_edge):
+        """The rail's end (m1) out past the block's edge, 1.5 um wide from there to its strap."""
         xs = XS_VDD if rail == "VDD" else XS_VSS
-        f.rect("m1", xs[0], y0, x_from, y1)
-        f.via("m1", "m4", xs[0], y0, xs[1], y1)
-    vx0, vy0, vx1, vy1 = box(sw, "VDD")
-    tap("VDD", vy0, vy1, vx0 + 0.2)
-    sx0, sy0, sx1, sy1 = box(sw, "VSS")
-    tap("VSS", sy0, sy1, sx0 + 0.2)
+        x0, y0, x1, y1 = box(p, rail)
+        yc = (y0 + y1) / 2
+        f.rect("m1", x_edge, y0, x0 + 0.2, y1)
+        f.rect("m1", xs[0], yc - 0.75, x_edge, yc + 0.75)
+        f.via("m1", "m4", xs[0], yc - 0.75, xs[1], yc + 0.75)
+    tap("VDD", sw, -6.5)
+    tap("VSS", sw, -6.5)
+    tap("VSS", lat, -5.0)
+    tap("VDD", lat, -5.0)
     for yy in (80.0, 100.0, 120.0):                                   # preamp ring (VSS)
-        tap("VSS", yy, yy + 1.0, -15.8)
-    lx0, ly0, lx1, ly1 = box(lat, "VSS")
-    tap("VSS", ly0, ly1, lx0 + 0.2)
-    lx0, ly0, lx1, ly1 = box(lat, "VDD")
-    tap("VDD", ly0, ly1, lx0 + 0.2)
+        f.rect("m1", XS_VSS[0], yy, -15.8, yy + 1.5)
+        f.via("m1", "m4", XS_VSS[0], yy, XS_VSS[1], yy + 1.5)
     # trim DAC VSS rail (m1, bottom edge): down to m4, to the gap strap
     y_tv = (57.5, 58.5)
     f.rect("m1", 75.0, y_tv[0], 76.0, YT - 47.45)
