@@ -354,7 +354,7 @@ def build_dual(workdir):
     fa = Frame(top, x0)
     fb = Frame(top, x0 + 2 * X_AX, -1)
     cha = channel(fa, cells, "_A")
-    chb = channel(fb, cells, "_B", ports=False)
+    channel(fb, cells, "_B", ports=False)
     b = bias_pins(fa, cells)
     xb = 2 * X_AX                       # frame A's x of B's mirror line end (x -> xb - x)
 
@@ -382,8 +382,8 @@ def build_dual(workdir):
     fa.rect("m4", xp - 0.25, y_st - 0.25, X_AX + 0.25, y_st + 0.25)
     fa.rect("m4", X_AX - 0.25, y_st - 0.25, X_AX + 0.25, yv)
     fa.text("VBD", "m4", X_AX, y_st)
-    for s in (-1, 1):                                                 # the stub's m2 between
-        fa.rect("m2", xp + 0.8 * s - 0.2, y_st - 1.35, xp + 0.8 * s + 0.2, vy0 - 0.3)   # VSS m2
+    for s in (-1, 1):                             # VSS m2 either side of the stub's m2
+        fa.rect("m2", xp + 0.8 * s - 0.2, y_st - 1.35, xp + 0.8 * s + 0.2, vy0 - 0.3)
         fa.via("m2", "m4", xp + 0.8 * s - 0.25, y_st - 1.35, xp + 0.8 * s + 0.25, y_st - 0.85)
     fa.rect("m4", XS_GAP[1], y_st - 1.35, X_AX + 1.35, y_st - 0.85)   # the stub's shields
     fa.rect("m4", X_AX + 0.85, y_st - 1.35, X_AX + 1.35, yv - 0.85)
