@@ -6,7 +6,8 @@ run's corner. A command bench of signoff/gustwake.toml, run once a corner:
    extracted): benches/model/mc_blocks.sp (gain and its -3 dB frequency, noise, threshold shift
    of each trim bit and of the half unit, the code-0 threshold), benches/latchnoise.sp (the
    latch's noise referred to the input), benches/model/mc_delay.sp (the whole macro's delay at
-   1 to 32 mV);
+   1 to 32 mV, on the top that the bench lists in its cells: extracted once drawn; the first
+   line printed says which netlist of the top was compared);
 2. fits the model: GAIN, TAU_OUT_NS = 1 / (2 pi f3dB), NOISE_UV (preamp and latch noise, root sum
    of squares), W_P*, W_N*, H_MV, and T0, TAU of each edge of OUTP from the delays at 2 to 16 mV
    (1 mV is left out of the fit);
@@ -36,6 +37,7 @@ FIT_LEVELS_MV = [2, 4, 8, 16]
 N_DRAWS = 1000
 HALF_PERIOD_NS = 25.0   # 20 MHz: a code change to the next decision
 HYST_STEP_LSB = 8       # the largest hysteresis step, 2 h at hyst = 3
+TOP = "gustwake"
 
 
 def main():
@@ -45,6 +47,13 @@ def main():
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
     write_spiceinit(rundir)
+
+    # the top's netlist that the delay deck simulates
+    top = modelfit.top_netlist(open(netlist).read(), TOP)
+    how = ("wires " + " ".join(top["leaves"]) if top["kind"] == "schematic"
+           else f"flat, {top['devices']} devices and wire capacitors")
+    print(f"top netlist compared: {TOP} {top['kind']} ({how}; {top['label'] or 'no label'}) "
+          f"in {netlist}")
 
     # 1. blocks
     blocks = modelfit.parse_figures(

@@ -133,6 +133,52 @@ def hyst_left_lsb(step_lsb, half_period_ns, tau_ns):
     return step_lsb * math.exp(-half_period_ns / tau_ns)
 
 
+def top_netlist(text, top):
+    """How the netlist `text` defines the subcircuit `top`: its first definition (ngspice ignores
+    a later one), read by structure. A top that instantiates subcircuits defined in the netlist is
+    the schematic wiring the leaves; one with devices only is a flat extraction. Returns
+    {"kind": "schematic" or "extracted", "leaves": [names], "devices": count, "label": the
+    netlist's comment line naming the cell, or ""}."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    defined = {ln.split()[1].lower() for ln in lines
+               if ln.lower().startswith(".subckt ") and len(ln.split()) > 1}
+    name = top.lower()
+    label = ""
+    body = None
+    for ln in lines:
+        low = ln.strip().lower()
+        if body is None:
+            if re.match(r"^\*\s*" + re.escape(name) + r"(,|\s*$)", low):
+                label = ln.strip()
+            elif low.startswith(".subckt ") and low.split()[1] == name:
+                body = []
+        elif low.startswith(".ends"):
+            break
+        elif low and not low.startswith("*"):
+            body.append(ln.split())
+    if body is None:
+        raise ValueError(f"no subcircuit {top} in the netlist")
+    leaves = set()
+    devices = 0
+    for tok in body:
+        if tok[0][0].lower() == "x":
+            model = [t for t in tok[1:] if "=" not in t][-1].lower()
+            if model in defined and model != name:
+                leaves.add(model)
+                continue
+        if tok[0][0].lower() in "xmrcdlq":
+            devices += 1
+    if not leaves and not devices:
+        raise ValueError(f"subcircuit {top} is empty")
+    return {"kind": "schematic" if leaves else "extracted", "leaves": sorted(leaves),
+            "devices": devices, "label": label}
+
+
 def quantile(values, q):
     """The q-quantile (0..1) by linear interpolation between order statistics."""
     if not values:

@@ -163,3 +163,25 @@ def test_hyst_left():
         modelfit.hyst_left_lsb(8, 25.0, 0.0)
     with pytest.raises(ValueError):
         modelfit.hyst_left_lsb(8, -25.0, 5.0)
+
+
+def test_top_schematic_wires_leaves():
+    t = modelfit.top_netlist(case("top_schematic.spice"), "top")
+    assert t["kind"] == "schematic"
+    assert t["leaves"] == ["leaf_a"]
+    assert t["label"] == "* top"
+
+
+def test_top_extracted_is_flat():
+    t = modelfit.top_netlist(case("top_extracted.spice"), "TOP")
+    assert t["kind"] == "extracted"
+    assert t["leaves"] == []
+    assert t["devices"] == 3
+    assert t["label"] == "* top, extracted by Magic"
+
+
+def test_top_missing_or_empty_fails():
+    with pytest.raises(ValueError, match="no subcircuit"):
+        modelfit.top_netlist(case("top_schematic.spice"), "gustwake")
+    with pytest.raises(ValueError, match="empty"):
+        modelfit.top_netlist(".subckt top A B\n.ends top\n", "top")

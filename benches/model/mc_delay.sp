@@ -1,11 +1,11 @@
 gustwake model fit, delay against overdrive: the whole macro in run mode at code 0
-* Run by scripts/modelcheck.py at the run's corner (its header and netlist are prepended).
+* Run by scripts/modelcheck.py at the run's corner (its header and netlist are prepended; the
+* netlist holds the top, listed in the bench's cells: extracted once drawn).
 * As the delay bench: -1 mV through the 350 ohm bridge for five cycles, then +L and -L for one
 * cycle each at L = 1, 2, 4, 8, 16, 32 mV, each set on a falling edge and decided on the next
 * rising edge.
 *   td_up_Lmv_ns  CLK pin at VDD/2 to OUTP rising at VDD/2, +L after -L (or -1 mV)
 *   td_dn_Lmv_ns  CLK pin at VDD/2 to OUTP falling at VDD/2, -L after +L
-.include $ROOT/spice/gustwake.spice
 .include $ROOT/benches/include/fixtures.inc
 
 VDD vdd 0 {vdd}
@@ -32,8 +32,9 @@ XBT0  lo 0 0 vdl vdl tm0 sky130_fd_sc_hd__buf_2
 XDUT vdd 0 inp inn ibias clk pd cal ts tm5 tm4 tm3 tm2 tm1 tm0 outp outn gustwake
 XLP outp 0 0 vdl vdl loadp sky130_fd_sc_hd__inv_1
 XLN outn 0 0 vdl vdl loadn sky130_fd_sc_hd__inv_1
-* Start the latch's SR stage from a defined state (OUTP = 0).
-.ic v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd}
+* The five cycles at -1 mV set the SR latch (OUTP = 0) before the first measured edge.
+* Hazard: no .ic on an inner node; a flat extraction names it xdut.xlatch_q, and ngspice ignores
+* an .ic on a node that is missing.
 
 .control
 save clk outp outn vd vdd
