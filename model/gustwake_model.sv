@@ -11,11 +11,12 @@
 //     t_d = T0 + TAU ln(V_SWING / (GAIN |v_d|)),   t_d = T0 where GAIN |v_d| >= V_SWING,
 // with T0 and TAU of the edge that OUTP makes (rising: T0_R, TAU_R; falling: T0_F, TAU_F).
 // The trim current reaches OP - ON through the preamp's output pole: after a change of trim or cal
-// at t_c the shift follows its new value u_1 = s(t) + cal * h to first order,
-//     u(t') = u_1 + (u(t_c) - u_1) exp(-(t' - t_c) / TAU_OUT_NS),
-// so a decision half a period after a code change (a search trial, a hysteresis step) sees the
-// unsettled part of the step; with a static code u = s(t) + cal * h. threshold_mv() is the
-// settled threshold of a code.
+// at t_c, from the settled value u_0 of the last change to u_1 = s(t) + cal * h, the shift follows
+//     u(t') = u_1 + (u(t_c) - u_1 + (K_STEP - 1) (u_0 - u_1)) exp(-(t' - t_c) / TAU_OUT_NS),
+// so a step from settled leaves K_STEP of itself at the change (the code's delay through the
+// trim DAC's logic and its bit nodes' recovery charge), and a decision half a period after a code
+// change (a search trial, a hysteresis step) sees the unsettled part of the step; with a static
+// code u = s(t) + cal * h. threshold_mv() is the settled threshold of a code.
 // v_os is one draw from N(0, OFFSET_SIGMA_MV) at time 0 (seed SEED); a bench may overwrite
 // v_os_mv. In power-down the latch rests and the SR latch holds OUTP. The parameters are fitted per
 // corner from block simulations (scripts/modelcheck.py writes them as defparams); the defaults
@@ -28,7 +29,8 @@ module gustwake_model #(
     // preamp
     parameter real GAIN            = 8.90,    // differential DC gain
     parameter real NOISE_UV        = 55.0,    // input-referred rms noise a decision
-    parameter real TAU_OUT_NS      = 4.953,   // output time constant, 1 / (2 pi f3dB)
+    parameter real TAU_OUT_NS      = 5.253,   // output time constant, from a code step's settling
+    parameter real K_STEP          = 1.216,   // share of a code step unsettled at the change
     parameter real OFFSET_SIGMA_MV = 1.385,   // sigma of the offset before trim (ff_hot)
     parameter int  SEED            = 1,       // offset and noise draws
     // latch
@@ -64,8 +66,9 @@ module gustwake_model #(
 );
 
   real v_os_mv;         // offset before trim
-  real u_from_mv = 0.0; // trim shift at the last change of trim or cal
+  real u_from_mv = 0.0; // trim shift at the last change of trim or cal, with its share
   real u_to_mv   = 0.0; // its settled value after that change
+  real u_new_mv;        // the settled value of a change
   real t_chg_ns  = 0.0; // time of that change
   real v_d_mv;          // overdrive of the last decision
   real t_d_ns;          // its delay
@@ -109,8 +112,9 @@ module gustwake_model #(
   end
 
   always @(trim or cal) begin
-    u_from_mv = shift_now_mv($realtime);
-    u_to_mv   = shift_mv(trim) + (cal ? H_MV : 0.0);
+    u_new_mv  = shift_mv(trim) + (cal ? H_MV : 0.0);
+    u_from_mv = shift_now_mv($realtime) + (K_STEP - 1.0) * (u_to_mv - u_new_mv);
+    u_to_mv   = u_new_mv;
     t_chg_ns  = $realtime;
   end
 

@@ -5,19 +5,26 @@ run's corner. A command bench of signoff/gustwake.toml, run once a corner:
 1. simulates the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the drawn blocks
    extracted): benches/model/mc_blocks.sp (gain and its -3 dB frequency, noise, threshold shift
    of each trim bit and of the half unit, the code-0 threshold), benches/latchnoise.sp (the
-   latch's noise referred to the input), benches/model/mc_delay.sp (the whole macro's delay at
-   1 to 32 mV, on the top that the bench lists in its cells: extracted once drawn; the first
-   line printed says which netlist of the top was compared);
-2. fits the model: GAIN, TAU_OUT_NS = 1 / (2 pi f3dB), NOISE_UV (preamp and latch noise, root sum
-   of squares), W_P*, W_N*, H_MV, and T0, TAU of each edge of OUTP from the delays at 2 to 16 mV
-   (1 mV is left out of the fit);
+   latch's noise referred to the input), and on the top that the bench lists in its cells
+   (extracted once drawn; the first line printed says which netlist of the top was compared)
+   benches/model/mc_delay.sp (the whole macro's delay at 1 to 32 mV) and
+   benches/model/mc_step.sp (the settling of the hysteresis step's four 8 LSB transitions);
+2. fits the model: GAIN, NOISE_UV (preamp and latch noise, root sum of squares), W_P*, W_N*,
+   H_MV, T0 and TAU of each edge of OUTP from the delays at 2 to 16 mV (1 mV is left out of the
+   fit), and TAU_OUT_NS and K_STEP from the transition that leaves most of its step at the next
+   rising edge: its unsettled share s(t) = K_STEP exp(-t / TAU_OUT_NS), least squares of ln s at
+   10 to 25 ns;
 3. runs the model in Icarus: benches/model/tb_delay.sv (delay at 1 mV as the delay bench drives
-   the transistors), benches/model/tb_yield.sv (N_DRAWS wake-ups of gustwake_cal) and
+   the transistors), benches/model/tb_step.sv (the 8 LSB step left at the next rising edge, held
+   to the fit's law within 1e-4 LSB), benches/model/tb_yield.sv (N_DRAWS wake-ups of gustwake_cal) and
    benches/model/tb_yield_dual.sv (N_DRAWS wake-ups of gustwake_cal_dual, two models with their
    own offsets), all at hyst = 0;
 4. prints delay_error_pct = |model - transistors| / transistors at 1 mV, the worse of the two
-   edges of OUTP, the yield's distribution, and the two-channel yield by the worse channel of
-   each wake-up (yield_dual_05_pct, yield_dual_025_pct, residual_dual_max_mv).
+   edges of OUTP, the yield's distribution, the two-channel yield by the worse channel of each
+   wake-up (yield_dual_05_pct, yield_dual_025_pct, residual_dual_max_mv), and the 8 LSB step left
+   at the next decision by the model (hyst_step_left_lsb), by the transistors
+   (hyst_step_left_tr_lsb) and their difference, with 1 / (2 pi f3dB) of the gain (tau_ac_ns)
+   beside the fitted time constant.
 
 Writes model_params.svh, model_params_dual.svh, model_fit.txt, yield.txt and yield_dual.txt in
 $SIGNOFF_DIR. Exits non-zero when a simulation fails or a figure is missing.
@@ -65,6 +72,8 @@ def main():
     dnames = [f"td_{d}_{v}mv_ns" for v in LEVELS_MV for d in ("up", "dn")]
     delays = modelfit.parse_figures(
         spice("benches/model/mc_delay.sp", "mc_delay", header, netlist, rundir), dnames)
+    steps = modelfit.parse_figures(
+        spice("benches/model/mc_step.sp", "mc_step", header, netlist, rundir), modelfit.step_names())
 
     # 2. fit, each edge of OUTP on its own
     v_swing = vdd / 2
@@ -75,7 +84,9 @@ def main():
                                         [delays[f"td_{edge}_{v}mv_ns"] for v in FIT_LEVELS_MV])
         fit[edge] = (modelfit.model_t0(a, tau, gain, v_swing), tau)
     noise = math.hypot(blocks["noise_uv"], latch["referred_uv"])
-    params = {"GAIN": gain, "TAU_OUT_NS": blocks["tau_out_ns"], "T0_R_NS": fit["up"][0], "TAU_R_NS": fit["up"][1],
+    # the step's settling, from the transition that leaves most at the next decision
+    step_lab, step_left, tau_out, k_step = modelfit.worst_step(steps, int(HALF_PERIOD_NS))
+    params = {"GAIN": gain, "TAU_OUT_NS": tau_out, "K_STEP": k_step, "T0_R_NS": fit["up"][0], "TAU_R_NS": fit["up"][1],
               "T0_F_NS": fit["dn"][0], "TAU_F_NS": fit["dn"][1], "V_SWING": v_swing,
               "H_MV": blocks["h_mv"]}
     for k in range(6):
@@ -95,6 +106,12 @@ def main():
         for v in LEVELS_MV:
             f.write(f"{v} {delays[f'td_up_{v}mv_ns']:.5f} {delays[f'td_dn_{v}mv_ns']:.5f}\n")
         f.write(f"# noise_uv {noise:.4f} null0_mv {blocks['null0_mv']:.5f}\n")
+        f.write("# step share_10ns share_15ns share_20ns share_25ns step_mv\n")
+        for lab in modelfit.STEP_LABELS:
+            f.write(f"{lab} " + " ".join(f"{steps[f'share_{lab}_{t}ns']:.6f}"
+                                         for t in modelfit.STEP_TIMES_NS)
+                    + f" {steps[f'step_{lab}_mv']:.4f}\n")
+        f.write(f"# fit on {step_lab}: TAU_OUT_NS {tau_out:.5f} K_STEP {k_step:.5f}\n")
 
     # 3. the model in Icarus: delay at each level, as the delay deck drives the transistors
     mnames = [f"model_{d}_{v}mv_ns" for v in LEVELS_MV for d in ("up", "dn")]
@@ -128,6 +145,17 @@ def main():
     dsum = modelfit.yield_summary(modelfit.worse_channel(pairs))
     dmax = {ch: max(abs(p[i]) for p in pairs) for i, ch in enumerate("ab")}
 
+    # the hysteresis step in the model, against its own equation
+    mstep = modelfit.parse_figures(
+        icarus("tb_step", ["benches/model/tb_step.sv", "model/gustwake_model.sv"], "tb_step",
+               rundir), ["model_share_md_25ns"])
+    hyst_model = HYST_STEP_LSB * mstep["model_share_md_25ns"]
+    hyst_law = modelfit.hyst_left_lsb(HYST_STEP_LSB, HALF_PERIOD_NS, tau_out, k_step)
+    if abs(hyst_model - hyst_law) > 1e-4:
+        sys.exit(f"modelcheck: the model leaves {hyst_model:.6g} LSB of the step, its equation "
+                 f"{hyst_law:.6g}")
+    hyst_tr = HYST_STEP_LSB * step_left
+
     # 4. figures
     out = {
         "gain": gain, "noise_uv": noise, "preamp_noise_uv": blocks["noise_uv"],
@@ -140,9 +168,10 @@ def main():
         "yield_05_pct": ysum["yield_05_pct"], "yield_025_pct": ysum["yield_025_pct"],
         "residual_p50_mv": ysum["residual_p50_mv"], "residual_p99_mv": ysum["residual_p99_mv"],
         "residual_max_mv": ysum["residual_max_mv"],
-        "tau_out_ns": blocks["tau_out_ns"], "f3db_mhz": blocks["f3db_mhz"],
-        "hyst_step_left_lsb": modelfit.hyst_left_lsb(HYST_STEP_LSB, HALF_PERIOD_NS,
-                                                     blocks["tau_out_ns"]),
+        "tau_out_ns": tau_out, "k_step": k_step, "tau_ac_ns": blocks["tau_out_ns"],
+        "f3db_mhz": blocks["f3db_mhz"],
+        "hyst_step_left_lsb": hyst_model, "hyst_step_left_tr_lsb": hyst_tr,
+        "hyst_step_error_lsb": abs(hyst_model - hyst_tr),
         "yield_dual_wake_ups": dsum["draws"], "yield_dual_05_pct": dsum["yield_05_pct"],
         "yield_dual_025_pct": dsum["yield_025_pct"],
         "residual_dual_p50_mv": dsum["residual_p50_mv"],

@@ -126,11 +126,56 @@ def worse_channel(pairs):
     return [a if abs(a) >= abs(b) else b for a, b in pairs]
 
 
-def hyst_left_lsb(step_lsb, half_period_ns, tau_ns):
-    """Part of a code step still unsettled half a period later, first order (LSB)."""
-    if not tau_ns > 0.0 or not half_period_ns > 0.0 or not step_lsb >= 0.0:
-        raise ValueError("time constant and half period must be positive, the step not negative")
-    return step_lsb * math.exp(-half_period_ns / tau_ns)
+def fit_settling(times_ns, shares):
+    """Least squares of ln s = ln k - t / tau over the unsettled shares s of a code step at times
+    t after it; returns (tau_ns, k), k the share at the change. Every share must be positive
+    (still on the old side) and tau must come out positive: a share that grows is no settling."""
+    if len(times_ns) != len(shares) or len(times_ns) < 2:
+        raise ValueError("need two or more (time, share) pairs of equal count")
+    if any(not s > 0.0 for s in shares):
+        raise ValueError(f"unsettled shares must be positive: {shares}")
+    n = len(times_ns)
+    y = [math.log(s) for s in shares]
+    mt = sum(times_ns) / n
+    my = sum(y) / n
+    stt = sum((t - mt) ** 2 for t in times_ns)
+    if stt == 0.0:
+        raise ValueError("times must differ")
+    slope = sum((t - mt) * (yi - my) for t, yi in zip(times_ns, y)) / stt
+    if not slope < 0.0:
+        raise ValueError(f"share does not fall with time (slope {slope:.4g} /ns)")
+    return -1.0 / slope, math.exp(my - slope * mt)
+
+
+STEP_LABELS = ("su", "sd", "mu", "md")
+STEP_TIMES_NS = (10, 15, 20, 25)
+
+
+def step_names():
+    """The figures of the model's step deck (benches/model/mc_step.sp)."""
+    return ([f"share_{lab}_{t}ns" for lab in STEP_LABELS for t in STEP_TIMES_NS]
+            + [f"step_{lab}_mv" for lab in STEP_LABELS])
+
+
+def worst_step(figures, half_period_ns):
+    """The transition that leaves most of its step at the next decision (half_period_ns, one of
+    the deck's times), and the fit of its settling: (label, share left then, tau_ns, k)."""
+    if half_period_ns not in STEP_TIMES_NS:
+        raise ValueError(f"{half_period_ns} ns is not a time of the step deck")
+    left = {lab: figures[f"share_{lab}_{half_period_ns}ns"] for lab in STEP_LABELS}
+    lab = max(STEP_LABELS, key=lambda x: left[x])
+    tau, k = fit_settling(list(STEP_TIMES_NS),
+                          [figures[f"share_{lab}_{t}ns"] for t in STEP_TIMES_NS])
+    return lab, left[lab], tau, k
+
+
+def hyst_left_lsb(step_lsb, half_period_ns, tau_ns, k=1.0):
+    """Part of a code step still unsettled half a period later (LSB): k of the step left at the
+    change, decaying with tau."""
+    if not tau_ns > 0.0 or not half_period_ns > 0.0 or not step_lsb >= 0.0 or not k > 0.0:
+        raise ValueError("time constant, half period and share must be positive, the step not "
+                         "negative")
+    return step_lsb * k * math.exp(-half_period_ns / tau_ns)
 
 
 def top_netlist(text, top):

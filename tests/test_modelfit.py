@@ -185,3 +185,60 @@ def test_top_missing_or_empty_fails():
         modelfit.top_netlist(case("top_schematic.spice"), "gustwake")
     with pytest.raises(ValueError, match="empty"):
         modelfit.top_netlist(".subckt top A B\n.ends top\n", "top")
+
+
+def test_settling_fit_recovers_known_law():
+    t = [10.0, 15.0, 20.0, 25.0]
+    tau, k = modelfit.fit_settling(t, [1.2 * math.exp(-x / 6.8) for x in t])
+    assert tau == pytest.approx(6.8, rel=1e-9)
+    assert k == pytest.approx(1.2, rel=1e-9)
+    # the fit's share half a period on is the law's
+    assert modelfit.hyst_left_lsb(8, 25.0, tau, k) == pytest.approx(8 * 1.2 * math.exp(-25 / 6.8))
+
+
+def test_settling_fit_sees_a_slower_pole_and_a_smaller_share():
+    t = [10.0, 15.0, 20.0, 25.0]
+    tau1, k1 = modelfit.fit_settling(t, [math.exp(-x / 6.6) for x in t])
+    tau2, k2 = modelfit.fit_settling(t, [0.8 * math.exp(-x / 7.2) for x in t])
+    assert tau2 > tau1 and k2 < k1
+    assert k1 == pytest.approx(1.0, rel=1e-9)
+
+
+def test_settling_fit_rejects_bad_input():
+    t = [10.0, 15.0, 20.0, 25.0]
+    # a share that crossed to the new side, or one that grows, is no settling
+    with pytest.raises(ValueError, match="positive"):
+        modelfit.fit_settling(t, [0.2, 0.1, 0.0, -0.01])
+    with pytest.raises(ValueError, match="does not fall"):
+        modelfit.fit_settling(t, [math.exp(x / 6.8) for x in t])
+    with pytest.raises(ValueError):
+        modelfit.fit_settling([10.0], [0.2])
+    with pytest.raises(ValueError):
+        modelfit.fit_settling([10.0, 10.0], [0.2, 0.1])
+
+
+def test_hyst_left_with_share():
+    assert modelfit.hyst_left_lsb(8, 25.0, 5.0, 1.25) == pytest.approx(10 * math.exp(-5.0))
+    with pytest.raises(ValueError):
+        modelfit.hyst_left_lsb(8, 25.0, 5.0, 0.0)
+
+
+def test_worst_step_known_answer():
+    # tests/cases/mc_step_ok.log: k exp(-t / tau) for su (1.13, 6.74), sd (1.21, 6.77),
+    # mu (0.78, 6.90), md (1.19, 6.85); md leaves most at 25 ns
+    f = modelfit.parse_figures(case("mc_step_ok.log"), modelfit.step_names())
+    lab, left, tau, k = modelfit.worst_step(f, 25)
+    assert lab == "md"
+    assert left == pytest.approx(1.19 * math.exp(-25 / 6.85), rel=1e-7)
+    assert tau == pytest.approx(6.85, rel=1e-6)
+    assert k == pytest.approx(1.19, rel=1e-6)
+
+
+def test_worst_step_in_either_order():
+    f = modelfit.parse_figures(case("mc_step_ok.log"), modelfit.step_names())
+    g = dict(f)
+    for t in modelfit.STEP_TIMES_NS:
+        g[f"share_su_{t}ns"], g[f"share_md_{t}ns"] = f[f"share_md_{t}ns"], f[f"share_su_{t}ns"]
+    assert modelfit.worst_step(g, 25)[0] == "su"
+    with pytest.raises(ValueError):
+        modelfit.worst_step(f, 30)
