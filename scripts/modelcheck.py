@@ -16,9 +16,9 @@ run's corner. A command bench of signoff/gustwake.toml, run once a corner:
    10 to 25 ns;
 3. runs the model in Icarus: benches/model/tb_delay.sv (delay at 1 mV as the delay bench drives
    the transistors), benches/model/tb_step.sv (the 8 LSB step left at the next rising edge, held
-   to the fit's law within 1e-4 LSB), benches/model/tb_yield.sv (N_DRAWS wake-ups of gustwake_cal) and
-   benches/model/tb_yield_dual.sv (N_DRAWS wake-ups of gustwake_cal_dual, two models with their
-   own offsets), all at hyst = 0;
+   to the fit's law within 1e-4 LSB), benches/model/tb_yield.sv (N_DRAWS wake-ups of
+   gustwake_cal) and benches/model/tb_yield_dual.sv (N_DRAWS wake-ups of gustwake_cal_dual, two
+   models with their own offsets), all at hyst = 0;
 4. prints delay_error_pct = |model - transistors| / transistors at 1 mV, the worse of the two
    edges of OUTP, the yield's distribution, the two-channel yield by the worse channel of each
    wake-up (yield_dual_05_pct, yield_dual_025_pct, residual_dual_max_mv), and the 8 LSB step left
@@ -65,7 +65,7 @@ def main():
     # 1. blocks
     blocks = modelfit.parse_figures(
         spice("benches/model/mc_blocks.sp", "mc_blocks", header, netlist, rundir),
-        ["gain", "tau_out_ns", "f3db_mhz", "noise_uv", "null0_mv", "h_mv"]
+        ["gain", "tau_ac_ns", "f3db_mhz", "noise_uv", "null0_mv", "h_mv"]
         + [f"w_p{k}_mv" for k in range(6)] + [f"w_n{k}_mv" for k in range(6)])
     latch = modelfit.parse_figures(
         spice("benches/latchnoise.sp", "mc_latchnoise", header, netlist, rundir), ["referred_uv"])
@@ -73,7 +73,8 @@ def main():
     delays = modelfit.parse_figures(
         spice("benches/model/mc_delay.sp", "mc_delay", header, netlist, rundir), dnames)
     steps = modelfit.parse_figures(
-        spice("benches/model/mc_step.sp", "mc_step", header, netlist, rundir), modelfit.step_names())
+        spice("benches/model/mc_step.sp", "mc_step", header, netlist, rundir),
+        modelfit.step_names())
 
     # 2. fit, each edge of OUTP on its own
     v_swing = vdd / 2
@@ -86,9 +87,9 @@ def main():
     noise = math.hypot(blocks["noise_uv"], latch["referred_uv"])
     # the step's settling, from the transition that leaves most at the next decision
     step_lab, step_left, tau_out, k_step = modelfit.worst_step(steps, int(HALF_PERIOD_NS))
-    params = {"GAIN": gain, "TAU_OUT_NS": tau_out, "K_STEP": k_step, "T0_R_NS": fit["up"][0], "TAU_R_NS": fit["up"][1],
-              "T0_F_NS": fit["dn"][0], "TAU_F_NS": fit["dn"][1], "V_SWING": v_swing,
-              "H_MV": blocks["h_mv"]}
+    params = {"GAIN": gain, "TAU_OUT_NS": tau_out, "K_STEP": k_step,
+              "T0_R_NS": fit["up"][0], "TAU_R_NS": fit["up"][1], "T0_F_NS": fit["dn"][0],
+              "TAU_F_NS": fit["dn"][1], "V_SWING": v_swing, "H_MV": blocks["h_mv"]}
     for k in range(6):
         params[f"W_P{k}"] = blocks[f"w_p{k}_mv"]
         params[f"W_N{k}"] = blocks[f"w_n{k}_mv"]
@@ -168,7 +169,7 @@ def main():
         "yield_05_pct": ysum["yield_05_pct"], "yield_025_pct": ysum["yield_025_pct"],
         "residual_p50_mv": ysum["residual_p50_mv"], "residual_p99_mv": ysum["residual_p99_mv"],
         "residual_max_mv": ysum["residual_max_mv"],
-        "tau_out_ns": tau_out, "k_step": k_step, "tau_ac_ns": blocks["tau_out_ns"],
+        "tau_out_ns": tau_out, "k_step": k_step, "tau_ac_ns": blocks["tau_ac_ns"],
         "f3db_mhz": blocks["f3db_mhz"],
         "hyst_step_left_lsb": hyst_model, "hyst_step_left_tr_lsb": hyst_tr,
         "hyst_step_error_lsb": abs(hyst_model - hyst_tr),

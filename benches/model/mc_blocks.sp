@@ -1,7 +1,8 @@
 gustwake model fit, DC and small signal: bias + preamp + trim DAC, loaded by the latch in reset
 * Run by scripts/modelcheck.py at the run's corner (its header and netlist are prepended).
 *   gain           differential DC gain at code 0, 1 kHz
-*   tau_out_ns     1 / (2 pi f3dB) of that gain: the output time constant a code change sees
+*   tau_ac_ns      1 / (2 pi f3dB) of that gain (the model's own time constant is fitted to a
+*                  code step's transient, benches/model/mc_step.sp)
 *   noise_uv       output noise 1 kHz to 10 GHz over the full-code gain, at full code
 *                  (TS = 1, TM = 63), the preamp row's estimate from .noise
 *   null0_mv       threshold at code 0 (the systematic offset)
@@ -55,8 +56,7 @@ op
 let const.vh = v(VLOG)
 destroy all
 setplot const
-* --- gain at code 0, and its -3 dB frequency: the output pole, through which a trim code change
-* reaches OP - ON (log-linear between the points around gain/sqrt(2))
+* --- gain at code 0, and its -3 dB frequency (log-linear between the points around gain/sqrt(2))
 let f3 = 0
 ac dec 40 1k 10G
 let gd = mag(v(OP) - v(ON))/mag(v(INP) - v(INN))
@@ -84,7 +84,7 @@ if f3 > 0
   let tauo = 1e9/(2*pi*f3)
   let f3m = f3/1e6
   echo "f3db_mhz = $&f3m"
-  echo "tau_out_ns = $&tauo"
+  echo "tau_ac_ns = $&tauo"
 end
 * --- thresholds: index 0 code 0; 1..6 code +2^k; 7..12 code -2^k; 13 code 0 with CAL = 1
 let null = vector(14)
