@@ -26,8 +26,8 @@ run's corner. A command bench of signoff/gustwake.toml, run once a corner:
    (hyst_step_left_tr_lsb) and their difference, with 1 / (2 pi f3dB) of the gain (tau_ac_ns)
    beside the fitted time constant.
 
-Writes model_params.svh, model_params_dual.svh, model_fit.txt, yield.txt and yield_dual.txt in
-$SIGNOFF_DIR. Exits non-zero when a simulation fails or a figure is missing.
+Writes model_params.svh, model_params_dual.svh, model_fit.txt, step_fit.txt, yield.txt and
+yield_dual.txt in $SIGNOFF_DIR. Exits non-zero when a simulation fails or a figure is missing.
 """
 import math
 import os
@@ -107,7 +107,9 @@ def main():
         for v in LEVELS_MV:
             f.write(f"{v} {delays[f'td_up_{v}mv_ns']:.5f} {delays[f'td_dn_{v}mv_ns']:.5f}\n")
         f.write(f"# noise_uv {noise:.4f} null0_mv {blocks['null0_mv']:.5f}\n")
-        f.write("# step share_10ns share_15ns share_20ns share_25ns step_mv\n")
+    with open(os.path.join(rundir, "step_fit.txt"), "w") as f:
+        f.write(f"# modelcheck at {corner}: transition share_10ns share_15ns share_20ns "
+                "share_25ns step_mv\n")
         for lab in modelfit.STEP_LABELS:
             f.write(f"{lab} " + " ".join(f"{steps[f'share_{lab}_{t}ns']:.6f}"
                                          for t in modelfit.STEP_TIMES_NS)
