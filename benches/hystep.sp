@@ -1,10 +1,11 @@
-gustwake hystep bench: the hysteresis step left at the next decision, bias + preamp + trim DAC + latch
+gustwake hystep bench: the hysteresis step left at the next decision, on the whole macro
 * The largest hysteresis step (hyst = 3: the code moves 8 LSB, from t_run - 4 to t_run + 4 or back)
 * switched on a falling clock edge, as the logic does after each decision; the part of it left on
-* V(OP) - V(ON) at the next rising edge, against the step's settled size. Blocks as in the whole
-* macro (the preamp and latch extracted), clock running, inputs from the bridge at 0 V, CAL = 0,
-* PD = 0 from the operating point on (the bias starts settled), logic lines through kit buffers on
-* their own supply. Each code is held for 10 cycles, so its settled value is read at the 10th
+* V(OP) - V(ON) at the next rising edge, against the step's settled size. The macro as drawn
+* (the top's extraction: its switches, wiring and all five blocks), clock running, inputs from the
+* bridge at 0 V, CAL = 0, PD = 0 from the operating point on (the bias starts settled), logic lines
+* through kit buffers on their own supply; the latch decides on every edge before the first
+* transition, which sets it. Each code is held for 10 cycles, so its settled value is read at the 10th
 * rising edge. Transitions (falling edge):
 *   0.49 us  -4 -> +4 (the sign flips: TS)    0.99 us  +4 -> -4
 *   1.99 us  26 -> 34 (TM5 on, TM4, TM3 off)  2.49 us  34 -> 26
@@ -17,10 +18,9 @@ gustwake hystep bench: the hysteresis step left at the next decision, bias + pre
 .include $ROOT/benches/include/fixtures.inc
 
 VDD vdd 0 {vdd}
-VDDB vddb 0 {vdd}
 VBREF vbref 0 {vdd}
 VLOG vlog 0 {vdd}
-XIB vddb vbref ibm bench_ibias
+XIB vdd vbref ibm bench_ibias
 VIB ibm ibias 0
 VD vd 0 0
 XBR inp inn vd bench_bridge
@@ -44,24 +44,19 @@ XBT2 t2i 0 0 vlog vlog tm2 sky130_fd_sc_hd__buf_2
 XBT1 t1i 0 0 vlog vlog tm1 sky130_fd_sc_hd__buf_2
 XBT0 0 0 0 vlog vlog tm0 sky130_fd_sc_hd__buf_2
 
-XBIAS vddb 0 ibias pd vbt vbd gustwake_bias
-XPRE vdd 0 inp inn vbt op on gustwake_preamp
-XTRIM vdd 0 vbd cal ts tm5 tm4 tm3 tm2 tm1 tm0 op on gustwake_trimdac
-XLAT vdd 0 op on clk pd outp outn gustwake_latch
+XDUT vdd 0 inp inn ibias clk pd cal ts tm5 tm4 tm3 tm2 tm1 tm0 outp outn gustwake
 XLP outp 0 0 vlog vlog lp sky130_fd_sc_hd__inv_1
 XLN outn 0 0 vlog vlog ln sky130_fd_sc_hd__inv_1
-* the latch's SR stage from a defined state
-.ic v(xlat.q)=0 v(xlat.qb)={vdd}
 
 .control
-save vdd clk op on
+save vdd clk xdut.op xdut.on
 * largest step 0.1 ns, as the calib deck (thresholds to tens of uV)
 tran 0.1n 3u
 let vh = 0.5*v(vdd)[0]
 * the clock buffer's delay: samples are read where the CLK pin crosses VDD/2
 meas tran hs_tck when v(clk)=vh rise=1 > /dev/null
 let hs_dly = hs_tck - 12.5n
-let dv = v(op) - v(on)
+let dv = v(xdut.op) - v(xdut.on)
 let hs_left = vector(4)
 let hs_step = vector(4)
 * falling edge of each transition, from 37.5 ns: index m (E = 37.5n + m*50n)
