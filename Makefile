@@ -39,7 +39,7 @@ LOGIC    := rtl/cosim/gustwake_cal_cosim.v rtl/cosim/gustwake_cal_dual_cosim.v \
             rtl/gustwake_cal.sv rtl/gustwake_cal_dual.sv rtl/gustwake_cal_seq.sv \
             rtl/gustwake_cal_engine.sv
 
-.PHONY: all cosim gds lef logic-check flow model noisecal datasheet-plots sizing main plot plotdeps bias-plots layout-plots crossings mismatch drift bigoffset dualcal test \
+.PHONY: all cosim gds lef symbol-plots logic-check flow model noisecal datasheet-plots sizing main plot plotdeps bias-plots layout-plots crossings mismatch drift bigoffset dualcal test \
         signoff check tools pydeps clean
 all: cosim
 
@@ -148,7 +148,7 @@ plot: main plotdeps
 	$(PYTHON) scripts/main_report.py build/main/spec/function/tt/function_wave.txt --vdd 1.8 \
 	  --plot doc/plots/calibration_tt.png
 
-test: cosim pydeps logic-check
+test: cosim pydeps lef logic-check
 	$(PYTHON) -m pytest -q tests; rc=$$?; if [ $$rc -ne 0 ] && [ $$rc -ne 5 ]; then exit $$rc; fi
 
 signoff: cosim gds lef
@@ -168,6 +168,21 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-plots: gds
 	for b in $(DRAWN); do c=gustwake_$$b; [ $$b = top ] && c=gustwake; \
 	  $(KLAYOUT_PYTHON) layout/plot.py build/gds/$$c.gds doc/plots/layout_$$b.png || exit 1; done
+
+# The tops' xschem symbols as PNGs (doc/plots/symbol_*.png): xschem writes an SVG of the symbol
+# placed once, dark on white, and ImageMagick's convert draws it.
+symbol-plots: | tools
+	@mkdir -p build/symbol
+	for c in gustwake gustwake_dual; do \
+	  printf 'v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {%s} 0 0 0 0 {name=xmacro}\n' \
+	    $(ROOT)/xschem/$$c.sym > build/symbol/$$c.sch; \
+	  xschem --no_x -q --svg --plotfile build/symbol/$$c.svg build/symbol/$$c.sch > build/symbol/$$c.log 2>&1; \
+	  test -s build/symbol/$$c.svg || { cat build/symbol/$$c.log; exit 1; }; \
+	  sed -e '/^\.l0{/,/^}/ s/#000000/#ffffff/g' -e '/^\.l3{/,/^}/ s/#cccccc/#333333/g' \
+	    -e '/^\.l4{/,/^}/ s/#[0-9a-f]\{6\}/#1a6b1a/g' -e 's/fill="#cccccc"/fill="#000000"/g' \
+	    -e 's/<text /<text font-family="DejaVu Sans" /g' build/symbol/$$c.svg > build/symbol/$$c.light.svg; \
+	  convert -density 60 -font DejaVu-Sans -background white build/symbol/$$c.light.svg -flatten -trim \
+	    -bordercolor white -border 10 doc/plots/symbol_$$c.png || exit 1; done
 
 # The datasheet's curves at the four corners, from trim and preamp runs and make model's run
 # (about 4 min, 4 cores).

@@ -15,6 +15,7 @@ gustwake biasloop bench: phase margin of the bias block's follower loop, one and
 *   fc_open_mhz, fc_open_dual_mhz         the crossover with the window open
 *   st_open, st_closed                    the window signal in each case, over VDD (1 and 0)
 .include $ROOT/benches/include/fixtures.inc
+.include $ROOT/benches/include/top_wiring.inc
 
 VDD vdd 0 {vdd}
 VBREF vbref 0 {vdd}
@@ -34,6 +35,8 @@ IAC1 0 xb1.nd DC 0 AC 0
 XB1 vdd 0 ib1 pd vbt1 vbd1 gustwake_bias
 XP1 vdd 0 inp inn vbt1 op1 on1 gustwake_preamp
 XT1 vdd 0 vbd1 cal ts tm tm tm tm tm tm op1 on1 gustwake_trimdac
+* the drawn top's VBT and VBD lines
+XWL1 vbt1 vbd1 0 top_wiring_lines
 * two channels' loads
 XIB2 vdd vbref ib2 bench_ibias
 IAC2 0 xb2.nd DC 0 AC 0
@@ -42,6 +45,8 @@ XP2A vdd 0 inp inn vbt2 op2a on2a gustwake_preamp
 XT2A vdd 0 vbd2 cal ts tm tm tm tm tm tm op2a on2a gustwake_trimdac
 XP2B vdd 0 inp inn vbt2 op2b on2b gustwake_preamp
 XT2B vdd 0 vbd2 cal ts tm tm tm tm tm tm op2b on2b gustwake_trimdac
+* the drawn two-channel top's VBT and VBD lines
+XWL2 vbt2 vbd2 0 top_wiring_lines_dual
 * the window: tc held low opens it; 1 Tohm for the closed case
 RTC1 xb1.tc 0 1
 RTC2 xb2.tc 0 1

@@ -26,6 +26,7 @@ gustwake biasup bench: the bias lines' wake-up from power-down, bias block with 
 * It writes biasup_wave.txt (time, VBD, VBT, PD, st, then VBD and VBT with two channels' loads) in
 * its run folder for scripts/plot_bias_wakeup.py.
 .include $ROOT/benches/include/fixtures.inc
+.include $ROOT/benches/include/top_wiring.inc
 
 .param t0=237.5n tvote={t0 + 23.5*50n} tend={t0 + 4u}
 
@@ -58,6 +59,9 @@ XBIAS vddb 0 ibias pd vbt vbd gustwake_bias
 XPRE vdd 0 inp inn vbt op on gustwake_preamp
 XTRIM vdd 0 vbd cal ts tm5 tm4 tm3 tm2 tm1 tm0 op on gustwake_trimdac
 XLAT vdd 0 op on clk pd outp outn gustwake_latch
+* the drawn top's wiring between the blocks
+XWC op on inp inn vbt vdd 0 top_wiring_channel
+XWL vbt vbd 0 top_wiring_lines
 XLP outp 0 0 vlog vlog lp sky130_fd_sc_hd__inv_1
 XLN outn 0 0 vlog vlog ln sky130_fd_sc_hd__inv_1
 * the latch's SR stage from a defined state
@@ -73,6 +77,10 @@ XLATA vdd 0 opa ona clk pd outpa outna gustwake_latch
 XPREB vdd 0 inp inn vbt2 opb onb gustwake_preamp
 XTRIMB vdd 0 vbd2 cal ts tm5 tm4 tm3 tm2 tm1 tm0 opb onb gustwake_trimdac
 XLATB vdd 0 opb onb clk pd outpb outnb gustwake_latch
+* the drawn two-channel top's wiring between the blocks
+XWCA opa ona inp inn vbt2 vdd 0 top_wiring_channel
+XWCB opb onb inp inn vbt2 vdd 0 top_wiring_channel
+XWL2 vbt2 vbd2 0 top_wiring_lines_dual
 XLPA outpa 0 0 vlog vlog lpa sky130_fd_sc_hd__inv_1
 XLNA outna 0 0 vlog vlog lna sky130_fd_sc_hd__inv_1
 XLPB outpb 0 0 vlog vlog lpb sky130_fd_sc_hd__inv_1

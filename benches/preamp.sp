@@ -10,6 +10,7 @@ gustwake preamp bench: bias + preamp + trim DAC at full code, loaded by the latc
 *   vcm_out_v       output common mode
 *   noise_src_uv    noise_uv of a second copy behind the input switches and noisy 350 ohm sources
 .include $ROOT/benches/include/fixtures.inc
+.include $ROOT/benches/include/top_wiring.inc
 VDD VDD 0 {vdd}
 VBREF VBREF 0 {vdd}
 VLOG VLOG 0 {vdd}
@@ -34,6 +35,9 @@ XTRIM VDD 0 VBD CAL TS TM5 TM4 TM3 TM2 TM1 TM0 OP ON gustwake_trimdac
 XLAT VDD 0 OP ON CLK PD OUTP OUTN gustwake_latch
 XLP OUTP 0 0 VDD VDD lp sky130_fd_sc_hd__inv_1
 XLN OUTN 0 0 VDD VDD ln sky130_fd_sc_hd__inv_1
+* the drawn top's wiring between the blocks
+XWC OP ON INP INN VBT VDD 0 top_wiring_channel
+XWL VBT VBD 0 top_wiring_lines
 * Second copy, for noise_src_uv (review table, DR-7): the same blocks behind the input
 * switches (CAL=0) and noisy 350 ohm source resistors from the same VD.
 VCM2 cm2 0 0.9
@@ -49,6 +53,8 @@ XTRIM2 VDD 0 VBD2 CAL TS TM5 TM4 TM3 TM2 TM1 TM0 OP2 ON2 gustwake_trimdac
 XLAT2 VDD 0 OP2 ON2 CLK PD OUTP2 OUTN2 gustwake_latch
 XLP2 OUTP2 0 0 VDD VDD lp2 sky130_fd_sc_hd__inv_1
 XLN2 OUTN2 0 0 VDD VDD ln2 sky130_fd_sc_hd__inv_1
+XWC2 OP2 ON2 GP2 GN2 VBT2 VDD 0 top_wiring_channel
+XWL2 VBT2 VBD2 0 top_wiring_lines
 * replica of one tail unit at the tail's VGS and VDS (bench part, for its VDSAT)
 ERG rg 0 VBT 0 1
 ERD rd 0 xpre.s 0 1
