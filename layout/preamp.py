@@ -34,9 +34,13 @@ YB = 28.2
 RIN, ROUT = 15.6, 16.1
 RINGS = ((-29.5, -6.4), (-6.9, 20.6), (20.1, 38.4))
 
-# capacitors; the output columns OP, ON at the outer bars' x
-XC, YCAP = 11.2, -42.4
-Y_CAP = YCAP + 9.9                         # top of their m3 plates
+# capacitors, CW x CW um, placed by their m3 plates' top and outer edges (the generator's plate
+# runs 0.2 past the MIM at the top, 1.66 at the outer side), where the plates' ties and the top's
+# vias to the grounded plate sit; the output columns OP, ON at the outer bars' x
+CW = 18.6
+X_OUT = 21.83                              # outer edge of their m3 plates
+Y_CAP = -32.5                              # top of their m3 plates
+XC, YCAP = X_OUT - (CW / 2 + 0.93), Y_CAP - (CW / 2 + 0.2)
 Y_TOP = 40.0                               # ports at the top edge
 W3 = 0.4                                   # half width of the m3 columns
 
@@ -61,7 +65,7 @@ def build(workdir):
         # a 2 um bar from the 2p85 generator (its width limits set to 2): a generic res_high_po
         "bar": ("sky130_fd_pr__res_high_po_2p85",
                 {"w": 2, "wmin": 2, "wmax": 2, "l": LBAR, "guard": 0}),
-        "cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 19.4, "l": 19.4}),
+        "cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": CW, "l": CW}),
     }, os.path.abspath(workdir))
     top = gdstk.Cell(NAME)
 

@@ -59,7 +59,8 @@ XRB1 VDD rb1 VSS sky130_fd_pr__res_high_po W=2 L=9.5
 XRB2 rb1 rb2 VSS sky130_fd_pr__res_high_po W=2 L=9.5
 XRB3 rb2 ON VSS sky130_fd_pr__res_high_po W=2 L=9.5
 
-* C_L: 19.4 x 19.4 um MIM, 750 fF; it sets the noise, kT (n A + 2) / (A^2 C_L) at the input
-XCA OP VSS sky130_fd_pr__cap_mim_m3_1 W=19.4 L=19.4
-XCB ON VSS sky130_fd_pr__cap_mim_m3_1 W=19.4 L=19.4
+* C_L: 18.6 x 18.6 um MIM, 700 fF; it sets the noise, kT (n A + 2) / (A^2 C_L) at the input.
+* No larger: with the loads it sets the settling of a hysteresis step, due by the next rising edge
+XCA OP VSS sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6
+XCB ON VSS sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6
 .ends gustwake_preamp
