@@ -11,21 +11,24 @@ channels on one bias block.
 
 The analog blocks are hand-written SPICE subcircuits on the kit's devices, sized from gm/ID
 tables that `sizing/sweep.py` builds from ngspice sweeps; the calibration logic is synthesisable
-SystemVerilog, co-simulated with the transistors in ngspice through d_cosim and Verilator. All
-five blocks are drawn (a short gdstk script each on the kit's Magic device generators), clean in
-DRC and LVS, and every whole-macro bench simulates their extracted netlists, wired by the tops'
-schematics with estimated wire loads between the blocks; the tops are not drawn yet. A real-number SystemVerilog model of offset, noise, trim steps, settling and delay
-takes its parameters from block simulations at each corner and runs the calibration yield of one
-and of two channels; the logic has a self-checking bench around the model, a reset test, and both
-logic tops go through the kit's stock OpenROAD flow. The design description is doc/design.md; the
-datasheet is doc/datasheet.md.
+SystemVerilog, co-simulated with the transistors in ngspice through d_cosim and Verilator. The
+macro is drawn from its pins inward: each of the five blocks by a short gdstk script on the kit's
+Magic device generators, and both tops (one channel, and two channels on one bias) by
+layout/top.py from the drawn blocks, each clean in DRC and LVS, with a LEF from Magic (`make
+lef`) and an xschem symbol (xschem/). Every whole-macro bench simulates the tops' C-only
+extractions; the block benches that wire blocks by hand carry the tops' extracted wiring as named
+bench capacitors. A real-number SystemVerilog model of offset, noise, trim steps, settling and
+delay takes its parameters from block and macro simulations at each corner and runs the
+calibration yield of one and of two channels; the logic has a self-checking bench around the
+model, a reset test, and both logic tops go through the kit's stock OpenROAD flow. The design
+description is doc/design.md; the datasheet is doc/datasheet.md.
 
 ## Block diagram
 
 ```
                 +------------------------------ gustwake (VDD, VSS) -----------------------------+
  bridge  INP -R-+-> inswitch --GP--> preamp: NMOS pair 12 x 11/1 um a side --OP/ON--> latch: ----|-> OUTP
- 350 ohm INN -R-+-> trans-   --GN-->  res_high_po loads, 750 fF MIM C_L    ^         StrongARM  |-> OUTN
+ 350 ohm INN -R-+-> trans-   --GN-->  res_high_po loads, 700 fF MIM C_L    ^         StrongARM  |-> OUTN
                 |   mission gates     tail 200 uA <- VBT                   |         + SR latch |
                 |      ^ CAL                       trim current into OP/ON |         CLK gated  |
  IBIAS 10 uA -->+-> bias: diode + follower  -VBD-> trimdac: sign + 6-bit magnitude, half     | by PD
@@ -44,11 +47,11 @@ logic.
 |---|---|---|
 | gustwake_bias | spice/gustwake_bias.spice, drawn by layout/bias.py | a diode of 36 units on IBIAS whose gates a native follower drives from its drain (a beta helper), so the lines settle in a time set by that loop, with one channel's load or two; VBD (trim units) through a noise filter that a start-up window shorts for about 0.5 us; a mirrored branch makes VBT (tail); in PD a series switch opens the diode branch, a PMOS the follower's drain, and clamps pull the lines to VSS; diode and branch units interleaved in one array in a ring of dummies |
 | gustwake_inswitch | spice/gustwake_inswitch.spice, drawn by layout/inswitch.py | three transmission gates (native nfet_03v3_nvt and pfet_01v8_lvt): INP-GP, INN-GN (open in CAL), GP-GN (closed in CAL), break before make; S1 and S2 mirrored about the axis, S3 on it |
-| gustwake_preamp | spice/gustwake_preamp.spice, drawn by layout/preamp.py | resistively loaded nfet_01v8 pair, gain about 9 at tt, 750 fF MIM on each output; the pair a two-dimensional common centroid |
+| gustwake_preamp | spice/gustwake_preamp.spice, drawn by layout/preamp.py | resistively loaded nfet_01v8 pair, gain about 9 at tt, 700 fF MIM on each output; the pair a two-dimensional common centroid |
 | gustwake_trimdac | spice/gustwake_trimdac.spice (typed out by spice/gen_trimdac.py), drawn by layout/trimdac.py | 63 unit sinks, binary-weighted, each bit switched to OP, ON or VDD; half unit during CAL; each bit's units symmetric about the array's centre, in a ring of dummies |
 | gustwake_latch | spice/gustwake_latch.spice, drawn by layout/latch.py | PD gate at the CLK pin, StrongARM latch, NAND SR latch, output inverters; mirrored about its axis, the input pair interleaved |
-| gustwake | spice/gustwake.spice | the top: wires the five blocks, estimated wire loads on the nets between them (not drawn yet) |
-| gustwake_dual | spice/gustwake_dual.spice | the two-channel top: one bias, two channels, estimated wire loads on the nets between the blocks (not drawn yet) |
+| gustwake | spice/gustwake.spice, drawn by layout/top.py | the top: the five blocks of one channel; from the pins INP, INN up through the switches, the preamp (turned, its capacitors up) and the latch to OUTP, OUTN at the top edge, the trim DAC on its side beside them, the bias on the right; OP/ON, GP/GN and INP/INN as matched pairs, VBT and VBD between VSS shields, code and control lines on m2 in their own gap |
+| gustwake_dual | spice/gustwake_dual.spice, drawn by layout/top.py | the two-channel top: channel A, the bias at the centre, channel B the mirror image of A, VBT and VBD fed from the bias's axis on equal lengths to both |
 | gustwake_cal | rtl/gustwake_cal.sv (rtl/gustwake_cal_seq.sv, rtl/gustwake_cal_engine.sv), rtl/cosim/gustwake_cal_cosim.v | the calibration logic: the sequencer with one search engine, and its co-simulation wrapper |
 | gustwake_cal_dual | rtl/gustwake_cal_dual.sv, rtl/cosim/gustwake_cal_dual_cosim.v | the sequencer with two engines, for the two-channel top |
 | gustwake_model | model/gustwake_model.sv | the real-number model of the macro for Icarus: offset, noise in every decision, the 127 trim steps settling through the preamp's output pole, delay t0 + tau ln(V_swing / (A V_in)) |
@@ -245,22 +248,23 @@ This project needs `signoff`, the sign-off command of the workplace, on PATH. It
 of `signoff/gustwake.toml` at the locked corners (tt; ss at 1.62 V and -40 C; ss at 1.62 V and
 125 C; ff at 1.98 V and 125 C), with eight fixed mismatch seeds for the calibration, and holds each
 figure to the locked limits (`signoff/gustwake.limits.toml`, an equal copy of the locked file);
-the drawn blocks' configurations add DRC, LVS and extraction. Only a run whose last line is
-SIGNOFF PASS is signed off.
+the drawn blocks' and tops' configurations add DRC, LVS and extraction, and the tops' their LEF.
+Only a run whose last line is SIGNOFF PASS is signed off.
 
 A drawn block's own configuration holds one row on that block alone, read from an operating point
 or a short transient on a C-only extraction (the kit's guidance): that row sees the drawing
 through its devices alone, and where it is read from an operating point any drawing that passes
 LVS repeats the schematic's figure. The wiring is judged by the whole-macro rows of
-`signoff/gustwake.toml`, which simulate every drawn block's extraction.
+`signoff/gustwake.toml`, which simulate the drawn tops' extractions. Each top's configuration
+(`signoff/gustwake_top.toml`, `signoff/gustwake_dual.toml`) holds the decision delay on that top
+alone, and its LEF.
 
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every
-part of the specification not built yet; CI prints that list, which holds the two tops, not drawn
-yet.
+part of the specification not built yet; CI prints that list, which is empty.
 
 ## Documents
 
-- doc/datasheet.md: the datasheet: pins, modes, hysteresis, the two-channel top, timing,
+- doc/datasheet.md: the datasheet: pins and the pin map of both tops, modes, hysteresis, the two-channel top, timing,
   electrical characteristics at every corner, calibration yield, temperature drift, the logic's
   implementation, curves.
 - doc/design.md: the design description: blocks, modes, hysteresis, the two channels on one bias,

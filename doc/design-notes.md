@@ -340,3 +340,62 @@ other blocks schematic, unless a note says otherwise.
     end at L = 20.2 um for these widths. The trim DAC's top and bottom rows stay five units each.
     Dummies: 12 and 8 devices, was 40 and 48.
 
+
+## The tops drawn
+
+63. **The model's one-pole settling understated the hysteresis step left at the next decision**
+    (0.182 LSB against the transistors' 0.247 at ss_hot, blocks extracted, top schematic). Traced
+    at ss_hot on scratch copies of the hystep deck: from 3 ns on every 8 LSB step settles as one
+    exponential of 6.74 to 6.9 ns, not the gain's 1/(2 pi f3dB) of 6.60 ns (an ideal current step
+    into OP, the trim DAC static, settles with 6.85 ns), and it starts at 1.13 to 1.21 of its
+    size (0.78 for the mu transition): the code reaches the trim current about 1.5 ns after the
+    falling edge, and the bit nodes d2..d5 dip 60 to 160 mV in the switch-over and recover
+    through the new switch, drawing charge from OP and ON. Holding VBD with 1 uF moved the step
+    by 0.0045 LSB, holding the latch's clock low by at most 0.002. Fix: modelcheck fits the
+    model's TAU_OUT_NS and a start factor K_STEP to a transient of the four 8 LSB transitions on
+    the top (benches/model/mc_step.sp); the model leaves 0.2585 LSB where the transistors leave
+    0.2587 at ss_hot on the same netlist.
+64. **The first step-fit file broke the datasheet's plot reader.** Cause: the fitted shares were
+    appended to model_fit.txt, whose reader rejects unknown headers. Fix: they go to
+    step_fit.txt.
+65. **A schematic top listed as a cell brings its leaves' schematics with it.** signoff writes a
+    listed schematic top together with its leaves' schematics, after the extracted leaves;
+    ngspice keeps the first definition and only warns. A scratch configuration made that way gave
+    a delay of 0.574 ns against 0.806 with the leaves extracted, because it listed the top before
+    them. No committed configuration lists a schematic top; scratch comparisons list it last.
+66. **The top's VBT shields met the preamp's capacitor under the MIM** (capm.8, via2 within
+    0.1 um of capm: 50 errors in Magic). Cause: the shields were tied to the grounded bottom
+    plate at points inside the capacitor's outline. Fix: one via2 a shield on the plate's strip
+    outside capm.
+67. **A VBT shield crossed VBT's own m2 exit** (found by reading the script before the first LVS
+    ran). Cause: the OP-side shield ran up to the top of its cage, across VBT's horizontal run.
+    Fix: that shield stops below the run, and the cage closes over the top on the other side.
+68. **The two-channel top's VBD stub shields failed met3.6** (0.20 um^2 against 0.24). Cause:
+    0.4 x 0.5 um via stacks to m4. Fix: 0.5 x 0.5 um stacks.
+69. **The first supply taps to the latch and the switches were 0.5 um of m1**, the rails' own
+    width: 1.4 mA at the metal's DC limit against the latch's peak of a few mA. Fix: 1.5 um taps
+    outside each block (4.2 mA), their via arrays widened to match.
+70. **The drawn top left 0.268 LSB of the hysteresis step at ss_hot** (row hyst_settle, at most
+    0.25; 0.247 on the blocks wired by hand). Cause: the step settles with the preamp's load
+    (5.1 kohm at tt) on C_L (a 19.4 um MIM, 765 fF at tt) and about 230 fF of devices and wiring,
+    tau 6.7 to 6.9 ns at ss_hot, and the top's switches and wiring add about 0.013 LSB. Tried on
+    the extracted top (`signoff sim signoff/gustwake.toml hystep --corner ss_hot`, redrawn copies
+    of the preamp): C_L of 18.85, 18.6 and 18.3 um gave 0.232, 0.217 and 0.199 LSB, and the
+    preamp's noise at ff_hot 67.0, 67.6 and 68.3 uV (65.6 at 19.4 um), against the 70 uV stretch
+    row. Fix: C_L 18.6 x 18.6 um (704 fF at tt): 0.217 LSB at ss_hot, 0.167 at ss_cold; noise
+    67.6 uV at ff_hot. The capacitors are placed by their plates' top and outer edges, so the
+    plates' ties and the top's vias stay where they were.
+71. **Make-before-break drive of the trim switches, tried for the same step, gained too little to
+    draw.** At a code change the off-going switch's gate falls one gate delay before the
+    on-coming one rises (the parking gate tmb falls with its inverter; the NOR's output rises
+    through two series PMOS only after tmb or tsb has fallen), so the bit node dips (schematic,
+    ss_hot: d2 218 mV at su, d5 207 mV at mu). Tried: each bit's parking switch on its own
+    skewed inverter from TMk (NMOS 0.42/1, PMOS 1/0.18) and the TS inverter at 1.68/0.18. On the
+    hand-wired bench with the trim DAC's schematic the step went from 0.2162 to 0.2130 LSB at
+    ss_hot (md better by 0.027, mu worse by 0.028: bits leaving OP move early and bits arriving
+    move late); on an edited copy of the top's extraction (the added devices without wiring),
+    from 0.2684 to 0.2453. The drawn trim DAC's sign path costs more than its schematic's (tsb and
+    TS carry 13.7 and 12.8 fF across all six slices from a 0.42/0.18 inverter: tsb falls 0.66 ns
+    after the edge against 0.20 on the schematic). Not drawn: alone it leaves 0.245 LSB, and an
+    instant step would still leave about 0.20 (8 exp(-25/6.8)); the capacitor of note 70 gives
+    the margin.
