@@ -39,7 +39,7 @@ LOGIC    := rtl/cosim/gustwake_cal_cosim.v rtl/cosim/gustwake_cal_dual_cosim.v \
             rtl/gustwake_cal.sv rtl/gustwake_cal_dual.sv rtl/gustwake_cal_seq.sv \
             rtl/gustwake_cal_engine.sv
 
-.PHONY: all cosim gds lef symbol-plots logic-check flow model noisecal datasheet-plots sizing main plot plotdeps bias-plots layout-plots crossings mismatch drift bigoffset dualcal test \
+.PHONY: all cosim gds lef pin-map symbol-plots logic-check flow model noisecal datasheet-plots sizing main plot plotdeps bias-plots layout-plots crossings mismatch drift bigoffset dualcal test \
         signoff check tools pydeps clean
 all: cosim
 
@@ -168,6 +168,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-plots: gds
 	for b in $(DRAWN); do c=gustwake_$$b; [ $$b = top ] && c=gustwake; \
 	  $(KLAYOUT_PYTHON) layout/plot.py build/gds/$$c.gds doc/plots/layout_$$b.png || exit 1; done
+
+# The datasheet's pin map of both tops, from their LEFs (scripts/lef_pins.py).
+pin-map: lef pydeps
+	$(PYTHON) scripts/lef_pins.py --write doc/datasheet.md build/lef/gustwake.lef build/lef/gustwake_dual.lef
 
 # The tops' xschem symbols as PNGs (doc/plots/symbol_*.png): xschem writes an SVG of the symbol
 # placed once, dark on white, and ImageMagick's convert draws it.

@@ -3,11 +3,15 @@
 direction, in the LEF's order, as a Markdown table (the datasheet's pin map).
 
 Usage: python3 scripts/lef_pins.py build/lef/gustwake.lef
+       python3 scripts/lef_pins.py --write doc/datasheet.md build/lef/gustwake.lef ...
+With --write, the text between "<!-- pin map: CELL -->" and "<!-- end pin map -->" is replaced by
+CELL's table, for each LEF given (make pin-map).
 A pin's side is the cell edge its shape touches (the origin is the cell's lower left corner);
 its position is the centre of the shape along that edge, in um from the left (top, bottom) or
 from the bottom (left, right). A shape in a corner counts on the top or bottom edge; one that
 touches no edge, or both the top and the bottom, is an error.
 """
+import re
 import sys
 
 LAYERS = {"met1": "m1", "met2": "m2", "met3": "m3", "met4": "m4", "met5": "m5"}
@@ -74,8 +78,27 @@ def table(text):
     return "\n".join(lines)
 
 
+def write(doc, lefs):
+    """Replace each named pin-map block of the document with its LEF's table."""
+    with open(doc) as f:
+        text = f.read()
+    for path in lefs:
+        with open(path) as f:
+            lef = f.read()
+        cell = parse(lef)[0]
+        mark = re.compile(rf"(<!-- pin map: {re.escape(cell)} -->\n)(.*?)(<!-- end pin map -->)", re.S)
+        if not mark.search(text):
+            raise ValueError(f"{doc}: no pin-map block for {cell}")
+        text = mark.sub(lambda m: m.group(1) + table(lef) + "\n" + m.group(3), text, count=1)
+    with open(doc, "w") as f:
+        f.write(text)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
+    if len(sys.argv) >= 4 and sys.argv[1] == "--write":
+        write(sys.argv[2], sys.argv[3:])
+    elif len(sys.argv) == 2:
+        with open(sys.argv[1]) as f:
+            print(table(f.read()))
+    else:
         raise SystemExit(__doc__)
-    with open(sys.argv[1]) as f:
-        print(table(f.read()))

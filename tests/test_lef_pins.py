@@ -38,3 +38,17 @@ def test_inner_pin_is_an_error():
 def test_no_macro_is_an_error():
     with pytest.raises(ValueError):
         lef_pins.parse("VERSION 5.7 ;\n")
+
+
+def test_write_replaces_only_its_block(tmp_path):
+    lef = tmp_path / "cellx.lef"
+    lef.write_text(case())
+    doc = tmp_path / "doc.md"
+    doc.write_text("head\n<!-- pin map: cellx -->\nold\n<!-- end pin map -->\ntail\n")
+    lef_pins.write(str(doc), [str(lef)])
+    text = doc.read_text()
+    assert text.startswith("head\n<!-- pin map: cellx -->\ncellx: 20.000 x 10.005 um\n")
+    assert "old" not in text and text.endswith("<!-- end pin map -->\ntail\n")
+    doc.write_text("no block\n")
+    with pytest.raises(ValueError):
+        lef_pins.write(str(doc), [str(lef)])

@@ -7,14 +7,14 @@ a side and makes one decision per rising edge of a 20 MHz clock. Its input offse
 every wake-up by its own calibration logic, which isolates the inputs, shorts the pair's gates and
 searches a signed 6-bit trim code, so the threshold lands within 0.5 mV of zero with no trim set
 at test, from -40 to 125 C and 1.62 to 1.98 V. The macro is a resistively loaded NMOS preamp
-with 750 fF output capacitors (its rms noise set by kT/C), a StrongARM latch with an SR output
+with 700 fF output capacitors (its rms noise set by kT/C), a StrongARM latch with an SR output
 latch, a current trim DAC at the preamp's loads with a half unit during calibration, transmission
 gate input switches and a bias block fed from an outside 10 uA current; the logic is synthesisable
 SystemVerilog. In run the logic can add a hysteresis of 1, 2 or 4 trim steps each side of the
 calibrated threshold; a two-channel top (gustwake_dual) puts two channels on one bias block.
 
-Every figure below names its source: **extracted** (all five drawn blocks from their layouts,
-wired by the top's schematic with estimated wire loads between them; the tops are not drawn yet),
+Every figure below names its source: **extracted** (the macro drawn from its pins inward: the
+top's C-only extraction, which holds all five drawn blocks and the wiring between them),
 **schematic**, or **model** (the
 real-number model, model/gustwake_model.sv, with parameters fitted from block simulations of the
 same run and corner), and the run that made it.
@@ -56,6 +56,78 @@ The macro (spice/gustwake.spice):
 | CAL | logic in | 1: inputs isolated, the pair's gates shorted, half unit on |
 | TS, TM5..TM0 | logic in | trim code, sign-magnitude: t = (2 TS - 1) TM; t > 0 raises the threshold |
 | OUTP, OUTN | logic out | OUTP = 1 when V(INP) > V(INN) + threshold; held between decisions and in power-down |
+
+Pin map of both tops, from their LEFs (`make lef`, then `make pin-map`, which writes these
+tables with scripts/lef_pins.py): each pin's side of the cell and the centre of its shape along
+that side, from the cell's lower left corner. Pins in the .subckt's order, which is the LEF's;
+INP/INN and OUTP/OUTN sit on one channel's axis, the code lines in a group of their own. The
+xschem symbols (xschem/gustwake.sym, xschem/gustwake_dual.sym, hand-written) carry the pins in
+the same order and on the same sides; they place the macro in a schematic whose netlist
+includes spice/gustwake.spice or the extracted macro.
+
+<!-- pin map: gustwake -->
+gustwake: 201.910 x 191.505 um
+
+| pin | side | position (um) | layer | direction |
+|---|---|---|---|---|
+| VDD | top | 5.00 | m4 | power |
+| VSS | top | 1.00 | m4 | ground |
+| INP | bottom | 28.00 | m4 | input |
+| INN | bottom | 31.99 | m4 | input |
+| IBIAS | bottom | 114.20 | m3 | input |
+| CLK | top | 38.60 | m2 | input |
+| PD | top | 40.00 | m2 | input |
+| CAL | bottom | 54.80 | m2 | input |
+| TS | bottom | 55.40 | m2 | input |
+| TM5 | bottom | 57.20 | m2 | input |
+| TM4 | bottom | 56.60 | m2 | input |
+| TM3 | bottom | 56.00 | m2 | input |
+| TM2 | bottom | 53.00 | m2 | input |
+| TM1 | bottom | 53.60 | m2 | input |
+| TM0 | bottom | 54.20 | m2 | input |
+| OUTP | top | 27.28 | m2 | output |
+| OUTN | top | 32.72 | m2 | output |
+<!-- end pin map -->
+
+![gustwake symbol](plots/symbol_gustwake.png)
+
+<!-- pin map: gustwake_dual -->
+gustwake_dual: 320.305 x 191.505 um
+
+| pin | side | position (um) | layer | direction |
+|---|---|---|---|---|
+| VDD | top | 5.00 | m4 | power |
+| VSS | top | 1.00 | m4 | ground |
+| IBIAS | bottom | 114.20 | m3 | input |
+| CLK | top | 38.60 | m2 | input |
+| PD | top | 40.00 | m2 | input |
+| INP_A | bottom | 28.00 | m4 | input |
+| INN_A | bottom | 31.99 | m4 | input |
+| CAL_A | bottom | 54.80 | m2 | input |
+| TS_A | bottom | 55.40 | m2 | input |
+| TM5_A | bottom | 57.20 | m2 | input |
+| TM4_A | bottom | 56.60 | m2 | input |
+| TM3_A | bottom | 56.00 | m2 | input |
+| TM2_A | bottom | 53.00 | m2 | input |
+| TM1_A | bottom | 53.60 | m2 | input |
+| TM0_A | bottom | 54.20 | m2 | input |
+| OUTP_A | top | 27.28 | m2 | output |
+| OUTN_A | top | 32.72 | m2 | output |
+| INP_B | bottom | 292.30 | m4 | input |
+| INN_B | bottom | 288.31 | m4 | input |
+| CAL_B | bottom | 265.50 | m2 | input |
+| TS_B | bottom | 264.90 | m2 | input |
+| TM5_B | bottom | 263.11 | m2 | input |
+| TM4_B | bottom | 263.70 | m2 | input |
+| TM3_B | bottom | 264.31 | m2 | input |
+| TM2_B | bottom | 267.31 | m2 | input |
+| TM1_B | bottom | 266.70 | m2 | input |
+| TM0_B | bottom | 266.11 | m2 | input |
+| OUTP_B | top | 293.02 | m2 | output |
+| OUTN_B | top | 287.58 | m2 | output |
+<!-- end pin map -->
+
+![gustwake_dual symbol](plots/symbol_gustwake_dual.png)
 
 The calibration logic (rtl/gustwake_cal.sv), placed beside the macro in the user's digital:
 
@@ -270,20 +342,26 @@ timing reports of a run of scripts/flow.sh outside CI, the same logic).
 
 ## Layout
 
-All five blocks are drawn, each by a short gdstk script in layout/ on the kit's Magic device
-generators (layout/gds.py writes them), clean in KLayout's and in Magic's full DRC rules and
-matched by netgen LVS in their own configurations (signoff/gustwake_NAME.toml); each row of such a
-configuration is read on that block's C-only extraction. The two tops are not drawn yet: their
-schematics wire the drawn blocks, with estimated wire loads on the nets between them. Areas are the
-GDS bounding boxes.
+The macro is drawn from its pins inward. Each of the five blocks is a short gdstk script in
+layout/ on the kit's Magic device generators, and layout/top.py assembles both tops from the
+drawn blocks (layout/gds.py writes them all); each block and each top is clean in KLayout's and in
+Magic's full DRC rules and matched by netgen LVS in its own configuration
+(signoff/gustwake_NAME.toml, signoff/gustwake_top.toml, signoff/gustwake_dual.toml), and each
+top has a LEF from Magic (`make lef`). A block's own row is read on that block's C-only
+extraction; every whole-macro row on the top's. Areas are the GDS bounding boxes.
 
-| block | size | area | drawn |
+| cell | size | area | drawn |
 |---|---|---|---|
-| gustwake_preamp | 43.66 x 92.30 um | 4030 um^2 | input pair as a two-dimensional common centroid, res_high_po loads, 750 fF MIM a side |
+| gustwake | 201.91 x 191.50 um | 38665 um^2 | one channel: from INP, INN at the bottom edge up through the switches, the preamp (turned 180 degrees, its capacitors up) and the latch to OUTP, OUTN at the top edge; the trim DAC on its side right of the preamp, its code pins down a gap of their own to the bottom edge; the bias on the right; OP/ON, GP/GN and INP/INN as matched pairs, no logic line beside them; VBT and VBD between VSS shields; VDD and VSS straps on m4 and m5 |
+| gustwake_dual | 320.31 x 191.50 um | 61338 um^2 | channel A, the bias at the centre, channel B the mirror image of A about the bias's axis; VBT and VBD fed from that axis, equal lengths to both channels |
+| gustwake_preamp | 43.66 x 91.50 um | 3995 um^2 | input pair as a two-dimensional common centroid, res_high_po loads, 700 fF MIM a side |
 | gustwake_latch | 12.00 x 28.39 um | 341 um^2 | mirrored about its axis, the input pair interleaved |
 | gustwake_inswitch | 11.85 x 57.69 um | 684 um^2 | S1 and S2 mirrored about the axis, S3 on it; natives in one thick-oxide region, PMOS halves in one n-well on VDD; INP, GP, GN, INN leave on m2 of one length |
 | gustwake_bias | 83.50 x 71.56 um | 5976 um^2 | 36 diode and 36 branch units interleaved in one array (common centroid) in a ring of dummies (each side column one device, the top and bottom rows three gates on one diffusion); the PMOS mirror's halves as four fingers A B B A; each resistor a straight 0.35 um bar between dummy bars; both MIM capacitors |
 | gustwake_trimdac | 95.65 x 51.57 um | 4933 um^2 | 65 units in one array in a ring of dummies (each side column one device, the top and bottom rows five units), each bit's units symmetric about the centre, bit 0 and the half unit at it, one orientation; VBD along every row from both ends; switches and logic in a strip beside the array; OP and ON leave on m3 of one length |
+
+![single-channel top](plots/layout_top.png)
+![two-channel top](plots/layout_dual.png)
 
 ![preamp layout](plots/layout_preamp.png) ![latch layout](plots/layout_latch.png)
 ![input switch layout](plots/layout_inswitch.png) ![bias layout](plots/layout_bias.png)
