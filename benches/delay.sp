@@ -1,6 +1,8 @@
 gustwake delay bench: clock edge to decision with 1 mV at the pins, both polarities
 * The macro in run mode at code 0, -1 mV then +1 mV then -1 mV through the 350 ohm bridge, each
-* set on a falling edge, decided on the next rising edge.
+* set on a falling edge, decided on the next rising edge. PD is low from the start, so the five
+* decisions at -1 mV before the measured edge set the latch's SR stage (OUTP = 0): no initial
+* condition on a node inside the macro, which a drawn and extracted top would not name alike.
 *   tdelay_ns  CLK pin at VDD/2 to OUTP at VDD/2, worse of the rising (6th edge) and falling (8th)
 .include $ROOT/spice/gustwake.spice
 .include $ROOT/benches/include/fixtures.inc
@@ -27,8 +29,6 @@ XBT0  lo 0 0 vdl vdl tm0 sky130_fd_sc_hd__buf_2
 XDUT vdd 0 inp inn ibias clk pd cal ts tm5 tm4 tm3 tm2 tm1 tm0 outp outn gustwake
 XLP outp 0 0 vdl vdl loadp sky130_fd_sc_hd__inv_1
 XLN outn 0 0 vdl vdl loadn sky130_fd_sc_hd__inv_1
-* Start the latch's SR stage from a defined state (OUTP = 0).
-.ic v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd}
 
 .control
 save clk outp outn vd vdd

@@ -1,6 +1,8 @@
 gustwake threshold bench: clocked threshold at trim codes -1, 0 and +1
 * The macro clocked at 20 MHz in run mode; the controller (benches/cosim/threshold_ctrl.v) sets
 * t = -1, 0, +1 and finds the threshold at the pins at each by a binary search (+-2 mV, 10 steps).
+* PD is low from the start and the first decision read is the tenth, so nine decisions at a known
+* input set the latch's SR stage first: no initial condition on a node inside the macro.
 *   th_m1_mv, th_0_mv, th_p1_mv  thresholds at t = -1, 0, +1
 *   step_lo_mv, step_hi_mv       th_0 - th_m1 and th_p1 - th_0
 *   step_asym_mv                 |step_hi - step_lo| (a sign-dependent load on OP/ON shows here)
@@ -44,8 +46,6 @@ XBT0  ltm0 0 0 vdl vdl tm0 sky130_fd_sc_hd__buf_2
 XDUT vdd 0 inp inn ibias clk pd cal ts tm5 tm4 tm3 tm2 tm1 tm0 outp outn gustwake
 XLP outp 0 0 vdl vdl loadp sky130_fd_sc_hd__inv_1
 XLN outn 0 0 vdl vdl loadn sky130_fd_sc_hd__inv_1
-* Start the latch's SR stage from a defined state (OUTP = 0).
-.ic v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd}
 
 .control
 save clk outp vd ndm1 nd0 ndp1

@@ -42,6 +42,6 @@ BTRIM ntrim 0 V = (2*(V(lt6) > 0.5*{vdd}) - 1) * ((V(lt5) > 0.5*{vdd})*32 + (V(l
 XDUT vdd 0 inp inn ibias clk pd cal ts tm5 tm4 tm3 tm2 tm1 tm0 outp outn gustwake
 XLP outp 0 0 vdl vdl loadp sky130_fd_sc_hd__inv_1
 XLN outn 0 0 vdl vdl loadn sky130_fd_sc_hd__inv_1
-* Start the latch's SR stage from a defined state (OUTP = 0), not from whatever the operating
-* point falls into.
-.ic v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd}
+* No initial condition on a node inside the macro (a drawn top is one flat extraction): the latch's
+* SR stage is set by its first decisions after the logic releases PD, many cycles before the first
+* decision that any deck reads.

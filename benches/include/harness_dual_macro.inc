@@ -63,6 +63,6 @@ XLPA outp_a 0 0 vdl vdl loadpa sky130_fd_sc_hd__inv_1
 XLNA outn_a 0 0 vdl vdl loadna sky130_fd_sc_hd__inv_1
 XLPB outp_b 0 0 vdl vdl loadpb sky130_fd_sc_hd__inv_1
 XLNB outn_b 0 0 vdl vdl loadnb sky130_fd_sc_hd__inv_1
-* Start both latches' SR stages from a defined state (OUTP = 0), not from whatever the operating
-* point falls into.
-.ic v(xdut.xlatch_a.q)=0 v(xdut.xlatch_a.qb)={vdd} v(xdut.xlatch_b.q)=0 v(xdut.xlatch_b.qb)={vdd}
+* No initial condition on a node inside the macro (a drawn top is one flat extraction): the latches'
+* SR stages are set by their first decisions after the logic releases PD, many cycles before the
+* first decision that any deck reads.
