@@ -32,7 +32,7 @@ export PDK ?= sky130A
 
 COSIM_SO := $(COSIM)/gustwake_cal_cosim.so $(COSIM)/gustwake_cal_dual_cosim.so \
             $(COSIM)/function_tb.so $(COSIM)/calib_tb.so $(COSIM)/threshold_ctrl.so \
-            $(COSIM)/dual_tb.so
+            $(COSIM)/dual_tb.so $(COSIM)/crosstalk_ctrl.so
 # The logic: both tops, their wrappers, the sequencer and the search engine
 LOGIC    := rtl/cosim/gustwake_cal_cosim.v rtl/cosim/gustwake_cal_dual_cosim.v \
             rtl/gustwake_cal.sv rtl/gustwake_cal_dual.sv rtl/gustwake_cal_seq.sv \

@@ -62,11 +62,11 @@ ELECTRICAL = [
 
 # The two-channel top (spice/gustwake_dual.spice), per corner as the electrical table
 DUAL = [
-    ("Wrong or missing decisions, both channels (296 checks)", "", "dual", "errors", EXT, None),
+    ("Wrong or missing decisions, both channels (96 checks)", "", "dual", "errors", EXT, None),
     ("Wake-up, pd_req release to the first calibrated decision of both", "us", "dual", "twake_us", EXT, None),
-    ("Channel B's input-referred disturbance from channel A", "uV", "dual", "crosstalk_uv", EXT, None),
-    ("The same over edges with A held (the figure's resolution)", "uV", "dual", "crosstalk_floor_uv", EXT, None),
-    ("Channel B's preamp gain at code +63", "", "dual", "gain_b", EXT, None),
+    ("Channel B's threshold shift from channel A flipping, B at code +63", "uV", "crosstalk", "shift_uv", EXT, None),
+    ("The same between two searches with A held (the figure's resolution)", "uV", "crosstalk", "floor_uv", EXT, None),
+    ("Channel B's threshold at code +63, A held", "mV", "crosstalk", "th_held_mv", EXT, None),
     ("Supply current at 20 MHz, both channels running", "uA", "dual_power", "idd_ua", EXT, None),
     ("Supply current in power-down, clock running", "uA", "dual_power", "ipd_ua", EXT, None),
     ("Calibration yield within 0.5 mV, both channels, 1000 wake-ups", "%", "modelcheck", "yield_dual_05_pct", MODEL, None),

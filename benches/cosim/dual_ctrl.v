@@ -3,9 +3,9 @@
 // calibration logic, holds and releases pd_req, drives both bridges and checks both channels'
 // decisions as a user would, on the rising clock edge with ready = 1.
 //
-// Three wake-ups. The first two calibrate and are each followed by 24 decisions of each channel
-// read, two on each input; the second runs both patterns negated. Each wake-up's first inputs are
-// applied from the release of pd_req onwards, so the first sample with ready = 1 is checked too.
+// Two wake-ups, each calibrating and followed by 24 decisions of each channel read, two on each
+// input; the second runs both patterns negated. Each wake-up's first inputs are applied from the
+// release of pd_req onwards, so the first sample with ready = 1 is checked too.
 // The inputs change on the falling edge, half a period before the next decision.
 //   Channel A (hyst = 3, h = 4 LSB: a window of +-1.0 to +-1.33 mV about its threshold) gets
 //   +-0.5 mV, inside the window, approached from both sides, and +-2.5 and +-10 mV, outside it.
@@ -14,19 +14,6 @@
 //   each level and the window's edge, and the preamp's 3.7 time constants before the next edge
 //   (ss_hot) carry at most 0.3 mV of the previous level.
 //   Channel B (hyst = 0) gets +-1 and +-10 mV in an order of its own.
-// The third wake-up takes the override (trim_ovr = 1; dual_tb.v sets A's code to +32 and B's to
-// +63) for the crosstalk figure: 100 cycles, both channels still checked. B at +63 has all its
-// units on OP_B, where a disturbance of VBD moves its threshold most; A about +32 steps between
-// 28 and 36, which moves 56 of its units between VDD and OP_A. A's threshold sits 32 LSB up
-// (7.9 to 10.7 mV), B's 63 LSB up (15.5 mV or more).
-//   Hazard: VBD is still settling for about 2 us after ready (the shared bias's start-up, both
-//   channels' loads), which moves B's threshold at code +63 by far more than the crosstalk; so
-//   A and B are held for 60 cycles first.
-//   A held at +20 mV (10 cycles), A at 0 and +20 mV on alternate cycles, so its code steps 8 LSB
-//   and its latch flips on every edge (10), A held again (10), then B's input lowered from -1 to
-//   -3 mV with A held, for B's gain (10). B's code stays +63 and its input -1 mV until then.
-//   xmark tags the decisions the deck compares, the 3rd to the 9th of each part: 1 A held,
-//   2 A switching, 3 B at -3 mV; 0 any other.
 //
 // Ports: vd_a, vd_b: the bridges' differential inputs, signed, in 10 uV units (deck DACs turn
 // them into volts); errors: wrong decisions of both channels plus checks never made (a ready that
@@ -41,20 +28,15 @@ module dual_ctrl (
     input  wire        one_wake,
     output reg         rst_n,
     output reg         pd_req,
-    output reg         trim_ovr,
     output reg         done,
     output reg  [11:0] vd_a,
     output reg  [11:0] vd_b,
-    output reg  [1:0]  xmark,
-    output reg  [8:0]  errors
+    output reg  [6:0]  errors
 );
 
-  localparam integer NSTEP   = 12;   // pattern steps a calibrating wake-up
+  localparam integer NSTEP   = 12;   // pattern steps a wake-up
   localparam integer HOLD    = 2;    // decisions a step is held
-  localparam integer NPAT    = NSTEP * HOLD;   // decisions read after a calibrating wake-up
-  localparam integer XWAIT   = 60;   // cycles held before the crosstalk parts
-  localparam integer XLEN    = 10;   // cycles of each crosstalk part
-  localparam integer NXT     = XWAIT + 4 * XLEN;   // decisions read after the override wake-up
+  localparam integer NPAT    = NSTEP * HOLD;   // decisions read after a wake-up
   localparam integer RELEASE = 8;    // cycle at which pd_req first falls
   localparam integer TIMEOUT = 200;  // cycles without ready after a release: every check missing
   localparam integer PDHOLD  = 6;    // cycles of power-down between the wake-ups
@@ -62,23 +44,18 @@ module dual_ctrl (
   localparam [1:0] S_WAIT = 2'd0, S_CHECK = 2'd1, S_PD = 2'd2, S_DONE = 2'd3;
 
   reg [1:0]  state = S_WAIT;
-  reg [1:0]  round = 2'd0;     // wake-up: 0, 1 calibrating, 2 override
+  reg        round = 1'b0;     // wake-up: 0, 1
   reg [8:0]  cyc = 9'd0;       // cycles since reset, then since the last release
   reg [7:0]  nread = 8'd0;     // decision pairs read in this wake-up
-  reg [8:0]  nmade = 9'd0;     // checks made, over all wake-ups (two a pair)
+  reg [6:0]  nmade = 7'd0;     // checks made, over all wake-ups (two a pair)
   reg        out_a = 1'b1;     // vd_a lies outside channel A's window
   reg        sexp_a = 1'b0;    // right answer of vd_a if outside, and of vd_b
   reg        sexp_b = 1'b0;
   reg        exp_a = 1'b0;     // right answers of the last rising edge's decisions
   reg        exp_b = 1'b0;
 
-  // Decisions read after wake-up r.
-  function integer nread_of(input reg [1:0] r);
-    nread_of = (r == 2'd2) ? NXT : NPAT;
-  endfunction
-
   // Checks not made yet, over the wake-ups that this run makes.
-  wire [8:0] nleft = (one_wake ? 9'(2 * NPAT) : 9'(2 * (2 * NPAT + NXT))) - nmade;
+  wire [6:0] nleft = (one_wake ? 7'(2 * NPAT) : 7'(4 * NPAT)) - nmade;
 
   // Channel A's pattern: {outside, vd}; neg negates the input, not its place about the window.
   function [12:0] pat_a(input integer step, input reg neg);
@@ -129,48 +106,29 @@ module dual_ctrl (
     pos = ~v[11] && (v != 12'd0);
   endfunction
 
-  // Inputs of decision i after wake-up r: {xmark, outside_a, right_a, vd_a, right_b, vd_b}.
-  function [28:0] stim(input integer i, input reg [1:0] r);
-    integer    part, k;
+  // Inputs of decision i after wake-up r: {outside_a, right_a, vd_a, right_b, vd_b}.
+  function [26:0] stim(input integer i, input reg r);
     reg [12:0] pa;
-    reg [11:0] a, b;
-    reg [1:0]  m;
+    reg [11:0] b;
     begin
-      part = 0;
-      k    = 0;
-      if (r != 2'd2) begin
-        pa   = pat_a(i / HOLD, r == 2'd1);
-        b    = pat_b(i / HOLD, r == 2'd1);
-        stim = {2'd0, pa[12], pos(pa[11:0]), pa[11:0], pos(b), b};
-      end else begin
-        if (i >= XWAIT) begin
-          part = (i - XWAIT) / XLEN;
-          k    = (i - XWAIT) % XLEN;
-        end
-        a = (i >= XWAIT && part == 1 && k % 2 == 0) ? 12'sd0 : 12'sd2000;
-        b = (i >= XWAIT && part == 3) ? -12'sd300 : -12'sd100;
-        case (part)
-          1:       m = 2'd2;
-          3:       m = 2'd3;
-          default: m = 2'd1;
-        endcase
-        stim = {(i >= XWAIT && k >= 2 && k <= 8) ? m : 2'd0, 1'b1, a != 12'sd0, a, 1'b0, b};
-      end
+      pa   = pat_a(i / HOLD, r);
+      b    = pat_b(i / HOLD, r);
+      stim = {pa[12], pos(pa[11:0]), pa[11:0], pos(b), b};
     end
   endfunction
 
   initial begin
-    rst_n = 1'b0; pd_req = 1'b1; trim_ovr = 1'b0; done = 1'b0; errors = 9'd0;
-    {xmark, out_a, sexp_a, vd_a, sexp_b, vd_b} = stim(0, 2'd0);
+    rst_n = 1'b0; pd_req = 1'b1; done = 1'b0; errors = 7'd0;
+    {out_a, sexp_a, vd_a, sexp_b, vd_b} = stim(0, 1'b0);
   end
 
   wire       wrong_a = (dec_a != exp_a);
   wire       wrong_b = (dec_b != exp_b);
-  wire [8:0] wrong   = 9'(wrong_a) + 9'(wrong_b);
+  wire [6:0] wrong   = 7'(wrong_a) + 7'(wrong_b);
 
   always @(posedge clk) begin
     if (cyc != 9'h1ff) cyc <= cyc + 9'd1;
-    if (state == S_WAIT && round == 2'd0) begin
+    if (state == S_WAIT && round == 1'b0) begin
       if (cyc == 9'd3) rst_n <= 1'b1;
       if (cyc == 9'(RELEASE)) pd_req <= 1'b0;
     end
@@ -180,7 +138,7 @@ module dual_ctrl (
           state  <= S_CHECK;
           // dec_a, dec_b: the decisions of the last rising edge, on exp_a's and exp_b's inputs
           nread  <= 8'd1;
-          nmade  <= nmade + 9'd2;
+          nmade  <= nmade + 7'd2;
           errors <= errors + wrong;
         end else if (cyc > 9'(RELEASE + TIMEOUT)) begin
           errors <= errors + nleft;
@@ -197,12 +155,12 @@ module dual_ctrl (
           pd_req <= 1'b1;
         end else begin
           nread  <= nread + 8'd1;
-          nmade  <= nmade + 9'd2;
+          nmade  <= nmade + 7'd2;
           errors <= errors + wrong;
-          if (32'(nread) == nread_of(round) - 1) begin
+          if (32'(nread) == NPAT - 1) begin
             pd_req <= 1'b1;
             cyc    <= 9'd0;
-            if (round == 2'd2 || one_wake) begin
+            if (round || one_wake) begin
               state <= S_DONE;
               done  <= 1'b1;
             end else state <= S_PD;
@@ -211,12 +169,11 @@ module dual_ctrl (
       end
       S_PD: begin
         if (cyc == 9'(PDHOLD)) begin
-          pd_req   <= 1'b0;
-          trim_ovr <= (round == 2'd1);
-          round    <= round + 2'd1;
-          nread    <= 8'd0;
-          cyc      <= 9'(RELEASE);  // the timeout counts from this release
-          state    <= S_WAIT;
+          pd_req <= 1'b0;
+          round  <= 1'b1;
+          nread  <= 8'd0;
+          cyc    <= 9'(RELEASE);  // the timeout counts from this release
+          state  <= S_WAIT;
         end
       end
       default: ;
@@ -233,8 +190,8 @@ module dual_ctrl (
     tick <= tick + 16'd1;
     if (tick % 16'd20 == 16'd19)
       case (state)
-        S_WAIT:  $display("progress: %0d us simulated, wake-up %0d, waiting for ready", (tick + 1) / 20, round + 1);
-        S_CHECK: $display("progress: %0d us simulated, wake-up %0d, checking decisions", (tick + 1) / 20, round + 1);
+        S_WAIT:  $display("progress: %0d us simulated, wake-up %0d, waiting for ready", (tick + 1) / 20, round + 2'd1);
+        S_CHECK: $display("progress: %0d us simulated, wake-up %0d, checking decisions", (tick + 1) / 20, round + 2'd1);
         S_PD:    $display("progress: %0d us simulated, power-down between wake-ups", (tick + 1) / 20);
         default: $display("progress: %0d us simulated, done", (tick + 1) / 20);
       endcase
@@ -242,8 +199,8 @@ module dual_ctrl (
 
   always @(negedge clk)
     case (state)
-      S_CHECK: {xmark, out_a, sexp_a, vd_a, sexp_b, vd_b} <= stim(32'(nread), round);
-      S_PD:    {xmark, out_a, sexp_a, vd_a, sexp_b, vd_b} <= stim(0, round + 2'd1);
-      default: xmark <= 2'd0;
+      S_CHECK: {out_a, sexp_a, vd_a, sexp_b, vd_b} <= stim(32'(nread), round);
+      S_PD:    {out_a, sexp_a, vd_a, sexp_b, vd_b} <= stim(0, 1'b1);
+      default: ;
     endcase
 endmodule

@@ -5,14 +5,14 @@
 * reference); the clock source node clksrc; and vow, the controller's one_wake (0 or {vdd}).
 * The harness provides: what harness_dual_macro.inc provides (ready, cal and both trim codes as
 * numbers nrdy, ncal, ntrima, ntrimb among them), and the controller's digital outputs
-* ddone dpdreq m1 m0 e8..e0 for the deck's measurements.
+* ddone dpdreq e6..e0 for the deck's measurements.
 .include $ROOT/benches/include/harness_dual_macro.inc
 
 * Logic and bench controller: reset, pd_req, both inputs, checks (benches/cosim/dual_tb.v)
 .model du_tb d_cosim simulation="$ROOT/build/cosim/dual_tb.so"
 AOW [vow] [dow] gw_adc
 ALOGIC [dclk ddeca ddecb dow] [dpd dcal dta6 dta5 dta4 dta3 dta2 dta1 dta0
-+    dtb6 dtb5 dtb4 dtb3 dtb2 dtb1 dtb0 drdy dpdreq ddone m1 m0 e8 e7 e6 e5 e4 e3 e2 e1 e0
++    dtb6 dtb5 dtb4 dtb3 dtb2 dtb1 dtb0 drdy dpdreq ddone e6 e5 e4 e3 e2 e1 e0
 +    va11 va10 va9 va8 va7 va6 va5 va4 va3 va2 va1 va0
 +    vb11 vb10 vb9 vb8 vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0] du_tb
 * Bridge inputs vda and vdb (volts): the controller's signed codes (10 uV units) through bench DACs
