@@ -38,7 +38,7 @@ module crosstalk_ctrl (
 );
   wire clk = in[3], dec_a = in[2], dec_b = in[1], slow = in[0];
 
-  localparam [7:0] INIT = 8'd6;    // cycles before the coarse search: latches set, VBD within 0.1 uV
+  localparam [7:0] INIT = 8'd6;    // cycles before the coarse search: latches set, VBD within 0.3 uV (tt)
   localparam [7:0] PRE  = 8'd4;    // cycles at c before each fine search, A in its mode
   localparam [3:0] NC   = 4'd14;   // coarse decisions
   localparam [3:0] NF   = 4'd8;    // fine decisions
