@@ -14,7 +14,7 @@ beside the devices in `spice/`, and each failure met on the way is in the design
 ```
                 +------------------------------ gustwake (VDD, VSS) -----------------------------+
  bridge  INP -R-+-> inswitch --GP--> preamp: NMOS pair, res_high_po loads ------OP/ON--> latch: --|-> OUTP
- 350 ohm INN -R-+-> (TG      --GN-->  tail <- VBT, 750 fF MIM on OP and ON  ^           StrongARM |-> OUTN
+ 350 ohm INN -R-+-> (TG      --GN-->  tail <- VBT, 700 fF MIM on OP and ON  ^           StrongARM |-> OUTN
                 |   switches)                                               |  trim     + SR latch |
                 |      ^ CAL                                                |  current  CLK gated  |
  IBIAS 10 uA -->+-> bias: diode and follower  --VBD--> trimdac: sign + 6-bit magnitude, half unit |
@@ -37,11 +37,11 @@ One block a file, `spice/NAME.spice`, ports in the order written.
 |---|---|---|
 | gustwake_bias | VDD VSS IBIAS PD VBT VBD | IBIAS flows into the drains of 36 long-L diode units whose gates a native follower drives from that drain node (a beta helper): the gates make VBD, the trim units' line, through a 34 kohm filter (the kit's 0.35 um bar model), and the follower, not IBIAS, charges the lines, so they settle in a time set by the loop and not by their load, one channel's or two. A mirrored branch and an lvt PMOS mirror make VBT, the tail's line (wide, low overdrive). For about 0.5 us after PD falls a start-up window shorts the filter. In power-down a series switch opens the diode branch and a PMOS the follower's drain, so no current enters IBIAS, and clamps pull the lines to VSS. Drawn (layout/bias.py); the PMOS mirror as four 4/2 um fingers, A B B A. |
 | gustwake_inswitch | VDD VSS INP INN CAL GP GN | three transmission gates (native NMOS and lvt PMOS) with a chain of four inverters: S1 INP-GP (always closed), S2 INN-GN (open in CAL), S3 GP-GN (closed in CAL). With CAL = 1 both gates sit at INP: the differential input is zero and no gate floats. Drawn (layout/inswitch.py). |
-| gustwake_preamp | VDD VSS GP GN VBT OP ON | resistively loaded nfet_01v8 pair, 12 x 11/1 um a side at 100 uA (gm/ID about 18), res_high_po loads of about 5.1 kohm (three 2/9.5 um bars a side), a 750 fF MIM capacitor on each output. Continuous-time, on whenever not in power-down. Drawn (layout/preamp.py). |
+| gustwake_preamp | VDD VSS GP GN VBT OP ON | resistively loaded nfet_01v8 pair, 12 x 11/1 um a side at 100 uA (gm/ID about 18), res_high_po loads of about 5.1 kohm (three 2/9.5 um bars a side), a 700 fF MIM capacitor on each output. Continuous-time, on whenever not in power-down. Drawn (layout/preamp.py). |
 | gustwake_trimdac | VDD VSS VBD CAL TS TM5..TM0 OP ON | 63 unit sinks (0.48 uA each), bit k owning 2^k of them; each bit has its own three switches, to OP, ON or VDD, so both outputs carry the same load at every code and VBD never glitches. A half unit sinks from ON only while CAL = 1. Typed out by `spice/gen_trimdac.py`; drawn (layout/trimdac.py), the units' size read from that script. |
 | gustwake_latch | VDD VSS OP ON CLK PD OUTP OUTN | the power-down gate is the only stage at the CLK pin, then the clock buffer; StrongARM latch with a long-L tail; NAND SR latch; output inverters. In power-down nothing after the gate toggles and the latch rests in reset. Drawn (layout/latch.py). |
-| gustwake | VDD VSS INP INN IBIAS CLK PD CAL TS TM5..TM0 OUTP OUTN | the top: wires the five blocks. |
-| gustwake_dual | VDD VSS IBIAS CLK PD, then for x = A, B: INP_x INN_x CAL_x TS_x TM5_x..TM0_x OUTP_x OUTN_x | the two-channel top: one gustwake_bias feeding two channels, each an input switch, a preamp, a trim DAC and a latch; PD, CLK and the bias lines shared, estimated wire loads on the lines to the second channel. |
+| gustwake | VDD VSS INP INN IBIAS CLK PD CAL TS TM5..TM0 OUTP OUTN | the top: wires the five blocks. Drawn (layout/top.py, below). |
+| gustwake_dual | VDD VSS IBIAS CLK PD, then for x = A, B: INP_x INN_x CAL_x TS_x TM5_x..TM0_x OUTP_x OUTN_x | the two-channel top: one gustwake_bias feeding two channels, each an input switch, a preamp, a trim DAC and a latch; PD, CLK and the bias lines shared. Drawn (layout/top.py): channel B the mirror image of A about the bias. |
 | gustwake_cal | clk rst_n pd_req dec trim_ovr trim_ext[6:0] hyst[1:0] -> pd cal trim[6:0] ready | the calibration logic, synthesisable SystemVerilog (trim[6] is TS, trim[5:0] TM): the sequencer (rtl/gustwake_cal_seq.sv: reset and pd_req synchronisers, modes, override and hysteresis sampling) with one search engine (rtl/gustwake_cal_engine.sv: sign and 6-bit search, rounding, the run code with hysteresis). |
 | gustwake_cal_dual | clk rst_n pd_req dec_a dec_b trim_ovr trim_ext_a[6:0] trim_ext_b[6:0] hyst_a[1:0] hyst_b[1:0] -> pd cal trim_a[6:0] trim_b[6:0] ready | the sequencer with two engines, for gustwake_dual: both channels search in the same 49 votes, so one pd, cal and ready; trim_ovr shared, trim_ext and hyst per channel. |
 
@@ -174,6 +174,42 @@ record doc/dualcal.md (`make dualcal` at bf82fe4) calibrates both channels over 
 and ff_hot: all 32 channel residuals within 0.25 mV, the worst 0.181 mV (ss_hot, seed 6, channel
 A, whose offset of -0.522 mV sits near half a step from code +1 and +2; the calibrated threshold
 and the threshold on the bridge differ there by about 0.07 LSB, not traced further).
+
+## The macro drawn
+
+Each block is drawn by its own gdstk script on the kit's Magic device generators (layout/), and
+layout/top.py assembles both tops from the drawn blocks as references, so the macro is drawn from
+its pins inward. One channel stands on the preamp's axis: the input switches at the bottom (INP
+and INN enter there), the preamp turned 180 degrees (its gates down towards the switches, its
+capacitors up), the latch above it and OUTP, OUTN leaving at the top edge. The trim DAC stands on
+its side to the right of the preamp, its code pins down the left edge into a gap of their own
+that carries the code lines and CAL on m2 to the bottom edge, its OP and ON out of its top edge,
+VBD out of its right edge to the bias. The single top puts the bias right of the trim DAC; the
+two-channel top puts it at the centre, with channel B the mirror image of channel A about its
+axis, where VBT and VBD are fed, so both channels' lines run equal lengths.
+
+Wiring. OP/ON, GP/GN and INP/INN run as matched pairs on their own metal (INP/INN on m4, OP/ON on
+m4 and m5, GP/GN on m3), no logic line beside them; VBT and VBD run between VSS shields from
+the bias to every load; CLK and PD leave at the top edge on m2, the code and CAL at the bottom.
+VDD and VSS are straps on m4 (2 um) and m5 (3 um) around the channel, sized by the metal's DC
+limit for both latches' peak current, and reach each block through 1.5 um taps; the macro has
+one VSS. Every port is a pin on metal at the cell's edge, and the nets that benches probe (OP, ON,
+GP, GN, VBT, VBD; OP_A .. GN_B in the two-channel top) are labelled in the top cell, since a flat
+extraction names a block's nets by instance. Both tops are clean in Magic's full rules and
+KLayout's deck and LVS-matched as wholes, each with a LEF from Magic (`make lef`, CLASS BLOCK,
+pins in the .subckt's order) and a hand-written xschem symbol (xschem/) with the same pins on the
+same sides (datasheet, Pins).
+
+Every whole-macro bench simulates a top's C-only extraction, the five blocks and the wiring
+between them together. The block decks that wire blocks by hand (preamp, biasup, biasloop) carry
+the top's wiring between the blocks as named bench capacitors (benches/include/top_wiring.inc,
+read from the tops' extractions less the blocks' own); trim and hystep run on the extracted top
+itself. The wiring the single top adds: OP 5.9 fF and ON 7.3 fF (2.2 fF between them), GP and GN
+2.6 fF each, VBT 39.7 fF, VBD 3.9 fF; the two-channel top's VBT 67.3 fF and VBD 33.8 fF. With
+them, VBD is within 0.146 mV of its final value at the first magnitude vote with two channels'
+loads at ss_hot, as on the blocks alone (`signoff sim signoff/gustwake.toml biasup --corner
+ss_hot` at 9aff9e5, extracted); the hysteresis step's settling is the figure the drawing moved
+(Hysteresis, above; design notes, 70).
 
 ## Temperature drift
 
