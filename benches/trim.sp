@@ -1,7 +1,8 @@
-gustwake trim bench: input-referred shift of every trim code, DC, on the whole macro as drawn
+gustwake trim bench: input-referred shift of every trim code, DC, bias + preamp + trim DAC + latch load
 * DC, CAL = 0: for each code t = -63..+63 the input that nulls V(OP) - V(ON) (two secant steps),
 * and its shift from code 0; t > 0 must raise the threshold.
 .include $ROOT/benches/include/fixtures.inc
+.include $ROOT/benches/include/top_wiring.inc
 VDD VDD 0 {vdd}
 VBREF VBREF 0 {vdd}
 VLOG VLOG 0 {vdd}
@@ -29,7 +30,13 @@ XBT3 t3i 0 0 VLOG VLOG TM3 sky130_fd_sc_hd__buf_2
 XBT2 t2i 0 0 VLOG VLOG TM2 sky130_fd_sc_hd__buf_2
 XBT1 t1i 0 0 VLOG VLOG TM1 sky130_fd_sc_hd__buf_2
 XBT0 t0i 0 0 VLOG VLOG TM0 sky130_fd_sc_hd__buf_2
-XDUT VDD 0 INP INN IBIAS CLK PD CAL TS TM5 TM4 TM3 TM2 TM1 TM0 OUTP OUTN gustwake
+XBIAS VDD 0 IBIAS PD VBT VBD gustwake_bias
+XPRE VDD 0 INP INN VBT OP ON gustwake_preamp
+XTRIM VDD 0 VBD CAL TS TM5 TM4 TM3 TM2 TM1 TM0 OP ON gustwake_trimdac
+XLAT VDD 0 OP ON CLK PD OUTP OUTN gustwake_latch
+* the drawn top's wiring between the blocks (no part in a DC figure; kept so the deck is the macro)
+XWC OP ON INP INN VBT VDD 0 top_wiring_channel
+XWL VBT VBD 0 top_wiring_lines
 XLP OUTP 0 0 VDD VDD lp sky130_fd_sc_hd__inv_1
 XLN OUTN 0 0 VDD VDD ln sky130_fd_sc_hd__inv_1
 .control
@@ -87,18 +94,18 @@ while idx < 128
   alter vt0i dc = $&lv
   alter vd dc = 0
   op
-  let const.e0 = v(xdut.op) - v(xdut.on)
+  let const.e0 = v(OP) - v(ON)
   destroy all
   setplot const
   alter vd dc = 1e-3
   op
-  let const.e1 = v(xdut.op) - v(xdut.on)
+  let const.e1 = v(OP) - v(ON)
   destroy all
   setplot const
   let x1 = -1e-3*e0/(e1 - e0)
   alter vd dc = $&x1
   op
-  let const.e2 = v(xdut.op) - v(xdut.on)
+  let const.e2 = v(OP) - v(ON)
   destroy all
   setplot const
   let x2 = x1 - e2*x1/(e2 - e0)

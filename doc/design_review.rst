@@ -271,10 +271,13 @@ extracted.
      - The model check keeps a schematic top of its own (its delay deck includes the top's
        schematic and starts the SR latch from an inner node).
      - medium
-     - Belongs to the drawn tops: modelcheck lists the top in its cells and drops its own
-       include, its latch starts from the cycles before the measured edge. Not built yet: the
-       tops are not drawn (signoff/pending, gustwake_top).
-     - modelcheck at four corners on the extracted top, once drawn.
+     - modelcheck lists the top in its cells (last: a schematic top would bring its blocks'
+       schematics, design notes, 65) and its delay deck drops its own include; the latch is set
+       by five decisions at -1 mV before the measured edge; modelcheck's first line names the
+       top's netlist it compared, read from the top's subcircuit.
+     - modelcheck at four corners on the extracted top (README run, row model_delay_agreement;
+       its log names gustwake extracted); on the schematic top before and after the change at
+       tt and ss_hot, all twelve delays equal to 6 digits.
    * - DR-30
      - Drawing three leaves adds three configurations with DRC, LVS, extraction and a bench at
        four corners, and fault builds that redraw every GDS, against the 40-minute CI bound.
@@ -307,18 +310,25 @@ extracted.
        model's GAIN) 1.48 at ss_cold against 10.64; trim_unit_length_slip by trim_step, 20.8 mV.
    * - DR-33
      - Wire loads between blocks sat in the leaves; each drawn leaf's extraction holds only its
-       own wiring, so the nets between blocks would be signed unloaded.
+       own wiring, so the nets between blocks would be signed unloaded, and hand-wired block decks
+       would stay so once the tops are drawn.
      - medium
-     - The estimates of wires that leave a leaf (GP/GN, OP/ON, VBD, VBT) moved into both tops'
-       schematics, marked "dropped when the top is drawn"; each drawn leaf keeps none.
-     - every whole-macro row with all five leaves extracted (README run; hyst_settle 0.247 LSB
-       at ss_hot, design notes, 60); hystep and biasup at ss_hot before and after the tops are
-       drawn.
+     - The estimates of wires that leave a leaf moved into both tops' schematics while the tops
+       were not drawn; the drawn tops replaced them. hystep runs on the extracted top; preamp,
+       trim, biasup and biasloop carry the tops' extracted wiring between the blocks as named
+       bench capacitors (benches/include/top_wiring.inc).
+     - hystep at ss_hot: 0.247 LSB on the blocks wired by hand, 0.268 on the extracted top, which
+       missed the row and led to the 700 fF load capacitors (design notes, 70): 0.217 LSB.
+       biasup at ss_hot with two channels' loads: VBD 0.146 mV from its final value at the first
+       magnitude vote without the tops' wiring and 0.146 mV with it (one channel 0.056 and
+       0.056 mV).
    * - DR-34
      - Crosstalk is read before either latch acts: the dual deck samples B's preamp outputs at
        the start of its edges, and never sees A's latch kicking VBT while B regenerates.
      - medium
-     - Belongs to the drawn two-channel top: B's threshold shift found by B's own decisions with
-       A flipping on the same edges, against A held, in a short deck of its own. Not built yet
-       (signoff/pending, gustwake_dual).
-     - the crosstalk row at four corners on the extracted two-channel top, once drawn.
+     - The crosstalk bench: B's threshold found by B's own decisions (1 uV last step) with A's
+       input, code and latch flipping on the same edges, against A held, on the extracted
+       two-channel top, in a deck of its own; the dual deck keeps only its two calibrating
+       wake-ups.
+     - the crosstalk row at four corners (README run); at tt 8 uV where the earlier method read
+       0.29 uV.

@@ -54,13 +54,14 @@ ELECTRICAL = [
     ("Hysteresis window, hyst = 3, largest over run codes -59 to +59", "mV", "trim", "win4_max_mv", EXT, None),
     ("Hysteresis window, hyst = 3, at a run code of +63", "mV", "trim", "win4_p63_mv", EXT, None),
     ("Hysteresis step (8 LSB) left at the next decision", "LSB", "hystep", "left_lsb", EXT, None),
+    ("The same step in the model, fitted to the transistors' step", "LSB", "modelcheck", "hyst_step_left_lsb", MODEL, None),
     ("Latch reset noise referred to the input (estimate, in the latch row)", "uV rms", "latchnoise", "referred_reset_uv", EXT, None),
     ("VBD from its final value at the first magnitude vote, one channel", "mV", "biasup", "vbd_err_mv", EXT, None),
     ("VBD from its final value at the first magnitude vote, two channels", "mV", "biasup", "vbd_err_dual_mv", EXT, None),
     ("Bias loop phase margin, least of four cases", "deg", "biasloop", "pm_min_deg", EXT, None),
 ]
 
-# The two-channel top (spice/gustwake_dual.spice), per corner as the electrical table
+# The two-channel top (gustwake_dual), per corner as the electrical table
 DUAL = [
     ("Wrong or missing decisions, both channels (96 checks)", "", "dual", "errors", EXT, None),
     ("Wake-up, pd_req release to the first calibrated decision of both", "us", "dual", "twake_us", EXT, None),

@@ -172,7 +172,8 @@ logic_bench, 2266. The layout faults of the drawn preamp (a via missing on OP) a
 (gustwake_cal_dual), no router violation, setup slack 4.515 ns (the bound on pd_req's wiring),
 hold slack 0.098 ns.
 
-Records made outside CI, each naming its run:
+Records made outside CI, each naming its run; all were made before the tops were drawn (and
+before the preamp's 700 fF capacitors), on the netlists each names, and none was rerun since:
 - doc/crossings.md: each block's shortest bench at six crossings of the specification's ranges
   (`make crossings` at 8f67f18): every row met, no void run; the hysteresis step 0.217 LSB at most,
   the bias loop 54.9 degrees at least, VBD 0.041 mV at most from its final value with two channels.
@@ -193,7 +194,7 @@ Records made outside CI, each naming its run:
   replayed on the model (`make noisecal`).
 - doc/plots/: the datasheet's curves (trim transfer, delay against overdrive, noise density,
   yield), the calibration at tt, VBD and VBT waking at ss_cold and ff_hot with one and two
-  channels' loads, both layouts.
+  channels' loads, the layouts of the blocks and both tops, the tops' symbols.
 
 ## Commands
 
@@ -215,15 +216,17 @@ calls it):
 
     make check
 
-It builds the Verilator models for d_cosim and the drawn blocks' layouts (`make gds`), runs the calibration
+It builds the Verilator models for d_cosim, the drawn blocks' and tops' layouts (`make gds`) and
+the tops' LEFs (`make lef`), runs the calibration
 logic's benches in Icarus (`make logic-check`: the bench around the model, with the two-channel
 logic's, and the reset test), pytest, and `signoff run` on every configuration in `signoff/` (the
-drawn blocks' beside the whole macro's, which also runs the modelcheck, logic and flow command
+drawn blocks' and tops' beside the whole macro's, which also runs the modelcheck, logic and flow command
 benches), and fails if any ends in SIGNOFF FAIL or SIGNOFF ERROR. Other targets: `make model`
 (modelcheck at the four corners), `make flow` (both logic tops through the stock OpenROAD flow,
 about 6 min), `make noisecal`, `make crossings`, `make mismatch`, `make dualcal`, `make
 bigoffset`, `make drift` (the records above), `make datasheet-plots`, `make bias-plots`, `make
-layout-plots`, `make plot` (the calibration plot), `make sizing` (the sizing tables). The
+layout-plots`, `make symbol-plots` (the tops' xschem symbols), `make pin-map` (the datasheet's pin
+map from the LEFs), `make plot` (the calibration plot), `make sizing` (the sizing tables). The
 datasheet's tables are printed into it from a run by `scripts/datasheet_tables.py`.
 
 CI time: 38 min 33 s for `.ci/run` on a fresh clone of commit 8528bda (the circuits of 9e63576;

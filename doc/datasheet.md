@@ -206,10 +206,11 @@ both channels, which calibrate in the same 49 votes, and trim_ovr is shared.
 | Residual offset, worse channel, largest of 1000 wake-ups | mV | model | 0.192 | 0.177 | 0.238 | 0.239 | 0.177 | 0.239 |
 <!-- end generated -->
 
-Crosstalk is read with channel B at code +63 (every trim unit on its output, so VBD reaches it
-fully) and A switching every cycle (an 8 LSB hysteresis step and its latch flipping) against A
-held; the largest difference is at the bench's resolution (the same figure over edges with A
-held). The supply is the sum of two tails and two trim DACs on one bias branch: 486 uA at tt
+Crosstalk is read as a shift of channel B's threshold, found by B's own decisions to 1 uV, with
+B at code +63 (every trim unit on its output, so VBD reaches it fully) and channel A flipping on
+the same edges (its input, an 8 LSB hysteresis step and its latch) against A held; the row
+(project, at most 50 uV) takes the largest difference over A's rising and falling flips and two
+searches with A held, whose own difference is the run's resolution. The supply is the sum of two tails and two trim DACs on one bias branch: 486 uA at tt
 against twice the single macro's 320 uA. Calibration of both channels with mismatch on
 transistors: doc/dualcal.md.
 

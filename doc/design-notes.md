@@ -399,3 +399,9 @@ other blocks schematic, unless a note says otherwise.
     after the edge against 0.20 on the schematic). Not drawn: alone it leaves 0.245 LSB, and an
     instant step would still leave about 0.20 (8 exp(-25/6.8)); the capacitor of note 70 gives
     the margin.
+72. **The trim DAC's own configuration stopped at its row once its bench ran on the top.** Cause:
+    the trim deck had been moved onto the extracted top, which the trim DAC's configuration
+    (signoff/gustwake_trimdac.toml, no top in it) does not define, so signoff found no trim DAC
+    in the bench (fresh-clone CI at 10c702b). Fix: the trim deck wires the blocks by hand again,
+    with the top's wiring as bench capacitors, like the preamp deck that the preamp's
+    configuration shares.

@@ -111,23 +111,24 @@ itself (review table, R2-2); the code follows dec from the falling edge on which
 
 Settling. The code changes on the falling edge after each decision, half a period (25 ns) before
 the next. The preamp's outputs follow a step of the trim current with their own time constant,
-R_L C_out: 4.1 ns at ff_hot to 6.5 ns at ss_hot (the modelcheck bench's -3 dB frequency). The
-hystep bench switches the largest step, 8 LSB, on a falling edge with the clock running, on the
-extracted blocks, and reads the part of it left at the next rising edge against the step's
-settled size: 0.078 LSB at tt, 0.198 at ss_cold, 0.247 at ss_hot and 0.028 at ff_hot (row
-hyst_settle, at most 0.25 LSB; the README run; 0.220 at ss_hot with only the preamp and latch
-drawn, design notes, 60); 0.217 LSB at most at the six crossings (doc/crossings.md,
-ff_rchigh_hot). The first-order model of the same step (the model's
-TAU_OUT_NS, below) leaves 0.05 to 0.18 LSB: the transistors' settling has a slower tail than one
-pole, not traced further (the trim DAC's switched drains and the kick into VBD are candidates).
+R_L C_out: about 4.3 ns at ff_hot to 6.9 ns at ss_hot for a code step (the gain's -3 dB
+frequency gives 4.1 to 6.6 ns), and the step starts at 1.13 to 1.21 of its size, since the code
+reaches the trim current about 1.5 ns after the edge and the switched bit nodes dip in the
+switch-over and draw charge from OP and ON as they recover (design notes, 63). The hystep bench
+switches the largest step, 8 LSB, on a falling edge with the clock running, on the extracted top
+(its switches and wiring included), and reads the part of it left at the next rising edge
+against the step's settled size (row hyst_settle, at most 0.25 LSB). The drawn top first left
+0.268 LSB at ss_hot; C_L went from 750 to 700 fF for it, at 2 uV of noise at ff_hot (design
+notes, 70 and 71): 0.064 LSB at tt, 0.167 at ss_cold, 0.217 at ss_hot and 0.022 at ff_hot
+(`signoff sim signoff/gustwake.toml hystep` at df0589d, extracted top; the README run repeats
+them). The model fits the same step (Model, below).
 
 ## Two channels on one bias
 
 gustwake_dual (spice/gustwake_dual.spice) wires one gustwake_bias to two channels, each the four
 blocks of the single top; the single top stays and keeps every row. PD, CLK and the bias lines are
-shared, so a channel cannot wake alone: VBT feeds both tails and VBD both trim DACs. The nets that
-run to the second channel carry an estimated wire load (15 fF each) until the top is drawn. The
-logic, gustwake_cal_dual, is the sequencer with two engines: both channels calibrate in the same
+shared, so a channel cannot wake alone: VBT feeds both tails and VBD both trim DACs, from the
+bias at the drawn top's centre on equal lengths (The macro drawn, below). The logic, gustwake_cal_dual, is the sequencer with two engines: both channels calibrate in the same
 49 votes, each on its own decisions, so one pd, cal and ready serve both; trim_ext and hyst are per
 channel.
 
@@ -153,15 +154,24 @@ the single top (255.1 uA with the bias as first drawn, which also starved IBIAS 
 notes, 43).
 
 Crosstalk. Channel A's trim switching (its search, and a hysteresis step on every flip) couples
-onto VBD through the unit sinks' gate-drain capacitance, and A's latch kicks VBT through its tail.
-The dual bench reads it in an override wake-up with channel B at code +63 (every unit on OP_B, so
-VBD reaches B's outputs fully) and B's input held at -1 mV: V(OP_B) - V(ON_B) at B's rising edges,
-before either latch acts, over B's gain from two held inputs, with A switching (its input 0 and
-+20 mV on alternate cycles about a threshold near +9 mV, code stepping between +28 and +36, latch
-flipping) against A held. The largest difference over the switching edges is 0.29 to 1.79 uV,
-against 0.38 to 1.21 uV over the held edges (the figure's resolution; README run, extracted
-blocks): no coupling is resolved,
-against the row's 50 uV (a fifth of an LSB).
+onto VBD through the unit sinks' gate-drain capacitance, and A's latch kicks VBT and the supply
+while B regenerates on the same edge. The crosstalk bench reads it as what it costs B: B's
+threshold, found by B's own decisions, with A flipping on the same edges against A held, on the
+extracted two-channel top. B sits at code +63 (every unit on OP_B, so VBD reaches B's outputs
+fully) with no hysteresis; a bench controller in d_cosim (benches/cosim/crosstalk_ctrl.v) drives
+B's differential input in microvolts through the 350 ohm bridge. A coarse search with A held is
+followed by five fine searches about its result, a last step of 1 uV and one decision every
+second cycle: a warm-up with A held (the first fine search after the coarse one read 6 uV off,
+from its history), A held, A flipping 0 to 1 on every decision used (its input 0 and +20 mV on
+alternate cycles about its threshold near +9 mV, its code stepping between 28 and 36, its latch
+flipping), A flipping 1 to 0, and A held again. The row reads the largest difference of a flip
+search from either held search; the two held searches' difference is the run's resolution.
+At tt the shift is 8 uV (held 16.558 and 16.566 mV, flips 16.558 and 16.566 mV; `signoff sim
+signoff/gustwake.toml crosstalk --corner tt` at 10c702b, extracted); at the 125 C corners the
+shift is about the size of the two held searches' own difference (10 and 14 uV on the
+schematic top), whose cause was not found. Every figure is well inside the row's 50 uV (a fifth
+of an LSB). The earlier method, B's preamp outputs sampled at the start of its edges, before
+either latch acts, resolved nothing above 1.8 uV: it never saw A's latch.
 
 Supply. Each channel adds its tail (200 uA), trim units (about 30 uA) and latch, and no second bias
 branch: 486.3 uA at tt (row dual_supply, at most 640 uA, twice the single top's row) and 0.147 uA
@@ -189,7 +199,8 @@ two-channel top puts it at the centre, with channel B the mirror image of channe
 axis, where VBT and VBD are fed, so both channels' lines run equal lengths.
 
 Wiring. OP/ON, GP/GN and INP/INN run as matched pairs on their own metal (INP/INN on m4, OP/ON on
-m4 and m5, GP/GN on m3), no logic line beside them; VBT and VBD run between VSS shields from
+m4 and m5, GP/GN on m3), no logic line beside them (OP and ON differ by 1.5 fF of wiring, the trim DAC's ON branch
+being 14 um longer, about 0.2 % of each load capacitor); VBT and VBD run between VSS shields from
 the bias to every load; CLK and PD leave at the top edge on m2, the code and CAL at the bottom.
 VDD and VSS are straps on m4 (2 um) and m5 (3 um) around the channel, sized by the metal's DC
 limit for both latches' peak current, and reach each block through 1.5 um taps; the macro has
@@ -201,10 +212,10 @@ pins in the .subckt's order) and a hand-written xschem symbol (xschem/) with the
 same sides (datasheet, Pins).
 
 Every whole-macro bench simulates a top's C-only extraction, the five blocks and the wiring
-between them together. The block decks that wire blocks by hand (preamp, biasup, biasloop) carry
-the top's wiring between the blocks as named bench capacitors (benches/include/top_wiring.inc,
-read from the tops' extractions less the blocks' own); trim and hystep run on the extracted top
-itself. The wiring the single top adds: OP 5.9 fF and ON 7.3 fF (2.2 fF between them), GP and GN
+between them together. The block decks that wire blocks by hand (preamp, trim, biasup, biasloop)
+carry the top's wiring between the blocks as named bench capacitors (benches/include/top_wiring.inc,
+read from the tops' extractions less the blocks' own), since the blocks' own configurations run
+the preamp and trim decks with no top; hystep runs on the extracted top itself. The wiring the single top adds: OP 5.9 fF and ON 7.3 fF (2.2 fF between them), GP and GN
 2.6 fF each, VBT 39.7 fF, VBD 3.9 fF; the two-channel top's VBT 67.3 fF and VBD 33.8 fF. With
 them, VBD is within 0.146 mV of its final value at the first magnitude vote with two channels'
 loads at ss_hot, as on the blocks alone (`signoff sim signoff/gustwake.toml biasup --corner
@@ -260,19 +271,21 @@ hangs on the measured VDD, and load OUTP and OUTN with a kit gate.
 
 | bench | what it runs | figures |
 |---|---|---|
-| preamp | .op, .ac, .noise of bias, preamp and trim DAC at full code, loaded by the latch; the noise share is summed by instance path in benches/noise_share.py | gain, noise_uv, loads_trim_pct, tail_margin_mv, noise_src_uv |
-| trim | DC: for each of the 127 codes, the input that nulls OP - ON; the hysteresis windows from those thresholds | range_mv, step_mv, win1_mv, win2_mv, win4_mv, win4_min_mv, win4_max_mv |
+| preamp | .op, .ac, .noise of bias, preamp and trim DAC at full code, loaded by the latch, with the top's wiring between them as bench capacitors; the noise share is summed by instance path in benches/noise_share.py | gain, noise_uv, loads_trim_pct, tail_margin_mv, noise_src_uv |
+| trim | DC, the blocks with the top's wiring between them as bench capacitors: for each of the 127 codes, the input that nulls OP - ON; the hysteresis windows from those thresholds | range_mv, step_mv, win1_mv, win2_mv, win4_mv, win4_min_mv, win4_max_mv |
 | delay | the macro in run mode, code 0, +-1 mV after settling | tdelay_ns |
 | latchnoise | .noise estimates of the StrongARM in its integration phase and of the noise sampled in its reset phase, over the preamp gain, added in quadrature | referred_uv, referred_int_uv, referred_reset_uv |
 | function | the macro with the logic through d_cosim (Verilator): two wake-ups, calibration, decisions on +-1 mV and +-10 mV | errors, twake_us |
 | calib | as function, with mismatch: threshold at code 0 by a bench-side binary search, then wake, calibrate, search again (its transient in benches/include/calib_run.inc) | raw_offset_mv, residual_offset_mv |
 | power | the macro with the logic at 20 MHz, then pd_req with the clock running | idd_ua, ipd_ua |
-| dual | the two-channel top with gustwake_cal_dual in d_cosim: three wake-ups; A at hyst = 3 on +-0.5 mV inside its window (approached from both sides) and +-2.5, +-10 mV outside, B at hyst = 0 on +-1 and +-10 mV, the second wake-up negated; the third in override for the crosstalk | errors, twake_us, crosstalk_uv, gain_b |
+| dual | the two-channel top with gustwake_cal_dual in d_cosim: two wake-ups; A at hyst = 3 on +-0.5 mV inside its window (approached from both sides) and +-2.5, +-10 mV outside, B at hyst = 0 on +-1 and +-10 mV, the second wake-up negated (96 checks) | errors, twake_us |
+| crosstalk | the two-channel top, B at code +63: B's threshold by its own decisions (a bench controller in d_cosim, 1 uV last step) with A flipping on the same edges, against A held (Two channels on one bias, above) | shift_uv, floor_uv, th_held_mv |
+| dual_delay | the two-channel top, both channels at 1 mV of each polarity on the same edges (the drawn two-channel top's own configuration) | tdelay_ns |
 | dual_power | the two-channel top deciding at 20 MHz, then in power-down with the clock running | idd_ua, ipd_ua |
-| hystep | bias, preamp, trim DAC and latch with the clock running: the 8 LSB step on a falling edge (-4 to +4 and back, 26 to 34 and back), the part left at the next rising edge | left_lsb |
-| biasloop | the bias block's follower loop: phase margin from an AC current into nd, window open and closed, one and two channels' loads | pm_min_deg |
+| hystep | the extracted top with the clock running: the 8 LSB step on a falling edge (-4 to +4 and back, 26 to 34 and back), the part left at the next rising edge | left_lsb |
+| biasloop | the bias block's follower loop: phase margin from an AC current into nd, window open and closed, one and two channels' loads and the tops' VBT and VBD wiring | pm_min_deg |
 | switch | on-resistance of the input switches at 0.9 V, the open switch's leakage, break-before-make, charge on CAL's edges | ron_max_ohm, bbm_ns |
-| biasup | the bias block with one channel's loads, and a second with two channels', waking from power-down | vbd_err_mv, vbd_err_dual_mv, vbd_settle_us |
+| biasup | the bias block with one channel's loads, and a second with two channels', with the tops' wiring, waking from power-down | vbd_err_mv, vbd_err_dual_mv, vbd_settle_us |
 | latch | the latch alone: decisions of both signs at 6 and 10 mV, supply and power-down current | tlatch_ns, errors_latch |
 | threshold | clocked threshold at codes -1, 0, +1 | step_asym_mv |
 | offset_preamp | DC offset of bias, preamp and trim DAC at code 0 with mismatch (no row; run by hand) | pre_off_mv |
@@ -346,20 +359,31 @@ shorted), th = v_os + s(t) + CAL h the threshold at the pins, s(t) the trim shif
 magnitude bits with a weight for each bit and sign, h the half unit, and n a fresh Gaussian
 sample of the comparator's input-referred noise; OUTP follows after
 t_d = T0 + TAU ln(V_SWING / (A |v_d|)), with T0 and TAU of the edge that OUTP makes. A change
-of the code reaches the threshold through the preamp's output pole: the trim shift follows its
-new value to first order with TAU_OUT_NS, so a decision half a period after a code change (a
-search trial, a hysteresis step) sees the part of the step not yet settled. v_os is a draw from
+of the code reaches the threshold through the preamp's output pole: after a change at t_c from a
+settled u_0 to u_1 the trim shift is u_1 + (u(t_c) - u_1 + (K_STEP - 1)(u_0 - u_1))
+exp(-(t - t_c)/TAU_OUT_NS), a first-order settling that starts K_STEP times the step away, so a
+decision half a period after a code change (a search trial, a hysteresis step) sees the part of
+the step not yet settled. v_os is a draw from
 N(0, 1.385 mV), the largest sigma of the mismatch record.
 
-The modelcheck bench (scripts/modelcheck.py) fits it at each corner from block simulations of the
-same run, through the run's header and netlist (all five blocks extracted):
+The modelcheck bench (scripts/modelcheck.py) fits it at each corner from block and macro
+simulations of the same run, through the run's header and netlist; it lists the top in its cells,
+so its macro decks run on the top's extraction, and its first line names the netlist it compared
+(read from the top's subcircuit: "extracted" when it holds only devices):
 - benches/model/mc_blocks.sp: bias, preamp and trim DAC loaded by the latch: the gain at code 0
-  and its -3 dB frequency (TAU_OUT_NS = 1 / (2 pi f3dB): 4.1 ns at ff_hot to 6.5 ns at ss_hot),
+  and its -3 dB frequency (printed as tau_ac_ns = 1 / (2 pi f3dB): 4.1 ns at ff_hot to 6.6 ns at
+  ss_hot),
   the preamp's noise at full code (the preamp row's estimate), the threshold at code 0, at
   +-2^k and with the half unit (two secant steps on OP - ON, as the trim bench);
 - benches/latchnoise.sp: the latch's noise referred to the input, its reset noise included;
   NOISE_UV is the root sum of squares of the two estimates (56.9 uV at tt, 82.2 uV at ff_hot);
-- benches/model/mc_delay.sp: the whole macro in run mode at code 0, as the delay bench drives it,
+- benches/model/mc_step.sp: the hysteresis step's four 8 LSB transitions on the top, as the hystep
+  bench drives them, with the unsettled share at 10, 15, 20 and 25 ns after each; TAU_OUT_NS and
+  K_STEP are fitted to the transition that leaves the most at 25 ns, and Icarus runs the model's
+  own step (benches/model/tb_step.sv), which must follow the fitted law within 1e-4 LSB:
+  hyst_step_left_lsb beside the transistors' hyst_step_left_tr_lsb (design notes, 63);
+- benches/model/mc_delay.sp: the whole macro in run mode at code 0, as the delay bench drives it
+  (five decisions at -1 mV set the latch first, no initial condition inside the macro),
   with +-1, 2, 4, 8, 16 and 32 mV; T0 and TAU of each edge are a least-squares fit of the delay
   against ln V_in from 2 to 16 mV, and V_SWING is VDD/2.
 Icarus then runs the model as the delay deck drives the transistors (benches/model/tb_delay.sv,
@@ -381,9 +405,9 @@ run with and without it, outside CI, before the bias's follower).
 
 What the model leaves out: mismatch of the trim DAC's units (calibrated on transistors with
 offsets of about +12 and -7 mV in doc/bigoffset.md), the difference between calibrating with the
-gates shorted and deciding on the bridge, any slower tail of the settling after a code change
-than its one pole (the transistors leave 0.220 LSB of an 8 LSB step at ss_hot, the model
-0.176), and metastability (a decision always ends well inside the half period). `make noisecal` sets a
+gates shorted and deciding on the bridge, the different start of each kind of code step (K_STEP
+is fitted on the worst of the four 8 LSB transitions, so the model is pessimistic for the others
+and for the search's larger trials, which are not fitted), and metastability (a decision always ends well inside the half period). `make noisecal` sets a
 transistor calibration with seeded noise of the model's size (a piecewise-linear source at GN,
 applied while CAL = 1) beside the model fed the same offset and samples: at four seeds at ff_hot
 both find the same code, and the residuals differ by 0.02 to 0.04 mV (doc/yield.md).

@@ -3,7 +3,7 @@
 ## Yield over 1000 draws a corner (model)
 
 The modelcheck bench (scripts/modelcheck.py) fits the real-number model at each corner from block
-simulations of the same run (all five blocks extracted), then runs 1000 wake-ups of the calibration logic (rtl/gustwake_cal.sv) beside the
+and macro simulations of the same run (the drawn top extracted), then runs 1000 wake-ups of the calibration logic (rtl/gustwake_cal.sv) beside the
 model in Icarus (benches/model/tb_yield.sv). Each wake-up draws an offset before trim from
 N(0, 1.385 mV), the largest sigma of the mismatch record (32 extracted seeds at ff_hot), and a
 fresh noise sample of the comparator's input-referred size in every vote: the preamp's .noise
@@ -27,9 +27,11 @@ estimate and the latch's referred estimate, root sum of squares. Fixed seeds (of
 
 What the model leaves out: mismatch of the trim DAC's units (its bit weights are the corner's
 nominal ones), the difference between calibrating with shorted gates and deciding on the bridge
-(switch charge, kickback into different source impedances), and any part of the settling after a
-code change slower than the preamp's output pole (the model follows that pole, TAU_OUT_NS from
-the same run). The first two are in the transistor runs below and in the calib bench; the units'
+(switch charge, kickback into different source impedances), and the different start of each
+kind of code step: the model settles a code change with TAU_OUT_NS from a start K_STEP times the
+step away, both fitted to the worst 8 LSB transition of the hysteresis step on the extracted top
+in the same run, so it is pessimistic for the other transitions and leaves the search's larger
+trials unfitted. The first two are in the transistor runs below and in the calib bench; the units'
 mismatch with large codes is in doc/bigoffset.md.
 
 For the two-channel top the same bench runs gustwake_cal_dual beside two models, each with its own
