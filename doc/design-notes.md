@@ -405,3 +405,12 @@ other blocks schematic, unless a note says otherwise.
     in the bench (fresh-clone CI at 10c702b). Fix: the trim deck wires the blocks by hand again,
     with the top's wiring as bench capacitors, like the preamp deck that the preamp's
     configuration shares.
+73. **The first fresh-clone CI with both tops drawn took 44 min 9 s** (10c702b), over the 40-minute
+    bound. Cause: the crosstalk deck (530 to 570 s a corner on the extracted two-channel top at
+    0.1 ns steps) was started last, 1816 s into the whole macro's run, because signoff starts
+    benches in the order of the rows that read them and the crosstalk row stood near the end;
+    the run's last 8 minutes held only it and dual_power. Tried: the crosstalk deck at 0.2 ns
+    largest step, which halves it, moved the figures it compares by up to 18 uV (ff_hot: shift
+    0 uV at 0.1 ns, 18 uV at 0.2 ns; tt: 8 and 10 uV), the size of what it measures, so the step
+    stays 0.1 ns. Fix: the two-channel rows lead the project's own rows, so crosstalk and
+    dual_power start beside the locked rows' benches.
