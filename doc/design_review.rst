@@ -83,7 +83,7 @@ extracted.
      - medium
      - Each bit has its own three switches; the half unit has a dummy switch to OP.
      - threshold bench, clocked threshold at t = -1, 0, +1 (project row step_asymmetry): 0.008
-       to 0.014 mV (README run).
+       to 0.012 mV (README run).
    * - DR-10
      - A blanket long-L rule for leakage would take the delay to 3.6 to 4.9 ns at ss_hot.
      - medium
@@ -98,7 +98,7 @@ extracted.
      - A tail on the trim units' line sits in triode at ss_cold.
      - high
      - Two lines: VBT (wide, low overdrive) for the tail, VBD (long L) for the trim units.
-     - preamp bench's tail_margin_mv at each corner (project row tail_margin): 118 mV or more
+     - preamp bench's tail_margin_mv at each corner (project row tail_margin): 113.9 mV or more
        (README run).
    * - DR-13
      - A calibration bench that restarts the transient for each search step takes hours.
@@ -126,8 +126,8 @@ extracted.
      - The share is summed by instance path in a post script (benches/noise_share.py, pytest
        cases in tests/test_noise_share.py); the noise figure no longer depends on it. Inner
        nets that benches probe are labelled in the layouts.
-     - preamp bench at four corners on the extracted preamp (README run: noise 48.1 to 66.0 uV,
-       share 10.6 to 12.0 %); the drawn preamp's configuration (SIGNOFF PASS); the latch-noise
+     - preamp bench at four corners on the extracted preamp (README run: noise 37.9 to 67.3 uV,
+       share 11.0 to 12.5 %); the drawn preamp's configuration (SIGNOFF PASS); the latch-noise
        and harness benches hold the latch's labelled nets on its extraction.
    * - DR-15
      - The planted fault on the preamp's schematic capacitor is disarmed once the preamp is
@@ -135,10 +135,11 @@ extracted.
      - medium
      - Circuit faults sit in blocks that stay schematic; the drawn preamp's slip is a layout
        fault planted in the layout script and rebuilt in its build step.
-     - the faults check (README run): trim_unit_length_slip (trim DAC, schematic) caught by
-       trim_step, tail_mirror_width_slip (bias, schematic; moves the model's gain) by
-       preamp_gain, early_ready (logic) by logic_bench, op_via_missing (layout script) by LVS in
-       the drawn preamp's configuration.
+     - the faults check (README run): trim_unit_length_slip caught by trim_step,
+       tail_unit_width_slip (moves the model's gain) by preamp_gain, early_ready and
+       hysteresis_sign_swap (logic) by logic_bench; the layout faults op_via_missing,
+       s1p_gate_via_missing and latch_vdd_tap_missing by LVS in the preamp's, the switches' and
+       the single top's configurations.
    * - DR-16
      - A longer settle overruns the whole-macro decks' fixed stop times: every calib run void.
      - medium
@@ -164,10 +165,13 @@ extracted.
      - medium
      - The step left at the next decision is held to at most 0.25 LSB at every corner, on the
        extracted preamp.
-     - hystep bench at four corners (project row hyst_settle): 0.220 LSB at ss_hot, 0.163 at
-       ss_cold, 0.071 at tt, 0.026 at ff_hot (README run); the same at 0.05 ns largest step at
-       ss_hot (0.21996 against 0.2199); 0.217 LSB at most at the six crossings
-       (doc/crossings.md). The model's one-pole settling leaves 0.176 LSB at ss_hot.
+     - hystep bench at four corners on the extracted top (project row hyst_settle): 0.217 LSB at
+       ss_hot, 0.167 at ss_cold, 0.064 at tt, 0.022 at ff_hot (README run; 0.268 at ss_hot
+       before the load capacitors went from 750 to 700 fF, design notes, 70); with the preamp
+       and latch alone drawn, the same at 0.05 ns largest step at ss_hot (0.21996 against
+       0.2199); 0.217 LSB at most at the six crossings (doc/crossings.md, before the tops were
+       drawn). The model's fitted settling leaves 0.2155 LSB at ss_hot where the transistors
+       leave 0.2158 (design notes, 63).
    * - DR-19
      - The shared bias did not settle before the first magnitude vote with two channels: VBD
        4.71 mV off at ss_hot against 0.5 mV; a longer settle cannot fix it within 4 us.
@@ -176,15 +180,15 @@ extracted.
        lines settle in a time set by its loop, not by their load, in the one bias cell that both
        tops use; the loop's phase margin is a project row.
      - biasup with one and with both channels' loads at four corners (rows vbd_settle,
-       vbd_settle_dual): 0.039 and 0.050 mV worst (ss_hot, README run); at the six crossings
-       (doc/crossings.md); biasloop (row bias_loop_margin, at least 45 degrees): 53.5 degrees or
-       more; wake-up 3.425 us for both tops (rows wakeup_time, wakeup_time_dual).
+       vbd_settle_dual): 0.056 and 0.157 mV worst (ss_hot and ss_cold, README run, with the tops'
+       wiring); at the six crossings (doc/crossings.md); biasloop (row bias_loop_stability, at
+       least 45 degrees): 54.47 degrees or more (README run); wake-up 3.425 us for both tops (rows wakeup_time, wakeup_time_dual).
    * - DR-20
      - The two-channel supply had no limit and cannot meet the single macro's 320 uA.
      - medium
      - The single top keeps the 320 uA row; the two-channel top is held to 640 uA at tt and 2 uA
        in power-down at ff_hot, project rows.
-     - dual_power bench (rows dual_supply, dual_powerdown): 486.3 uA at tt, 0.147 uA at ff_hot
+     - dual_power bench (rows dual_supply, dual_powerdown): 486.2 uA at tt, 0.158 uA at ff_hot
        (README run).
    * - DR-21
      - The new benches had no CI budget; a two-channel calib bench over 8 seeds at four corners
@@ -196,7 +200,7 @@ extracted.
        one dual run timed at tt first.
      - one dual run at tt: 353 s; ``.ci/run`` on a fresh clone at c2b9821: 32 min 13 s
        (README, Commands); modelcheck's two-channel
-       yield at four corners (README run: every residual within 0.25 mV, largest 0.241 mV);
+       yield at four corners (README run: every residual within 0.25 mV, largest 0.242 mV);
        doc/dualcal.md (make dualcal at bf82fe4, 8 seeds at ss_hot and ff_hot: 32 of 32
        channel residuals within 0.25 mV, worst 0.181 mV).
    * - DR-22
@@ -266,7 +270,7 @@ extracted.
      - biasloop at four corners on the schematic, both methods (at d7ff44a): 60.83, 74.18, 67.59
        and 53.32 degrees against 60.90, 74.23, 67.67 and 53.37 by device name at tt, ss_cold,
        ss_hot, ff_hot; on the drawn bias, row bias_loop_stability (README run): 61.16, 82.04,
-       67.98 and 54.47 degrees.
+       67.99 and 54.47 degrees.
    * - DR-29
      - The model check keeps a schematic top of its own (its delay deck includes the top's
        schematic and starts the SR latch from an inner node).
@@ -279,25 +283,27 @@ extracted.
        its log names gustwake extracted); on the schematic top before and after the change at
        tt and ss_hot, all twelve delays equal to 6 digits.
    * - DR-30
-     - Drawing three leaves adds three configurations with DRC, LVS, extraction and a bench at
-       four corners, and fault builds that redraw every GDS, against the 40-minute CI bound.
+     - Drawing the leaves and the tops adds configurations with DRC, LVS, extraction and a bench
+       at four corners, and fault builds that redraw every GDS, against the 40-minute CI bound.
      - medium
-     - The bias's own row runs a short deck (benches/biasup_dual.sp: the two-channel copy alone,
-       stopped after the first magnitude vote); a fault's build redraws only the layout it
-       patches; the dummy rings of the trim DAC and the bias drawn as few devices as the kit's
-       models allow (design notes, 62); each configuration's time in the README. The crosstalk
-       deck of its own belongs to the tops.
-     - the fresh-clone CI time, per configuration (README, Commands): 32 min 22 s at 9e63576
-       (the whole macro's configuration 1878 s, the five drawn blocks' 11 to 195 s) and 38 min
-       33 s at 8528bda, the same circuits and figures (2240 s; 15 to 220 s).
+     - The bias's own row runs a short deck (benches/biasup_dual.sp); a fault's build redraws
+       only the layout its row reads; the dummy rings of the trim DAC and the bias drawn as few
+       devices as the kit's models allow (design notes, 62); crosstalk in a deck of its own and
+       the dual deck cut to its two calibrating wake-ups (623 to 293 s at tt); the two-channel
+       rows lead the project's rows, so their long decks start beside the locked rows' benches
+       (design notes, 73); each configuration's time in the README. Timed on the extracted top
+       at tt before the list was fixed, outside CI, beside other runs: one calib sample 162 s,
+       the dual bench 317 s, crosstalk 475 s.
+     - the fresh-clone CI time, per configuration (README, Commands): 39 min 28 s at 1faa939
+       (the whole macro's configuration 2298 s, the others 16 to 590 s); 44 min 9 s at 10c702b,
+       before the rows were reordered.
    * - DR-31
      - A leaf's own row cannot see its wiring: trim.step_mv and switch.ron_max_ohm come from
        operating points on a C-only extraction.
      - low
      - Kept as each block's defining figure on its drawn devices; the README says that the
        whole-macro rows judge the wiring.
-     - the whole-macro rows with all five leaves extracted (README run); on the extracted tops
-       once drawn.
+     - the whole-macro rows on the extracted tops (README run).
    * - DR-32
      - The model-moving bias fault typed the tail mirror's PMOS 0.8 um wide; drawn, that is no
        legal device, and the fault would be caught by a void run with no figure moved.

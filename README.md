@@ -56,6 +56,9 @@ logic.
 | gustwake_cal_dual | rtl/gustwake_cal_dual.sv, rtl/cosim/gustwake_cal_dual_cosim.v | the sequencer with two engines, for the two-channel top |
 | gustwake_model | model/gustwake_model.sv | the real-number model of the macro for Icarus: offset, noise in every decision, the 127 trim steps settling through the preamp's output pole, delay t0 + tau ln(V_swing / (A V_in)) |
 
+The macro is 201.91 x 191.50 um (38665 um^2), the two-channel top 320.31 x 191.50 um (61338
+um^2); INP, INN, the code, CAL and IBIAS leave at the bottom edge, VDD, VSS, CLK, PD, OUTP and
+OUTN at the top (the datasheet's pin map, from the LEFs of `make lef`; xschem symbols in xschem/).
 Ports of the macro: `VDD VSS INP INN IBIAS CLK PD CAL TS TM5 TM4 TM3 TM2 TM1 TM0 OUTP OUTN`.
 OUTP = 1 means V(INP) > V(INN) + threshold; TS = 1 raises the threshold by TM LSBs. The logic
 drives PD, CAL and the code; the user reads OUTP on rising clock edges while ready = 1. Ports of
@@ -68,32 +71,33 @@ t_run + h after OUTP = 0, a window of 2h LSB about the calibrated threshold (at 
 ## Results
 
 Every row of the locked limits at every corner it is held at, from one run: `.ci/run` on a fresh
-clone of commit 9e63576 with an empty HOME, 2026-12-26, ended 02:47 UTC, 8 idle cores (`make
-check`: `signoff run` on the six configurations side by side). `signoff/gustwake.toml` ended
+clone of commit 1faa939 with an empty HOME, 2026-12-26, ended 08:34 UTC, 8 idle cores (`make
+check`: `signoff run` on the eight configurations side by side). `signoff/gustwake.toml` ended
 SIGNOFF PASS: 33 of 33 binding rows met (22 of the locked limits, 11 of the project's own), both
-stretch rows met, the four planted faults caught; the five drawn blocks' configurations each ended
-SIGNOFF PASS. Each figure is **extracted**: all five blocks from their layouts (C only), wired by
-the top's schematic with estimated wire loads between them (the tops are not drawn yet); the kit's
-buffers and inverters around the macro in the benches stay schematic, which is why signoff prints
-"met on the schematic" under these rows. The model's rows compare the **model** with those.
-Corners: tt (1.8 V, 27 C); ss_cold (1.62 V, -40 C); ss_hot (1.62 V, 125 C); ff_hot (1.98 V, 125 C).
-A dash is a corner the row is not held at.
+stretch rows met, the four planted faults caught; the five drawn blocks' and both tops'
+configurations each ended SIGNOFF PASS. Each figure is **extracted**: the macro drawn from its
+pins inward, every whole-macro bench on the top's C-only extraction (the five blocks and the
+wiring between them), the block benches that wire blocks by hand with the top's extracted wiring
+as bench capacitors; the kit's buffers and inverters around the macro in the benches stay
+schematic, which is why signoff prints "met on the schematic" under these rows. The model's rows
+compare the **model** with those. Corners: tt (1.8 V, 27 C); ss_cold (1.62 V, -40 C); ss_hot
+(1.62 V, 125 C); ff_hot (1.98 V, 125 C). A dash is a corner the row is not held at.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| residual_offset: \|threshold\| after calibration, worst of 8 mismatch seeds (mV) | <= 0.5 | 0.113 | 0.113 | 0.145 | 0.161 | met |
-| preamp_noise: input-referred rms noise of the preamp (uV) | <= 100 | 48.0 | 37.0 | 52.9 | 65.6 | met |
-| decision_delay: clock edge to decision at 1 mV (ns) | <= 5 | 0.806 | 1.254 | 1.388 | 0.682 | met |
+| residual_offset: \|threshold\| after calibration, worst of 8 mismatch seeds (mV) | <= 0.5 | 0.137 | 0.105 | 0.199 | 0.167 | met |
+| preamp_noise: input-referred rms noise of the preamp (uV) | <= 100 | 49.2 | 37.9 | 54.2 | 67.3 | met |
+| decision_delay: clock edge to decision at 1 mV (ns) | <= 5 | 0.811 | 1.263 | 1.397 | 0.686 | met |
 | wakeup_time: power-down release to first calibrated decision (us) | <= 4 | 3.425 | 3.425 | 3.425 | 3.425 | met |
 | supply_current: average VDD current at 20 MHz (uA) | <= 320 | 260.6 | - | - | - | met |
-| powerdown_current: VDD current in power-down, clock running (uA) | <= 2 | - | - | - | 0.093 | met |
-| model_delay_agreement: model against transistors, delay at 1 mV, worse edge (%) | <= 15 | 1.51 | 0.71 | 1.46 | 1.81 | met (model) |
-| residual_offset_stretch (mV) | <= 0.25 | 0.113 | 0.113 | 0.145 | 0.161 | met |
-| preamp_noise_stretch (uV) | <= 70 | 48.0 | 37.0 | 52.9 | 65.6 | met |
-| offset_before_trim: sigma of the offset at code 0, 8 seeds (mV) | reported | 1.129 | 0.908 | 1.104 | 1.530 | reported |
+| powerdown_current: VDD current in power-down, clock running (uA) | <= 2 | - | - | - | 0.092 | met |
+| model_delay_agreement: model against transistors, delay at 1 mV, worse edge (%) | <= 15 | 1.52 | 0.71 | 1.49 | 1.80 | met (model) |
+| residual_offset_stretch (mV) | <= 0.25 | 0.137 | 0.105 | 0.199 | 0.167 | met |
+| preamp_noise_stretch (uV) | <= 70 | 49.2 | 37.9 | 54.2 | 67.3 | met |
+| offset_before_trim: sigma of the offset at code 0, 8 seeds (mV) | reported | 1.140 | 0.901 | 1.081 | 1.740 | reported |
 | latch_noise_referred: latch noise over preamp gain, reset noise included (uV) | reported | 30.2 | 21.1 | 35.1 | 48.9 | reported |
 | preamp_gain: differential DC gain, loaded | >= 6 | - | 10.64 | - | - | met |
-| noise_share: share of preamp output noise from loads and trim (%) | <= 30 | 11.52 | 10.96 | 11.33 | 12.51 | met |
+| noise_share: share of preamp output noise from loads and trim (%) | <= 30 | 11.53 | 10.99 | 11.28 | 12.52 | met |
 | trim_range: smaller of the shifts at the end codes (mV) | >= 12 | 16.56 | 15.76 | 20.97 | 18.34 | met |
 | trim_step: largest shift between adjacent codes (mV) | <= 0.4 | 0.266 | 0.254 | 0.338 | 0.295 | met |
 | function_typical: wrong or missing decisions (count) | <= 0 | 0 | - | - | - | met |
@@ -119,29 +123,39 @@ from the same run:
 | vbd_settle: VBD's distance from its final value at the first magnitude vote (mV) | <= 0.5 | 0.017 | 0.043 | 0.056 | 0.036 |
 | vbd_settle_dual: the same with two channels' loads on one bias (mV) | <= 0.5 | 0.048 | 0.157 | 0.146 | 0.007 |
 | preamp_gain_all: the preamp's gain at every corner | >= 6 | 8.91 | 10.64 | 8.79 | 7.09 |
-| hyst_settle: part of an 8 LSB hysteresis step left at the next decision (LSB) | <= 0.25 | 0.078 | 0.198 | 0.247 | 0.028 |
-| step_asymmetry: difference of the clocked steps around code 0 (mV) | <= 0.05 | 0.008 | 0.012 | 0.014 | 0.012 |
-| crosstalk: channel B's input-referred disturbance from channel A (uV) | <= 50 | 0.29 | 0.57 | 1.79 | 0.30 |
+| hyst_settle: part of an 8 LSB hysteresis step left at the next decision (LSB) | <= 0.25 | 0.064 | 0.167 | 0.217 | 0.022 |
+| step_asymmetry: difference of the clocked steps around code 0 (mV) | <= 0.05 | 0.008 | 0.012 | 0.010 | 0.012 |
+| crosstalk: shift of channel B's threshold with channel A flipping on the same edges (uV) | <= 50 | 8 | 2 | 10 | 0 |
 | dual_supply: two-channel top's VDD current at 20 MHz (uA) | <= 640 | 486.2 | - | - | - |
 | dual_powerdown: two-channel top in power-down, clock running (uA) | <= 2 | - | - | - | 0.158 |
 
 The bias block's follower makes a feedback loop; the locked row bias_loop_stability holds its
 phase margin (the biasloop bench: the loop gain from an AC current into the follower's drain node
-nd, window open and closed, one and two channels' loads, read from nets labelled in the layout
-only). The crosstalk figure is at the bench's resolution: over the edges with channel A held the
-same figure reads 0.38 to 1.21 uV. The thinnest margin is the hysteresis step left at ss_hot,
-0.247 against 0.25 LSB (design notes, 60).
+nd, window open and closed, one and two channels' loads and the tops' wiring, read from nets
+labelled in the layout only). The crosstalk row is a shift of channel B's threshold found by B's
+own decisions to 1 uV, with channel A flipping on the same edges against A held; the two searches
+with A held differ by 0 to 8 uV in this run (the figure's resolution), and the same deck at a 0.2 ns
+largest step moved the figures by up to 18 uV (design notes, 73). The thinnest margin of the
+project's rows is the hysteresis step left at ss_hot, 0.217 against 0.25 LSB (design notes, 70);
+of the stretch rows, the preamp's noise at ff_hot, 67.3 uV against 70 uV, the price of the smaller load
+capacitors that bought that step. The calibration's seeds draw other mismatch on the top's flat
+extraction than on the blocks wired by the top's schematic (the devices come in another order),
+so per-seed figures (offset before trim, residual) do not compare seed for seed with the earlier
+runs'.
 
-The drawn blocks, each in a configuration of kind analog with its one locked row, from the same
-run (extracted; DRC clean in KLayout and in Magic's full rules, LVS matched):
+The drawn blocks and both tops, each in a configuration of kind analog with its one locked row,
+from the same run (extracted; DRC clean in KLayout and in Magic's full rules, LVS matched; the
+tops' LEFs checked):
 
 | configuration | row | tt | ss_cold | ss_hot | ff_hot | area | verdict, time |
 |---|---|---|---|---|---|---|---|
-| signoff/gustwake_preamp.toml | preamp_noise_drawn (uV, <= 100) | 48.5 | 37.3 | 53.8 | 66.3 | 4030 um^2 | SIGNOFF PASS, 34 s; layout fault caught by LVS |
-| signoff/gustwake_latch.toml | latch_delay_drawn (ns, <= 5) | 0.940 | 2.116 | 1.830 | 0.724 | 341 um^2 | SIGNOFF PASS, 93 s |
-| signoff/gustwake_trimdac.toml | trim_step_drawn (mV, <= 0.4) | 0.266 | 0.254 | 0.338 | 0.295 | 4933 um^2 | SIGNOFF PASS, 195 s |
-| signoff/gustwake_inswitch.toml | switch_ron_drawn (ohm, <= 350) | 119.9 | 126.9 | 179.6 | 128.5 | 684 um^2 | SIGNOFF PASS, 11 s; layout fault caught by LVS |
-| signoff/gustwake_bias.toml | bias_settle_drawn (mV, <= 0.5) | 0.018 | 0.125 | 0.088 | 0.022 | 5976 um^2 | SIGNOFF PASS, 107 s |
+| signoff/gustwake_top.toml | delay_drawn (ns, <= 5) | 0.811 | 1.263 | 1.397 | 0.686 | 38665 um^2 | SIGNOFF PASS, 345 s; LEF; layout fault caught by LVS |
+| signoff/gustwake_dual.toml | dual_delay_drawn (ns, <= 5) | 0.857 | 1.368 | 1.470 | 0.714 | 61338 um^2 | SIGNOFF PASS, 590 s; LEF |
+| signoff/gustwake_preamp.toml | preamp_noise_drawn (uV, <= 100) | 49.7 | 38.2 | 55.1 | 68.1 | 3995 um^2 | SIGNOFF PASS, 61 s; layout fault caught by LVS |
+| signoff/gustwake_latch.toml | latch_delay_drawn (ns, <= 5) | 0.940 | 2.116 | 1.830 | 0.724 | 341 um^2 | SIGNOFF PASS, 130 s |
+| signoff/gustwake_trimdac.toml | trim_step_drawn (mV, <= 0.4) | 0.266 | 0.254 | 0.338 | 0.295 | 4933 um^2 | SIGNOFF PASS, 353 s |
+| signoff/gustwake_inswitch.toml | switch_ron_drawn (ohm, <= 350) | 119.9 | 126.9 | 179.6 | 128.5 | 684 um^2 | SIGNOFF PASS, 16 s; layout fault caught by LVS |
+| signoff/gustwake_bias.toml | bias_settle_drawn (mV, <= 0.5) | 0.018 | 0.125 | 0.088 | 0.022 | 5976 um^2 | SIGNOFF PASS, 179 s |
 
 Offset before trim: the sigma over 8 seeds is 0.91 to 1.53 mV in this run. Over the 32 seeds of
 the mismatch record (doc/mismatch.md, at commit 1ea3a5a, before the bias's follower) it is
@@ -156,19 +170,22 @@ and VDD - 0.47 V); the worse is the lower one. Trim LSB (mean step, trim bench, 
 0 (trim bench, same run): 0.524, 1.047 and 2.094 mV at hyst = 1, 2, 3 at tt; 0.663, 1.325 and
 2.650 mV at ss_hot, the widest.
 
-The model (modelcheck bench, same run), fitted at each corner from block simulations of that
-run: decision delay at 1 mV within 1.82 % of the transistors' on either edge of OUTP; over 1000
-calibrations a corner with noise in every vote (56.7 to 81.8 uV, the latch's reset noise
-included), every residual within 0.25 mV (largest 0.247 mV, ff_hot), and for two channels (1000
-wake-ups, the worse channel) every residual within 0.25 mV (largest 0.239 mV). The four planted
-faults of `signoff/gustwake.toml`, each caught (faults check, same run): trim_unit_length_slip
-(the trim unit 1.2 um long, in the netlist's generator, which the layout script reads too; the
-build redraws the trim DAC) by trim_step, 20.8 mV; tail_unit_width_slip (the bias's tail unit XMD
-typed ten times wide in its schematic and its layout script; the build redraws the bias) by
-preamp_gain: the preamp's gain, the model's GAIN, falls from 10.64 to 1.48 at ss_cold;
-early_ready (logic) by logic_bench, 2185 failed checks; hysteresis_sign_swap (logic) by
-logic_bench, 2266. The layout faults of the drawn preamp (a via missing on OP) and input switches
-(S1P's gate via missing) are caught by LVS in their own configurations. The logic through the stock flow: 536 instances (gustwake_cal) and 901
+The model (modelcheck bench, same run), fitted at each corner from block and macro simulations of
+that run, the top's extraction named in its log: decision delay at 1 mV within 1.80 % of the
+transistors' on either edge of OUTP; the 8 LSB hysteresis step's part left at the next decision
+within 0.0004 LSB of the transistors' on the same netlist (0.2155 against 0.2158 LSB at ss_hot); over 1000
+calibrations a corner with noise in every vote (43.5 to 83.4 uV, the latch's reset noise included),
+every residual within 0.25 mV (largest 0.247 mV, ff_hot), and for two channels (1000 wake-ups, the
+worse channel) every residual within 0.25 mV (largest 0.242 mV mV). The four planted faults of
+`signoff/gustwake.toml`, each caught (faults check, same run): trim_unit_length_slip (the trim
+unit 1.2 um long, in the netlist's generator, which the layout script reads too; the build
+redraws the trim DAC) by trim_step, 20.8 mV; tail_unit_width_slip (the bias's tail unit XMD typed
+ten times wide in its schematic and its layout script; the build redraws the bias) by
+preamp_gain: the preamp's gain, the model's GAIN, falls from 10.64 to 1.48 at ss_cold; early_ready
+(logic) by logic_bench, 2185 failed checks; hysteresis_sign_swap (logic) by logic_bench, 2266. The
+layout faults are caught by LVS in their own configurations: the drawn preamp's (a via missing on
+OP), the input switches' (S1P's gate via missing) and the single top's (the via stack from the
+latch's VDD rail to the VDD strap left out, so 16 PMOS bodies and sources sit off VDD). The logic through the stock flow: 536 instances (gustwake_cal) and 901
 (gustwake_cal_dual), no router violation, setup slack 4.515 ns (the bound on pd_req's wiring),
 hold slack 0.098 ns.
 
@@ -229,21 +246,24 @@ layout-plots`, `make symbol-plots` (the tops' xschem symbols), `make pin-map` (t
 map from the LEFs), `make plot` (the calibration plot), `make sizing` (the sizing tables). The
 datasheet's tables are printed into it from a run by `scripts/datasheet_tables.py`.
 
-CI time: 38 min 33 s for `.ci/run` on a fresh clone of commit 8528bda (the circuits of 9e63576;
-the commits between change documents, a docstring and the datasheet script's source labels) with
-an empty HOME, 2026-12-26, ended 03:29 UTC, 8 idle cores (make check 2310 s); its values.csv
-equals the README run's, figure for figure. Inside it, run side by side, each configuration's
-time: `signoff/gustwake.toml` 2240 s (its benches 2156 s, the four faults 84 s),
-`signoff/gustwake_trimdac.toml` 220 s, `signoff/gustwake_bias.toml` 117 s,
-`signoff/gustwake_latch.toml` 100 s, `signoff/gustwake_preamp.toml` 42 s,
-`signoff/gustwake_inswitch.toml` 15 s. The README run itself, on the same machine 40 minutes
-earlier, took 32 min 22 s (make check 1938 s; `signoff/gustwake.toml` 1878 s, the drawn blocks'
-11 to 195 s): both are within the 40-minute bound, the later with little to spare. With all five
-blocks extracted one calib sample took about 230 s in the README run (283 s at most), the dual bench about 580 s a corner,
-dual_power about 170 s, biasup about 195 s, hystep about 80 s; the dummy rings of the trim DAC and
-the bias are drawn as few devices as the kit's models allow, since every dummy is a transistor in
-every whole-macro simulation (design notes, 62). The large-offset, drift and two-channel
-calibration runs stay make targets.
+CI time: 39 min 28 s for `.ci/run` on a fresh clone of commit 1faa939 (the README run) with an
+empty HOME, 2026-12-26, ended 08:34 UTC, 8 idle cores (make check 2367 s). Inside it, run side by
+side, each configuration's time: `signoff/gustwake.toml` 2298 s (its benches about 2210 s, the
+four faults 80 s), `signoff/gustwake_dual.toml` 590 s, `signoff/gustwake_trimdac.toml` 353 s,
+`signoff/gustwake_top.toml` 345 s, `signoff/gustwake_bias.toml` 179 s,
+`signoff/gustwake_latch.toml` 130 s, `signoff/gustwake_preamp.toml` 61 s,
+`signoff/gustwake_inswitch.toml` 16 s. It is within the 40-minute bound with little to spare. The
+run before it, at 10c702b, took 44 min 9 s: signoff starts a configuration's benches in the order
+of the rows that read them, and the crosstalk deck, then read by a row near the end, started
+1816 s in and held the last minutes alone; the two-channel rows now lead the project's own rows
+(design notes, 73). On the extracted tops, run side by side with the others, one calib sample
+took 194 to 264 s at ss_cold, ss_hot and ff_hot and 445 to 496 s at tt (the first eight, beside
+every other configuration's start; 162 s at tt outside CI), the dual bench 356 to 376 s a corner (its two
+calibrating wake-ups; 317 s at tt outside CI), crosstalk 526 to 571 s, dual_power about 220 s,
+biasup about 180 s, hystep about 75 s. The dummy rings of the trim DAC and the bias are drawn as
+few devices as the kit's models allow, since every dummy is a transistor in every whole-macro
+simulation (design notes, 62). The large-offset, drift and two-channel calibration runs stay make
+targets.
 
 ## Sign-off
 

@@ -27,19 +27,22 @@ Electrical characteristics:
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| residual offset after calibration, 8 mismatch seeds a corner | <= 0.5 mV | 0.161 mV | ff_hot, seed 1 | extracted, logic in d_cosim |
-| preamp input-referred noise (estimate from .noise) | <= 100 uV | 65.6 uV | ff_hot | extracted |
-| decision delay at 1 mV, worse edge | <= 5 ns | 1.388 ns | ss_hot | extracted |
+| residual offset after calibration, 8 mismatch seeds a corner | <= 0.5 mV | 0.199 mV | ss_hot, seed 7 | extracted, logic in d_cosim |
+| preamp input-referred noise (estimate from .noise) | <= 100 uV | 67.3 uV | ff_hot | extracted |
+| decision delay at 1 mV, worse edge | <= 5 ns | 1.397 ns | ss_hot | extracted |
+| decision delay at 1 mV, the single top's own configuration | <= 5 ns | 1.397 ns | ss_hot | extracted |
+| decision delay at 1 mV, both channels on the same edges, two-channel top's own configuration | <= 5 ns | 1.470 ns | ss_hot | extracted |
 | wake-up to the first calibrated decision | <= 4 us | 3.425 us | every corner | extracted, logic in d_cosim |
 | supply current, 1.8 V, 27 C, 20 MHz | <= 320 uA | 260.6 uA | tt | extracted |
-| power-down current, 1.98 V, 125 C | <= 2 uA | 0.093 uA | ff_hot | extracted |
-| model delay at 1 mV against the transistors | <= 15 % | 1.82 % | ff_hot, OUTP falling | model against extracted |
-| residual offset, stretch | <= 0.25 mV | 0.161 mV | ff_hot | extracted |
-| preamp noise, stretch | <= 70 uV | 65.6 uV | ff_hot | extracted |
+| power-down current, 1.98 V, 125 C | <= 2 uA | 0.092 uA | ff_hot | extracted |
+| model delay at 1 mV against the transistors | <= 15 % | 1.80 % | ff_hot, OUTP falling | model against extracted |
+| residual offset, stretch | <= 0.25 mV | 0.199 mV | ss_hot | extracted |
+| preamp noise, stretch | <= 70 uV | 67.3 uV | ff_hot | extracted |
 | two-channel top: wrong or missing decisions, A at hyst = 3 | 0 | 0 | every corner | extracted, logic in d_cosim |
 | two-channel top: wake-up of both channels | <= 4 us | 3.425 us | every corner | extracted, logic in d_cosim |
-| two-channel top: supply current, 20 MHz (project row) | <= 640 uA | 486.3 uA | tt | extracted |
-| two-channel top: power-down current (project row) | <= 2 uA | 0.147 uA | ff_hot | extracted |
+| two-channel top: supply current, 20 MHz (project row) | <= 640 uA | 486.2 uA | tt | extracted |
+| two-channel top: power-down current (project row) | <= 2 uA | 0.158 uA | ff_hot | extracted |
+| two-channel top: crosstalk, shift of B's threshold with A flipping (project row) | <= 50 uV | 10 uV | ss_hot | extracted |
 | calibration yield within 0.5 mV, model, 1000 draws a corner, one and two channels | reported | 100 % | every corner | model |
 
 ## Pins
@@ -176,8 +179,9 @@ Over run codes -59 to +59 the hyst = 3 window stays within 2.090 to 2.125 mV at 
 side stops at +-63, so at t_run = +61 the window is 6 LSB centred 1 LSB below the calibrated
 threshold, at +62 5 LSB centred 1.5 LSB below, at +63 4 LSB (1.064 mV at tt) centred 2 LSB below;
 mirrored for negative codes, and in general 2h - (|t_run| + h - 63) LSB for |t_run| > 63 - h. The
-largest step, 8 LSB, settles for half a period before the next decision: 0.220 LSB of it is left
-at ss_hot, 0.071 LSB at tt (extracted, project row at most 0.25 LSB). Every other figure of this
+largest step, 8 LSB, settles for half a period before the next decision: 0.217 LSB of it is left
+at ss_hot, 0.064 LSB at tt (extracted top, project row at most 0.25 LSB; Electrical
+characteristics). Every other figure of this
 datasheet is taken at hyst = 0.
 
 ## Two-channel top
@@ -191,19 +195,19 @@ hyst_b and trim_a, trim_b in place of dec, trim_ext, hyst and trim; one pd, cal 
 both channels, which calibrate in the same 49 votes, and trim_ovr is shared.
 
 <!-- generated: dual -->
-*From `.ci/run` on a fresh clone of commit 9e63576 (2026-12-26, ended 02:47 UTC, 8 idle cores; all five blocks extracted, wired by the top's schematic); printed by scripts/datasheet_tables.py.*
+*From `.ci/run` on a fresh clone of commit 1faa939 (2026-12-26, ended 08:34 UTC, 8 idle cores; the macro drawn, every whole-macro bench on the top's extraction); printed by scripts/datasheet_tables.py.*
 
 | parameter | unit | source | tt | ss_cold | ss_hot | ff_hot | min | max |
 |---|---|---|---|---|---|---|---|---|
-| Wrong or missing decisions, both channels (296 checks) |  | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
+| Wrong or missing decisions, both channels (96 checks) |  | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 | Wake-up, pd_req release to the first calibrated decision of both | us | extracted | 3.425 | 3.425 | 3.425 | 3.425 | 3.425 | 3.425 |
-| Channel B's input-referred disturbance from channel A | uV | extracted | 0.294 | 0.566 | 1.790 | 0.297 | 0.294 | 1.790 |
-| The same over edges with A held (the figure's resolution) | uV | extracted | 0.452 | 0.784 | 1.206 | 0.383 | 0.383 | 1.206 |
-| Channel B's preamp gain at code +63 |  | extracted | 8.908 | 10.64 | 8.780 | 7.093 | 7.093 | 10.64 |
+| Channel B's threshold shift from channel A flipping, B at code +63 | uV | extracted | 8.000 | 2.000 | 10.00 | 0 | 0 | 10.00 |
+| The same between two searches with A held (the figure's resolution) | uV | extracted | 8.000 | 0 | 2.000 | 0 | 0 | 8.000 |
+| Channel B's threshold at code +63, A held | mV | extracted | 16.56 | 15.77 | 20.97 | 18.31 | 15.77 | 20.97 |
 | Supply current at 20 MHz, both channels running | uA | extracted | 486.2 | - | - | 508.5 | 486.2 | 508.5 |
-| Supply current in power-down, clock running | uA | extracted | 0.032 | - | - | 0.158 | 0.032 | 0.158 |
+| Supply current in power-down, clock running | uA | extracted | 0.033 | - | - | 0.158 | 0.033 | 0.158 |
 | Calibration yield within 0.5 mV, both channels, 1000 wake-ups | % | model | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| Residual offset, worse channel, largest of 1000 wake-ups | mV | model | 0.192 | 0.177 | 0.238 | 0.239 | 0.177 | 0.239 |
+| Residual offset, worse channel, largest of 1000 wake-ups | mV | model | 0.192 | 0.177 | 0.242 | 0.239 | 0.177 | 0.242 |
 <!-- end generated -->
 
 Crosstalk is read as a shift of channel B's threshold, found by B's own decisions to 1 uV, with
@@ -243,48 +247,51 @@ vote. OUTP is valid from the decision delay after a rising edge until the next o
 ## Electrical characteristics
 
 IBIAS 10 uA; inputs at 0.9 V common mode through 350 ohm a side; CLK 20 MHz; OUTP and OUTN each
-loading a kit inverter; the trim code 0 in run mode unless stated. Source "extracted": all five
-blocks from their layouts, wired by the top's schematic. A dash is a corner the bench is not run
+loading a kit inverter; the trim code 0 in run mode unless stated. Source "extracted": the top's
+C-only extraction (all five blocks and the wiring between them); the block benches that wire
+blocks by hand (preamp, trim, biasup, biasloop) carry the top's extracted wiring as bench
+capacitors, and the switch bench runs the drawn switches alone. A dash is a corner the bench is not run
 at.
 
 <!-- generated: electrical -->
-*From `.ci/run` on a fresh clone of commit 9e63576 (2026-12-26, ended 02:47 UTC, 8 idle cores; all five blocks extracted, wired by the top's schematic); printed by scripts/datasheet_tables.py.*
+*From `.ci/run` on a fresh clone of commit 1faa939 (2026-12-26, ended 08:34 UTC, 8 idle cores; the macro drawn, every whole-macro bench on the top's extraction); printed by scripts/datasheet_tables.py.*
 
 | parameter | unit | source | tt | ss_cold | ss_hot | ff_hot | min | max |
 |---|---|---|---|---|---|---|---|---|
-| Residual offset after calibration, worst of 8 seeds | mV | extracted | 0.113 | 0.113 | 0.145 | 0.161 | 0.113 | 0.161 |
-| Offset before trim, sigma of 8 seeds | mV | extracted | 1.129 | 0.908 | 1.104 | 1.530 | 0.908 | 1.530 |
-| Decision delay at 1 mV, OUTP rising | ns | extracted | 0.806 | 1.254 | 1.388 | 0.682 | 0.682 | 1.388 |
-| Decision delay at 1 mV, OUTP falling | ns | extracted | 0.709 | 1.091 | 1.244 | 0.608 | 0.608 | 1.244 |
+| Residual offset after calibration, worst of 8 seeds | mV | extracted | 0.137 | 0.105 | 0.199 | 0.167 | 0.105 | 0.199 |
+| Offset before trim, sigma of 8 seeds | mV | extracted | 1.140 | 0.901 | 1.081 | 1.740 | 0.901 | 1.740 |
+| Decision delay at 1 mV, OUTP rising | ns | extracted | 0.811 | 1.263 | 1.397 | 0.686 | 0.686 | 1.397 |
+| Decision delay at 1 mV, OUTP falling | ns | extracted | 0.714 | 1.100 | 1.252 | 0.612 | 0.612 | 1.252 |
 | Wake-up, pd_req release to the first calibrated decision | us | extracted | 3.425 | 3.425 | 3.425 | 3.425 | 3.425 | 3.425 |
 | Supply current at 20 MHz, running | uA | extracted | 260.6 | - | - | 272.1 | 260.6 | 272.1 |
-| Supply current in power-down, clock running | uA | extracted | 0.016 | - | - | 0.093 | 0.016 | 0.093 |
-| Preamp input-referred noise, 1 kHz to 10 GHz (estimate) | uV rms | extracted | 47.99 | 37.00 | 52.93 | 65.61 | 37.00 | 65.61 |
+| Supply current in power-down, clock running | uA | extracted | 0.017 | - | - | 0.092 | 0.017 | 0.092 |
+| Preamp input-referred noise, 1 kHz to 10 GHz (estimate) | uV rms | extracted | 49.17 | 37.87 | 54.23 | 67.27 | 37.87 | 67.27 |
 | Latch noise referred to the input (estimate) | uV rms | extracted | 30.18 | 21.09 | 35.07 | 48.86 | 21.09 | 48.86 |
-| Comparator noise a decision, root sum of both | uV rms | extracted | 56.69 | 42.59 | 63.48 | 81.81 | 42.59 | 81.81 |
+| Comparator noise a decision, root sum of both | uV rms | extracted | 57.87 | 43.46 | 64.74 | 83.40 | 43.46 | 83.40 |
 | Preamp gain, full trim code |  | extracted | 8.909 | 10.64 | 8.788 | 7.094 | 7.094 | 10.64 |
-| Preamp bandwidth | MHz | extracted | 31.71 | 26.39 | 23.01 | 38.52 | 23.01 | 38.52 |
+| Preamp bandwidth | MHz | extracted | 33.67 | 28.01 | 24.29 | 40.72 | 24.29 | 40.72 |
 | Trim range, smaller end | mV | extracted | 16.56 | 15.76 | 20.97 | 18.34 | 15.76 | 20.97 |
 | Trim LSB, mean step | mV | extracted | 0.263 | 0.250 | 0.333 | 0.291 | 0.250 | 0.333 |
 | Trim step, largest | mV | extracted | 0.266 | 0.254 | 0.338 | 0.295 | 0.254 | 0.338 |
 | Half unit during calibration | mV | extracted | -0.124 | -0.120 | -0.155 | -0.134 | -0.155 | -0.120 |
 | Clocked threshold at code 0 | mV | extracted | -0.012 | 0.006 | 0.012 | -0.042 | -0.042 | 0.012 |
-| Clocked steps around code 0, difference | mV | extracted | 0.008 | 0.012 | 0.014 | 0.012 | 0.008 | 0.014 |
+| Clocked steps around code 0, difference | mV | extracted | 0.008 | 0.012 | 0.010 | 0.012 | 0.008 | 0.012 |
 | Input switch on-resistance, largest | ohm | extracted | 119.9 | 126.9 | 179.6 | 128.5 | 119.9 | 179.6 |
 | Preamp tail VDS above VDSAT | mV | extracted | 143.0 | 113.9 | 149.4 | 175.4 | 113.9 | 175.4 |
 | Preamp output common mode | V | extracted | 1.221 | 1.009 | 0.918 | 1.432 | 0.918 | 1.432 |
-| Model delay at 1 mV against the transistors, worse edge | % | model | 1.511 | 0.707 | 1.460 | 1.815 | 0.707 | 1.815 |
+| Model delay at 1 mV against the transistors, worse edge | % | model | 1.522 | 0.706 | 1.495 | 1.799 | 0.706 | 1.799 |
 | Hysteresis window at a run code of 0, hyst = 1 (2 LSB) | mV | extracted | 0.524 | 0.498 | 0.663 | 0.581 | 0.498 | 0.663 |
 | Hysteresis window at a run code of 0, hyst = 2 (4 LSB) | mV | extracted | 1.048 | 0.996 | 1.325 | 1.161 | 0.996 | 1.325 |
 | Hysteresis window at a run code of 0, hyst = 3 (8 LSB) | mV | extracted | 2.094 | 1.990 | 2.649 | 2.321 | 1.990 | 2.649 |
 | Hysteresis window, hyst = 3, least over run codes -59 to +59 | mV | extracted | 2.091 | 1.988 | 2.644 | 2.316 | 1.988 | 2.644 |
 | Hysteresis window, hyst = 3, largest over run codes -59 to +59 | mV | extracted | 2.125 | 2.026 | 2.694 | 2.350 | 2.026 | 2.694 |
 | Hysteresis window, hyst = 3, at a run code of +63 | mV | extracted | 1.064 | 1.014 | 1.349 | 1.177 | 1.014 | 1.349 |
-| Hysteresis step (8 LSB) left at the next decision | LSB | extracted | 0.078 | 0.198 | 0.247 | 0.028 | 0.028 | 0.247 |
+| Hysteresis step (8 LSB) left at the next decision | LSB | extracted | 0.064 | 0.167 | 0.217 | 0.022 | 0.022 | 0.217 |
+| The same step in the model, fitted to the transistors' step | LSB | model | 0.063 | 0.167 | 0.216 | 0.022 | 0.022 | 0.216 |
 | Latch reset noise referred to the input (estimate, in the latch row) | uV rms | extracted | 14.08 | 8.717 | 16.28 | 28.48 | 8.717 | 28.48 |
 | VBD from its final value at the first magnitude vote, one channel | mV | extracted | 0.017 | 0.043 | 0.056 | 0.036 | 0.017 | 0.056 |
 | VBD from its final value at the first magnitude vote, two channels | mV | extracted | 0.048 | 0.157 | 0.146 | 0.007 | 0.007 | 0.157 |
-| Bias loop phase margin, least of four cases | deg | extracted | 61.16 | 82.04 | 67.98 | 54.47 | 54.47 | 82.04 |
+| Bias loop phase margin, least of four cases | deg | extracted | 61.16 | 82.04 | 67.99 | 54.47 | 54.47 | 82.04 |
 <!-- end generated -->
 
 ## Calibration yield (model)
@@ -296,7 +303,7 @@ that corner (modelcheck bench; the record with a noisy transistor calibration be
 doc/yield.md).
 
 <!-- generated: yield -->
-*From `.ci/run` on a fresh clone of commit 9e63576 (2026-12-26, ended 02:47 UTC, 8 idle cores; all five blocks extracted, wired by the top's schematic); printed by scripts/datasheet_tables.py.*
+*From `.ci/run` on a fresh clone of commit 1faa939 (2026-12-26, ended 08:34 UTC, 8 idle cores; the macro drawn, every whole-macro bench on the top's extraction); printed by scripts/datasheet_tables.py.*
 
 | | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -304,9 +311,9 @@ doc/yield.md).
 | within 0.5 mV (%) | 100.0 | 100.0 | 100.0 | 100.0 |
 | within 0.25 mV (%) | 100.0 | 100.0 | 100.0 | 100.0 |
 | median (mV) | 0.064 | 0.062 | 0.082 | 0.073 |
-| 99th percentile (mV) | 0.167 | 0.149 | 0.204 | 0.196 |
+| 99th percentile (mV) | 0.169 | 0.149 | 0.206 | 0.196 |
 | largest (mV) | 0.193 | 0.171 | 0.244 | 0.247 |
-| noise a vote (uV rms) | 56.7 | 42.6 | 63.5 | 81.8 |
+| noise a vote (uV rms) | 57.9 | 43.5 | 64.7 | 83.4 |
 | trim LSB, model (mV) | 0.262 | 0.249 | 0.331 | 0.290 |
 <!-- end generated -->
 
@@ -324,7 +331,7 @@ hysteresis adder, has 5.44 ns (single) and 5.11 ns (dual) of slack at the slow c
 timing reports of a run of scripts/flow.sh outside CI, the same logic).
 
 <!-- generated: logic -->
-*From `.ci/run` on a fresh clone of commit 9e63576 (2026-12-26, ended 02:47 UTC, 8 idle cores; all five blocks extracted, wired by the top's schematic); printed by scripts/datasheet_tables.py.*
+*From `.ci/run` on a fresh clone of commit 1faa939 (2026-12-26, ended 08:34 UTC, 8 idle cores; the macro drawn, every whole-macro bench on the top's extraction); printed by scripts/datasheet_tables.py.*
 
 | check | figure | bench |
 |---|---|---|

@@ -111,8 +111,9 @@ itself (review table, R2-2); the code follows dec from the falling edge on which
 
 Settling. The code changes on the falling edge after each decision, half a period (25 ns) before
 the next. The preamp's outputs follow a step of the trim current with their own time constant,
-R_L C_out: about 4.3 ns at ff_hot to 6.9 ns at ss_hot for a code step (the gain's -3 dB
-frequency gives 4.1 to 6.6 ns), and the step starts at 1.13 to 1.21 of its size, since the code
+R_L C_out: 4.1 ns at ff_hot to 6.5 ns at ss_hot fitted to the code step on the extracted top
+(the gain's -3 dB frequency gives 3.9 to 6.2 ns), and the step starts at 1.23 to 1.44 of its size
+(the model's K_STEP, modelcheck in the README run), since the code
 reaches the trim current about 1.5 ns after the edge and the switched bit nodes dip in the
 switch-over and draw charge from OP and ON as they recover (design notes, 63). The hystep bench
 switches the largest step, 8 LSB, on a falling edge with the clock running, on the extracted top
@@ -120,8 +121,7 @@ switches the largest step, 8 LSB, on a falling edge with the clock running, on t
 against the step's settled size (row hyst_settle, at most 0.25 LSB). The drawn top first left
 0.268 LSB at ss_hot; C_L went from 750 to 700 fF for it, at 2 uV of noise at ff_hot (design
 notes, 70 and 71): 0.064 LSB at tt, 0.167 at ss_cold, 0.217 at ss_hot and 0.022 at ff_hot
-(`signoff sim signoff/gustwake.toml hystep` at df0589d, extracted top; the README run repeats
-them). The model fits the same step (Model, below).
+(README run, extracted top). The model fits the same step (Model, below).
 
 ## Two channels on one bias
 
@@ -143,9 +143,9 @@ crossover); the biasloop bench reads its margin from the operating point (an AC 
 the units' transadmittance gm + j omega Cdg) with the start-up window open and closed and with one
 and two channels' loads, reading only nets labelled in the layout (nd, nbd, tc, st; the units'
 transadmittance from a replica unit in the bench held at nd and nbd): 54.5 degrees or more at the
-four corners on the drawn bias (locked row bias_loop_stability, at least 45; README run).
-biasup carries a second bias block with both channels' loads beside the single one: on the drawn
-blocks VBD is within 0.157 mV of its final value at the first magnitude vote with two channels
+four corners with the tops' VBT and VBD wiring (locked row bias_loop_stability, at least 45; README run).
+biasup carries a second bias block with both channels' loads beside the single one, each with the
+top's wiring: VBD is within 0.157 mV of its final value at the first magnitude vote with two channels
 (row vbd_settle_dual, ss_cold) and 0.056 mV with one (row vbd_settle, ss_hot). VBT settles within
 0.5 mV by 0.40 us after PD falls; VBD by 0.66 to 0.91 us, after the start-up window closes (0.56
 to 0.82 us on the drawn bias, whose tc carries its wiring, design notes, 57). The
@@ -166,10 +166,12 @@ from its history), A held, A flipping 0 to 1 on every decision used (its input 0
 alternate cycles about its threshold near +9 mV, its code stepping between 28 and 36, its latch
 flipping), A flipping 1 to 0, and A held again. The row reads the largest difference of a flip
 search from either held search; the two held searches' difference is the run's resolution.
-At tt the shift is 8 uV (held 16.558 and 16.566 mV, flips 16.558 and 16.566 mV; `signoff sim
-signoff/gustwake.toml crosstalk --corner tt` at 10c702b, extracted); at the 125 C corners the
-shift is about the size of the two held searches' own difference (10 and 14 uV on the
-schematic top), whose cause was not found. Every figure is well inside the row's 50 uV (a fifth
+On the extracted top (README run) the shift is 8, 2, 10 and 0 uV at tt, ss_cold, ss_hot and
+ff_hot, and the two held searches differ by 8, 0, 2 and 0 uV (at tt: held 16.558 and 16.566 mV,
+flips 16.558 and 16.566 mV), so at tt the shift is the run's own resolution. On the schematic top
+with the blocks extracted the two held searches differed by up to 14 uV at ff_hot, with a shift
+of 20 uV, and the cause of that difference was not found; at a 0.2 ns largest step the figures
+move by up to 18 uV (design notes, 73), so the figure is known to about 20 uV. Every figure is well inside the row's 50 uV (a fifth
 of an LSB). The earlier method, B's preamp outputs sampled at the start of its edges, before
 either latch acts, resolved nothing above 1.8 uV: it never saw A's latch.
 
@@ -244,23 +246,23 @@ for a code of 17).
 ## Budgets
 
 Each row of the specification and how the design splits it. Figures are from the README run
-(`.ci/run` on a fresh clone of 9e63576, README, Results): all five blocks extracted, wired by the
-top's schematic.
+(`.ci/run` on a fresh clone of 1faa939, README, Results): the macro drawn, every whole-macro bench
+on the top's extraction.
 
 | row (limit) | how it is met |
 |---|---|
-| residual offset (0.5 mV) | Trim quantisation at most LSB/2 (the half unit makes the search round to nearest); calibration against operation (INN's switch against the short, kickback into different source impedances, common mode at INP) within about 0.15 mV; the rest is margin. 0.161 mV worst over 8 seeds at 4 corners (extracted blocks), 0.161 mV over 32 seeds at ff_hot and ss_hot (mismatch record, at 1ea3a5a, before the bias's follower); offset before trim, sigma 0.95 to 1.39 mV over those 32 seeds. |
-| preamp noise (100 uV) | The rms noise of the preamp is set by its output capacitance and gain, v^2 = kT (n A + 2) / (A^2 C_L) at the input; the pair's gm sets only the bandwidth. The kit's channel noise factor is about 1.6 in the pair's moderate inversion, so C_L is 750 fF a side: 48 uV at tt, 66 uV at ff_hot, where the loads are lowest and gm/ID falls. Band 1 kHz to 10 GHz; the pair at L = 1 um keeps 1/f noise small. |
+| residual offset (0.5 mV) | Trim quantisation at most LSB/2 (the half unit makes the search round to nearest); calibration against operation (INN's switch against the short, kickback into different source impedances, common mode at INP) within about 0.15 mV; the rest is margin. 0.199 mV worst over 8 seeds at 4 corners (extracted top), 0.161 mV over 32 seeds at ff_hot and ss_hot (mismatch record, at 1ea3a5a, before the bias's follower); offset before trim, sigma 0.95 to 1.39 mV over those 32 seeds. |
+| preamp noise (100 uV) | The rms noise of the preamp is set by its output capacitance and gain, v^2 = kT (n A + 2) / (A^2 C_L) at the input; the pair's gm sets only the bandwidth. The kit's channel noise factor is about 1.6 in the pair's moderate inversion, so C_L is 700 fF a side: 49 uV at tt, 67 uV at ff_hot, where the loads are lowest and gm/ID falls (750 fF gave 65.6 uV there, but left too much of the hysteresis step, design notes, 70). Band 1 kHz to 10 GHz; the pair at L = 1 um keeps 1/f noise small. |
 | noise share (30 %) | Loads add 2/(n A) of the pair's noise power; trim units long-L at about 0.3 V overdrive: 11.2 to 12.5 % in all. |
 | preamp gain (6 at ss_cold) | A = gm R_L with R_L about 5.1 kohm (0.5 V drop at tt): 8.9 at tt, 10.6 at ss_cold; 7.09 at ff_hot, the least, where the project's row preamp_gain_all holds it at 6 or more too. |
 | trim range (12 mV) and step (0.4 mV) | 63 steps each way: the LSB may lie between 0.19 and 0.40 mV. LSB = I_u / gm with I_u = 0.48 uA: 0.25 mV cold to 0.33 mV hot; range 15.8 mV or more, step 0.34 mV or less. |
-| decision delay (5 ns) | Preamp already settled: PD gate and clock buffer 0.3 ns, StrongARM 1.2, SR latch and output 0.5: about 2 ns at ss_hot with minimum-L logic; 1.39 ns at ss_hot with the latch extracted. |
+| decision delay (5 ns) | Preamp already settled: PD gate and clock buffer 0.3 ns, StrongARM 1.2, SR latch and output 0.5: about 2 ns at ss_hot with minimum-L logic; 1.397 ns at ss_hot on the extracted top; 1.470 ns with both channels of the two-channel top deciding on the same edges. |
 | wake-up (4 us) | 2 to 3 synchroniser cycles, 16 settle, 49 votes, 1 first decision: 3.425 us at every corner, for the single and the two-channel top; the bias lines settle within 0.5 mV by 0.91 us after PD falls at the latest, with one channel's load or two (Two channels on one bias, above). |
 | supply current (320 uA at tt) | Tail 200 uA, IBIAS 10 uA (the bench's mirror hangs on the measured VDD), VBT branch 10 uA, the bias's follower about 5 uA, trim units 31 uA, latch and clock a few uA at 20 MHz: 260.6 uA. The two-channel top: 486.2 uA against its own 640 uA. |
-| power-down current (2 uA at ff_hot) | The clock keeps running at the pin; only the PD gate's input toggles. IBIAS stops, and a PMOS opens the bias follower's drain (a native conducts at zero VGS). Leakage: logic PMOS at L = 0.18 um or hvt, the StrongARM tail at L = 0.5 um: 0.093 uA; 0.158 uA for the two-channel top. |
-| model delay (15 %) | t = t0 + tau ln(V_swing / (A V_in)) for each edge of OUTP, with A, t0 and tau fitted from block runs at the same corner and 1 mV left out of the fit: within 1.82 % of the transistors at every corner (Model, below). |
-| hysteresis step (project row, 0.25 LSB) | The 8 LSB step settles for half a period through the preamp's output time constant: 0.247 LSB left at ss_hot (Hysteresis, above), the thinnest margin of the rows. |
-| crosstalk (project row, 50 uV) | Unit sinks' gate-drain capacitance onto VBD, A's latch onto VBT: at the bench's resolution, 1.79 uV or less (Two channels on one bias, above). |
+| power-down current (2 uA at ff_hot) | The clock keeps running at the pin; only the PD gate's input toggles. IBIAS stops, and a PMOS opens the bias follower's drain (a native conducts at zero VGS). Leakage: logic PMOS at L = 0.18 um or hvt, the StrongARM tail at L = 0.5 um: 0.092 uA; 0.158 uA for the two-channel top. |
+| model delay (15 %) | t = t0 + tau ln(V_swing / (A V_in)) for each edge of OUTP, with A, t0 and tau fitted from block runs at the same corner and 1 mV left out of the fit: within 1.80 % of the transistors at every corner (Model, below). |
+| hysteresis step (project row, 0.25 LSB) | The 8 LSB step settles for half a period through the preamp's output time constant: 0.217 LSB left at ss_hot on the extracted top (Hysteresis, above), the thinnest margin of the project's rows. |
+| crosstalk (project row, 50 uV) | Unit sinks' gate-drain capacitance onto VBD, A's latch onto VBT and the supply: B's threshold moves by 10 uV or less with A flipping on the same edges (0, 2, 8 and 10 uV at ff_hot, ss_cold, tt and ss_hot; Two channels on one bias, above). |
 
 ## Benches
 
@@ -371,7 +373,7 @@ simulations of the same run, through the run's header and netlist; it lists the 
 so its macro decks run on the top's extraction, and its first line names the netlist it compared
 (read from the top's subcircuit: "extracted" when it holds only devices):
 - benches/model/mc_blocks.sp: bias, preamp and trim DAC loaded by the latch: the gain at code 0
-  and its -3 dB frequency (printed as tau_ac_ns = 1 / (2 pi f3dB): 4.1 ns at ff_hot to 6.6 ns at
+  and its -3 dB frequency (printed as tau_ac_ns = 1 / (2 pi f3dB): 3.9 ns at ff_hot to 6.2 ns at
   ss_hot),
   the preamp's noise at full code (the preamp row's estimate), the threshold at code 0, at
   +-2^k and with the half unit (two secant steps on OP - ON, as the trim bench);

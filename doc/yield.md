@@ -11,7 +11,7 @@ estimate and the latch's referred estimate, root sum of squares. Fixed seeds (of
 7920). The residual is the threshold at the pins after calibration, at the code found.
 
 <!-- generated: yield -->
-*From `.ci/run` on a fresh clone of commit 9e63576 (2026-12-26, ended 02:47 UTC, 8 idle cores; all five blocks extracted, wired by the top's schematic); printed by scripts/datasheet_tables.py.*
+*From `.ci/run` on a fresh clone of commit 1faa939 (2026-12-26, ended 08:34 UTC, 8 idle cores; the macro drawn, every whole-macro bench on the top's extraction); printed by scripts/datasheet_tables.py.*
 
 | | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -19,9 +19,9 @@ estimate and the latch's referred estimate, root sum of squares. Fixed seeds (of
 | within 0.5 mV (%) | 100.0 | 100.0 | 100.0 | 100.0 |
 | within 0.25 mV (%) | 100.0 | 100.0 | 100.0 | 100.0 |
 | median (mV) | 0.064 | 0.062 | 0.082 | 0.073 |
-| 99th percentile (mV) | 0.167 | 0.149 | 0.204 | 0.196 |
+| 99th percentile (mV) | 0.169 | 0.149 | 0.206 | 0.196 |
 | largest (mV) | 0.193 | 0.171 | 0.244 | 0.247 |
-| noise a vote (uV rms) | 56.7 | 42.6 | 63.5 | 81.8 |
+| noise a vote (uV rms) | 57.9 | 43.5 | 64.7 | 83.4 |
 | trim LSB, model (mV) | 0.262 | 0.249 | 0.331 | 0.290 |
 <!-- end generated -->
 
