@@ -6,7 +6,8 @@ run's corner. A command bench of signoff/gustwake.toml, run once a corner:
    extracted): benches/model/mc_blocks.sp (gain and its -3 dB frequency, noise, threshold shift
    of each trim bit and of the half unit, the code-0 threshold), benches/latchnoise.sp (the
    latch's noise referred to the input), and on the top that the bench lists in its cells
-   (extracted once drawn; the first line printed says which netlist of the top was compared)
+   (its extraction, the top being drawn; the first line printed says which netlist of the top was
+   compared)
    benches/model/mc_delay.sp (the whole macro's delay at 1 to 32 mV) and
    benches/model/mc_step.sp (the settling of the hysteresis step's four 8 LSB transitions);
 2. fits the model: GAIN, NOISE_UV (preamp and latch noise, root sum of squares), W_P*, W_N*,
