@@ -295,8 +295,9 @@ extracted.
        at tt before the list was fixed, outside CI, beside other runs: one calib sample 162 s,
        the dual bench 317 s, crosstalk 475 s.
      - the fresh-clone CI time, per configuration (README, Commands): 39 min 28 s at 1faa939
-       (the whole macro's configuration 2298 s, the others 16 to 590 s); 44 min 9 s at 10c702b,
-       before the rows were reordered.
+       (the whole macro's configuration 2298 s, the others 16 to 590 s), but 41 min 50 s at
+       216cbe0 with the same circuits and figures, so the bound is not met reliably (open);
+       44 min 9 s at 10c702b, before the rows were reordered.
    * - DR-31
      - A leaf's own row cannot see its wiring: trim.step_mv and switch.ron_max_ohm come from
        operating points on a C-only extraction.

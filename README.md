@@ -252,7 +252,11 @@ side, each configuration's time: `signoff/gustwake.toml` 2298 s (its benches abo
 four faults 80 s), `signoff/gustwake_dual.toml` 590 s, `signoff/gustwake_trimdac.toml` 353 s,
 `signoff/gustwake_top.toml` 345 s, `signoff/gustwake_bias.toml` 179 s,
 `signoff/gustwake_latch.toml` 130 s, `signoff/gustwake_preamp.toml` 61 s,
-`signoff/gustwake_inswitch.toml` 16 s. It is within the 40-minute bound with little to spare. The
+`signoff/gustwake_inswitch.toml` 16 s. It is within the 40-minute bound with little to spare,
+and not reliably: the same `.ci/run` on a fresh clone of 216cbe0 (the circuits and benches of
+1faa939; the commits between change documents and a docstring), ended 09:18 UTC, was green with
+values.csv equal figure for figure but took 41 min 50 s (make check 2509 s, `signoff/gustwake.toml`
+2433 s, 306 CPU-minutes against 285), over the bound. The
 run before it, at 10c702b, took 44 min 9 s: signoff starts a configuration's benches in the order
 of the rows that read them, and the crosstalk deck, then read by a row near the end, started
 1816 s in and held the last minutes alone; the two-channel rows now lead the project's own rows
