@@ -414,3 +414,11 @@ other blocks schematic, unless a note says otherwise.
     0 uV at 0.1 ns, 18 uV at 0.2 ns; tt: 8 and 10 uV), the size of what it measures, so the step
     stays 0.1 ns. Fix: the two-channel rows lead the project's own rows, so crosstalk and
     dual_power start beside the locked rows' benches.
+74. **The final commit's fresh-clone CI took 41 min 50 s**, green and with every figure equal to
+    1faa939's run, which took 39 min 28 s. Cause: the same work took 306 CPU-minutes against 285
+    on the same 8 cores (the whole macro's configuration 2433 against 2298 s), so the bound holds
+    only on a quiet machine. Not mended. The levers left: the crosstalk deck's 2,200 CPU-seconds
+    (its warm-up and second held search are each a fifth of it), biasup's full-length wake-ups
+    (about 700 CPU-seconds; the bias's own configuration already uses a short deck), and the
+    drawn configurations' jobs beside the first eight calib samples, which then take twice
+    their time.
