@@ -171,13 +171,13 @@ layout-plots: gds
 
 # The datasheet's pin map of both tops, from their LEFs (scripts/lef_pins.py).
 pin-map: lef pydeps
-	$(PYTHON) scripts/lef_pins.py --write doc/datasheet.md build/lef/gustwake.lef build/lef/gustwake_dual.lef
+	$(PYTHON) scripts/lef_pins.py --write doc/datasheet.md $(TOPS:%=build/lef/%.lef)
 
 # The tops' xschem symbols as PNGs (doc/plots/symbol_*.png): xschem writes an SVG of the symbol
 # placed once, dark on white, and ImageMagick's convert draws it.
 symbol-plots: | tools
 	@mkdir -p build/symbol
-	for c in gustwake gustwake_dual; do \
+	for c in $(TOPS); do \
 	  printf 'v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {%s} 0 0 0 0 {name=xmacro}\n' \
 	    $(ROOT)/xschem/$$c.sym > build/symbol/$$c.sch; \
 	  xschem --no_x -q --svg --plotfile build/symbol/$$c.svg build/symbol/$$c.sch > build/symbol/$$c.log 2>&1; \
